@@ -1,0 +1,126 @@
+# Coupling and tank sizing
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from . import network
+
+LO_HZ = {"hi": 1.0e9, "lo": 0.6e9}
+BW_MIN_MHZ = 11.0
+BW_MAX_MHZ = 22.0
+REJECTION_MIN_DB = 23.0
+ZERO_TARGET_MHZ = 60.0
+SS_HOT_RSW = 1.45
+SWEEP_HZ = np.arange(-40e6, 91e6, 1e6)
+
+
+def figures(values):
+    """Loss at the LO, 3-dB width, rejection and zeros of one network, from the switched solve."""
+    lo = values["lo_hz"]
+    freqs = lo + SWEEP_HZ
+    gain = 20*np.log10(np.abs(network.s21_switched(values, freqs, overlap_s=values.get("overlap_s", 0.0))))
+    at_lo = int(np.argmin(np.abs(freqs - lo)))
+    peak = int(np.argmax(gain))
+    inside = gain >= gain[peak] - 3
+    low, high = peak, peak
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    while high < gain.size - 1 and inside[high + 1]:
+        high += 1
+    window = (freqs >= lo + 40e6) & (freqs <= lo + 80e6)
+    offsets = [(f - lo)/1e6 for f in network.zeros(values)]
+    return {
+        "il_db": -gain[at_lo],
+        "peak_loss_db": -gain[peak],
+        "peak_offset_mhz": (freqs[peak] - lo)/1e6,
+        "bw_mhz": (freqs[high] - freqs[low])/1e6,
+        "band_low_mhz": (freqs[low] - lo)/1e6,
+        "band_high_mhz": (freqs[high] - lo)/1e6,
+        "rejection_db": gain[at_lo] - gain[window].min(),
+        "zero_offsets_mhz": offsets,
+    }
+
+
+def candidate(x, band, shared, rsw_scale=1.0):
+    cb, log_lp = x[0], x[1]
+    cc1, cc2, cc = x[2:5] if band == "hi" else x[5:8]
+    values = dict(shared)
+    values.update(cb_f=cb*1e-12, lp_h=10**log_lp*1e-9, cc1_f=cc1*1e-12, cc2_f=cc2*1e-12, cc_f=cc*1e-12,
+                  lo_hz=LO_HZ[band], rsw_ohm=shared["rsw_ohm"]*rsw_scale)
+    values["overlap_s"] = shared["overlap_s"]
+    if band == "hi":
+        values["cnode_f"] = shared["cnode_f"] + shared["range_switch_f"]
+    return values
+
+
+def cost(x, shared):
+    worst = 0.0
+    for band, scale in (("hi", 1.0), ("hi", SS_HOT_RSW), ("lo", 1.0)):
+        m = figures(candidate(x, band, shared, scale))
+        miss = min((abs(d - ZERO_TARGET_MHZ) for d in m["zero_offsets_mhz"]), default=1e3)
+        c = (m["il_db"] + 3*max(0, BW_MIN_MHZ - m["bw_mhz"]) + 3*max(0, m["bw_mhz"] - BW_MAX_MHZ)
+             + 2*max(0, REJECTION_MIN_DB - m["rejection_db"]) + 0.3*max(0, miss - 10))
+        worst = max(worst, c)
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dawnotch.sizing")
+    parser.add_argument("--switch-width-um", type=float, default=200.0)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--generations", type=int, default=70)
+    parser.add_argument("--rsw-ohm", type=float, help="switch resistance at tt, in place of 626 ohm um / width")
+    parser.add_argument("--gap-ps", type=float, default=0.0, help="conduction gap between adjacent switches")
+    parser.add_argument("--start", help="network file whose values seed the search")
+    parser.add_argument("--out", default="design/network.toml")
+    args = parser.parse_args(argv)
+
+    # parasitics of the plan: wiring plus four switch drains a node, and the range switches
+    width = args.switch_width_um
+    shared = {"cnode_f": 0.25e-12 + 4*width*0.64e-15, "cport_f": 0.2e-12, "q_lp": 20.0,
+              "rsw_ohm": args.rsw_ohm or 626.0/width, "range_switch_f": 0.3e-12, "overlap_s": -args.gap_ps*1e-12}
+    bounds = [(40, 250), (0.7, 2.3)] + [(0.5, 32)]*6
+    print(f"sizing: switch {width:g} um, seed {args.seed}, {args.generations} generations", file=sys.stderr)
+    start = None
+    if args.start:
+        hi, lo = network.load(args.start, "hi"), network.load(args.start, "lo")
+        start = [hi["cb_f"]*1e12, math.log10(hi["lp_h"]*1e9), hi["cc1_f"]*1e12, hi["cc2_f"]*1e12, hi["cc_f"]*1e12,
+                 lo["cc1_f"]*1e12, lo["cc2_f"]*1e12, lo["cc_f"]*1e12]
+    result = differential_evolution(cost, bounds, args=(shared,), seed=args.seed, maxiter=args.generations,
+                                    popsize=10, tol=1e-6, polish=True, x0=start)
+    x = result.x
+
+    # report each range at tt and with the ss_hot switch
+    lines = []
+    for band in ("hi", "lo"):
+        for scale in (1.0, SS_HOT_RSW):
+            m = figures(candidate(x, band, shared, scale))
+            zeros_text = ", ".join(f"{d:+.1f}" for d in m["zero_offsets_mhz"])
+            lines.append(f"| {band} | {scale*shared['rsw_ohm']:.2f} | {m['il_db']:.2f} | {m['peak_loss_db']:.2f} | "
+                         f"{m['peak_offset_mhz']:+.0f} | {m['bw_mhz']:.0f} | {m['band_low_mhz']:+.0f} to {m['band_high_mhz']:+.0f} | "
+                         f"{m['rejection_db']:.1f} | {zeros_text} |")
+    print("| range | R_sw (ohm) | loss at LO (dB) | peak loss (dB) | peak (MHz) | BW (MHz) | 3-dB band (MHz) | rejection (dB) | zeros (MHz from LO) |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    print("\n".join(lines))
+
+    # write the network file
+    text = ["# Generated by python3 -m dawnotch.sizing " + " ".join(argv if argv is not None else sys.argv[1:]),
+            "", "[shared]",
+            f"cb_f = {x[0]*1e-12:.4e}", f"lp_h = {10**x[1]*1e-9:.4e}", f"q_lp = {shared['q_lp']:g}",
+            f"rsw_ohm = {shared['rsw_ohm']:.4f}", f"gap_s = {-shared['overlap_s']:.4e}", f"cport_f = {shared['cport_f']:.4e}", ""]
+    for band, part in (("hi", x[2:5]), ("lo", x[5:8])):
+        cnode = shared["cnode_f"] + (shared["range_switch_f"] if band == "hi" else 0.0)
+        text += [f"[range.{band}]", f"lo_hz = {LO_HZ[band]:.4e}", f"cnode_f = {cnode:.4e}",
+                 f"cc1_f = {part[0]*1e-12:.4e}", f"cc2_f = {part[1]*1e-12:.4e}", f"cc_f = {part[2]*1e-12:.4e}", ""]
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text("\n".join(text))
+    print(f"sizing: wrote {args.out}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,536 @@
+# Transistor testbench runner
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from dawnotch import tonefit
+
+STOP = 250e-9
+MARGIN_PERIODS = 2
+CLOCK_AMPLITUDE = 0.6
+LP_Q = 20
+PARALLEL = 4
+RANGE_NODES = {"hi": "vdd", "lo": "0"}
+KIT = "ihp-sg13g2"
+OUTPUT = "rfout.txt"
+
+# The switch gates have edges of 40 ps or less (20-80 %), so a 5 ps limit puts 8 or more steps
+# on each edge and the step control refines further where it must. A 2 ps limit took 1.7 times
+# the CPU with the clock path and core in place and moved the fitted gains by under 0.01 dB.
+STEP = 5e-12
+
+# Bench tones
+LO_BENCH = 1.0e9
+WANTED_DBM = -30.0
+OFFSET = 60e6
+BLOCKER_DBM = -5.0
+IM3_OFFSETS = (40e6, 80e6)
+
+# Two-tone inputs of -10 dBm each. On the first whole-circuit runs the IM3 product at the LO
+# rose 2.95 dB per dB from -10 to -4 dBm, and both gave the same IIP3 within 0.2 dB. At -16 dBm
+# the product (about 0.1 uV) comes close to the numerical floor of the transient.
+IIP3_INPUT_DBM = -10.0
+
+LOG_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such command|"
+    r"unable to open|could not find|unknown subckt|no such vector|undefined parameter",
+    re.IGNORECASE | re.MULTILINE,
+)
+SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^[ \t]*\.include[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+PROGRESS_LOCK = threading.Lock()
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Tone:
+    frequency: float
+    power_dbm: float
+
+    @property
+    def amplitude(self):
+        return tonefit.source_amplitude(self.power_dbm)
+
+
+@dataclass(frozen=True)
+class Setup:
+    lo: float
+    range_name: str
+    lp: float
+    header: tuple
+    includes: tuple
+
+
+@dataclass(frozen=True)
+class Run:
+    measurement: str
+    sign: int
+    base: Path
+
+    @property
+    def name(self):
+        return f"{self.measurement}_{'plus' if self.sign > 0 else 'minus'}"
+
+    @property
+    def folder(self):
+        return self.base / self.name
+
+
+def progress(message):
+    with PROGRESS_LOCK:
+        sys.stderr.write(f"tb: {message}\n")
+        sys.stderr.flush()
+
+
+# Inputs
+
+def parse_tones(text):
+    tones = []
+    for item in filter(None, (part.strip() for part in text.split(","))):
+        try:
+            frequency, power = (float(field) for field in item.split(":"))
+        except ValueError:
+            raise BenchError(f"tone {item!r} is not frequency:dBm") from None
+        if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(power)):
+            raise BenchError(f"tone {item!r} needs a positive frequency and a finite power")
+        tones.append(Tone(frequency, power))
+    if not tones:
+        raise BenchError("no tone given")
+    return tones
+
+
+def check_lp(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise BenchError(f"{where} must be a number in henries, got {value!r}")
+    if not (1e-11 <= value <= 1e-6):
+        raise BenchError(f"{where} ({value!r}) is not an inductance in henries (10 pH to 1 uH)")
+    return float(value)
+
+
+def read_lp(path, range_name):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing, so Lp is unknown (give it with --lp)")
+    try:
+        network = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path} is not valid TOML: {error}") from None
+
+    # take the range's own Lp, else the one that both ranges share
+    ranges = network.get("range")
+    own = ranges.get(range_name) if isinstance(ranges, dict) else None
+    for section, where in ((own, f"range.{range_name}"), (network.get("shared"), "shared")):
+        if isinstance(section, dict) and "lp_h" in section:
+            return check_lp(section["lp_h"], f"{path} {where}.lp_h")
+    raise BenchError(f"{path} has no lp_h in [range.{range_name}] or [shared]")
+
+
+def choose_lp(root, range_name, override):
+    if override is not None:
+        progress(f"Lp {override:.4g} H from the command line")
+        return check_lp(override, "--lp")
+    return read_lp(Path(root) / "design" / "network.toml", range_name)
+
+
+def series_resistance(lp, lo):
+    return 2 * math.pi * lo * lp / LP_Q
+
+
+def subckt_names(text):
+    return {name.lower() for name in SUBCKT.findall(text)}
+
+
+def netlist_names(path, seen=None):
+    """Subcircuits that a netlist defines, also through the files that it includes."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen:
+        return set()
+    seen.add(path)
+
+    # leave a missing nested file to ngspice, which reports it
+    if not path.is_file():
+        return set()
+    text = path.read_text(errors="replace")
+    names = subckt_names(text)
+    for included in INCLUDE.findall(text):
+        names |= netlist_names(path.parent / included.strip("'\""), seen)
+    return names
+
+
+def project_includes(spice_folder, given=frozenset()):
+    """spice/*.sp files that define a subcircuit not already given by the netlist."""
+    chosen, defined = [], {}
+    for path in sorted(Path(spice_folder).glob("*.sp")):
+        names = subckt_names(path.read_text())
+        if not names or names <= given:
+            continue
+        if names & given:
+            raise BenchError(f"{path} defines {', '.join(sorted(names & given))}, which the netlist also defines, "
+                             f"together with {', '.join(sorted(names - given))}")
+        for name in names:
+            if name in defined:
+                raise BenchError(f"subcircuit {name} is defined in both {defined[name]} and {path}")
+            defined[name] = path
+        chosen.append(path.resolve())
+    if "dawnotch" not in defined and "dawnotch" not in given:
+        raise BenchError(f"no subcircuit dawnotch in {spice_folder} or the netlist")
+    return chosen
+
+
+def typical_header(vdd=1.2, temp=27):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    models = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models"
+    return (
+        f".lib {models}/cornerMOSlv.lib mos_tt",
+        f".lib {models}/cornerMOShv.lib mos_tt",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerHBT.lib hbt_typ",
+        f".lib {models}/cornerDIO.lib dio_tt",
+        f".temp {temp:g}",
+        ".option reltol=1e-4 method=gear",
+        f".param vdd={vdd:g}",
+    )
+
+
+# Deck
+
+def deck(title, setup, tones, sign):
+    lines = [f"* {title}", *setup.header, *(f".include {path}" for path in setup.includes), ""]
+
+    # filter under test
+    lines += [
+        "* EN tied high, RANGE to the supply for hi and to ground for lo",
+        f"Xdut rfin rfout ckp ckn {RANGE_NODES[setup.range_name]} vdd vdd 0 dawnotch",
+        "Vdd vdd 0 {vdd}",
+        f"Xclock ckp ckn 0 benchclock fclk={2 * setup.lo:.12g} amp={CLOCK_AMPLITUDE:g}",
+        "",
+    ]
+
+    # source tones
+    lines.append("* Every tone is a cosine of phase 0 at t = 0, where the clock starts at phase 0.")
+    node = "0"
+    for index, tone in enumerate(tones, 1):
+        lines.append(f"Vtone{index} src{index} {node} dc 0 sin(0 {sign * tone.amplitude:.12g} {tone.frequency:.12g} 0 0 90)")
+        node = f"src{index}"
+    lines += [f"Rsource {node} rfin 50", "Rload rfout 0 50", ""]
+
+    # Lp with its Q at the LO
+    lines += [
+        f"Lp rfin lp {setup.lp:.12g}",
+        f"Rlp lp rfout {series_resistance(setup.lp, setup.lo):.12g}",
+        "",
+    ]
+
+    # transient and record
+    start = STOP - (tonefit.PERIODS + MARGIN_PERIODS) / setup.lo
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "set norefvalue",
+        "save v(rfout)",
+        f"tran {STEP:.6g} {STOP:.6g} {start:.12g} {STEP:.6g}",
+        "linearize v(rfout)",
+        f"wrdata {OUTPUT} v(rfout)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Simulation
+
+def write_run(run, text):
+    run.folder.mkdir(parents=True, exist_ok=True)
+    for stale in (OUTPUT, "run.log"):
+        (run.folder / stale).unlink(missing_ok=True)
+    (run.folder / "deck.sp").write_text(text)
+
+    # copy the kit start-up file, which ngspice reads from the working folder
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    kit_init = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit_init.is_file():
+        raise BenchError(f"{kit_init} is missing")
+    (run.folder / ".spiceinit").write_text(kit_init.read_text() + "\nset num_threads=1\n")
+
+
+def simulate(run):
+    """Run ngspice on one prepared folder and return its exit code and CPU seconds."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise BenchError("ngspice is not on PATH")
+    environment = os.environ | {"PDK": KIT, "OMP_NUM_THREADS": "1"}
+    with open(run.folder / "run.log", "w") as log:
+        process = subprocess.Popen([program, "-b", "deck.sp"], cwd=run.folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+
+        # Reap the child with wait4 to get its own CPU time, since other runs are in flight.
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def check_run(folder, code, stop=STOP):
+    folder = Path(folder)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise BenchError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    found = LOG_ERROR.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
+        raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
+    if code != 0:
+        raise BenchError(f"ngspice exited with code {code} in {folder}")
+    try:
+        time, value = tonefit.read_wrdata(folder / OUTPUT)
+    except tonefit.FitError as error:
+        raise BenchError(str(error)) from None
+    # linearize lays its grid from the start time, so the last point may fall short by a step
+    if time[-1] < stop - 2 * STEP:
+        raise BenchError(f"{folder / OUTPUT} ends at {time[-1]:.6g} s, before the stop time {stop:.6g} s")
+    return time, value
+
+
+def run_all(runs, decks):
+    for run in runs:
+        write_run(run, decks[run.name])
+
+    def one(run):
+        progress(f"{run.name} started in {run.folder}")
+        code, cpu = simulate(run)
+        progress(f"{run.name} finished with code {code} after {cpu:.1f} CPU s")
+        return code, cpu
+
+    with ThreadPoolExecutor(max_workers=min(PARALLEL, len(runs))) as pool:
+        outcomes = list(pool.map(one, runs))
+
+    # check every run before giving up, so the log names all failures
+    records, cpu, failures = {}, {}, []
+    for run, (code, seconds) in zip(runs, outcomes):
+        cpu[run.name] = seconds
+        try:
+            records[run.name] = check_run(run.folder, code)
+        except BenchError as error:
+            failures.append(str(error))
+    if failures:
+        raise BenchError("; ".join(failures))
+    return records, cpu
+
+
+def measure(setup, base, plan, title):
+    """Simulate each measurement of plan as a pair with inverted stimulus and fit half the difference.
+
+    plan maps a measurement name to (source tones, fitted frequencies)."""
+    base = Path(base)
+    start = STOP - (tonefit.PERIODS + MARGIN_PERIODS) / setup.lo
+    if start <= 0:
+        raise BenchError(f"{tonefit.PERIODS} periods of a {setup.lo:.4g} Hz LO do not fit in {STOP:.3g} s")
+    for measurement, (_, frequencies) in plan.items():
+        try:
+            tonefit.check_plan(frequencies, setup.lo)
+        except tonefit.FitError as error:
+            raise BenchError(f"{measurement}: {error}") from None
+
+    runs, decks = [], {}
+    for measurement, (tones, _) in plan.items():
+        for sign in (1, -1):
+            run = Run(measurement, sign, base)
+            runs.append(run)
+            decks[run.name] = deck(f"{title}, {run.name.replace('_', ' ')}", setup, tones, sign)
+
+    records, cpu = run_all(runs, decks)
+    write_cpu_log(base / "cpu.log", cpu)
+
+    fits = {}
+    for measurement, (tones, frequencies) in plan.items():
+        try:
+            fits[measurement] = tonefit.fit_pair(records[f"{measurement}_plus"], records[f"{measurement}_minus"],
+                                                 frequencies, setup.lo)
+        except tonefit.FitError as error:
+            raise BenchError(f"{measurement}: {error}") from None
+        write_fit_log(base / f"{measurement}_fit.log", tones, fits[measurement])
+    return fits, cpu
+
+
+def write_cpu_log(path, cpu):
+    lines = [f"{name} {seconds:.2f} s" for name, seconds in cpu.items()]
+    Path(path).write_text("CPU time of each ngspice run\n" + "\n".join(lines) + "\n")
+
+
+def write_fit_log(path, tones, fit):
+    sources = {tone.frequency: tone for tone in tones}
+    lines = ["Fitted tones (cosine phase at t = 0)", "frequency_hz amplitude_v phase_deg source_dbm gain_db gain_phase_deg"]
+    for frequency, phasor in zip(fit.tones, fit.phasors):
+        row = f"{frequency:.9g} {abs(phasor):.6e} {math.degrees(math.atan2(phasor.imag, phasor.real)):.3f}"
+        if frequency in sources:
+            gain = tonefit.transducer_gain(phasor, sources[frequency].amplitude)
+            row += f" {sources[frequency].power_dbm:g} {20 * math.log10(abs(gain)):.4f} {math.degrees(math.atan2(gain.imag, gain.real)):.3f}"
+        lines.append(row)
+    lines.append(f"harmonics {' '.join(map(str, fit.harmonics))}, residual {fit.residual_rms:.3e} V rms")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def gain_db(fit, tone):
+    return tonefit.transducer_gain_db(fit.phasor(tone.frequency), tone.amplitude)
+
+
+# Benches
+
+def bench_tb(setup, base):
+    wanted = Tone(setup.lo, WANTED_DBM)
+    offset = Tone(setup.lo + OFFSET, WANTED_DBM)
+    blocker = Tone(setup.lo + OFFSET, BLOCKER_DBM)
+    frequencies = [wanted.frequency, offset.frequency]
+    plan = {"small": ([wanted, offset], frequencies), "blocker": ([wanted, blocker], frequencies)}
+    fits, cpu = measure(setup, base, plan, "dawnotch tb")
+
+    gain = gain_db(fits["small"], wanted)
+    return {
+        "selectivity_db": tonefit.selectivity_db(gain, gain_db(fits["small"], offset)),
+        "gain_drop_db": tonefit.gain_drop_db(gain, gain_db(fits["blocker"], wanted)),
+        "il_1000_db": -gain,
+        "cpu_s": max(cpu.values()),
+    }
+
+
+def bench_iip3(setup, base):
+    wanted = Tone(setup.lo, WANTED_DBM)
+    offset = Tone(setup.lo + OFFSET, WANTED_DBM)
+    first, second = (Tone(setup.lo + shift, IIP3_INPUT_DBM) for shift in IM3_OFFSETS)
+    im3_low = 2 * first.frequency - second.frequency
+    im3_high = 2 * second.frequency - first.frequency
+    plan = {
+        "small": ([wanted, offset], [wanted.frequency, offset.frequency]),
+        "twotone": ([first, second], [im3_low, first.frequency, second.frequency, im3_high]),
+    }
+    fits, cpu = measure(setup, base, plan, "dawnotch iip3")
+
+    # refer IM3 at the LO to the input, IIP3 = Pin + (Pin + G_LO - P_IM3,out) / 2
+    gain = gain_db(fits["small"], wanted)
+    im3_dbm = tonefit.load_dbm(fits["twotone"].phasor(im3_low))
+    return {
+        "iip3_dbm": tonefit.iip3_dbm(IIP3_INPUT_DBM, gain, im3_dbm),
+        "gain_lo_db": gain,
+        "im3_out_dbm": im3_dbm,
+        "cpu_s": max(cpu.values()),
+    }
+
+
+BENCHES = {"tb": bench_tb, "iip3": bench_iip3}
+
+
+def signoff_setup(root, lp_override):
+    environment = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = os.environ.get(name)
+        if not value:
+            raise BenchError(f"{name} is not set")
+        environment[name] = Path(value).resolve()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not environment[name].is_file():
+            raise BenchError(f"{name} names {environment[name]}, which is missing")
+    progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {os.environ.get('SIGNOFF_VDD', '?')} V, "
+             f"temperature {os.environ.get('SIGNOFF_TEMP', '?')} C")
+
+    # include only the project subcircuits that the netlist does not define
+    given = netlist_names(environment["SIGNOFF_NETLIST"])
+    spice_files = project_includes(Path(root) / "spice", given)
+    stimulus = stimulus_file(root)
+    setup = Setup(
+        lo=LO_BENCH,
+        range_name="hi",
+        lp=choose_lp(root, "hi", lp_override),
+        header=(f".include {environment['SIGNOFF_HEADER']}",),
+        includes=(environment["SIGNOFF_NETLIST"], *spice_files, stimulus),
+    )
+    return setup, environment["SIGNOFF_DIR"]
+
+
+def stimulus_file(root):
+    path = (Path(root) / "benches" / "stimulus.sp").resolve()
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return path
+
+
+def tones_mode(root, lo, range_name, tones, lp_override):
+    setup = Setup(
+        lo=lo,
+        range_name=range_name,
+        lp=choose_lp(root, range_name, lp_override),
+        header=typical_header(),
+        includes=(*project_includes(Path(root) / "spice"), stimulus_file(root)),
+    )
+    base = Path(root) / "build" / "tb" / f"{range_name}_{lo / 1e6:.0f}mhz"
+    fits, cpu = measure(setup, base, {"tones": (tones, [tone.frequency for tone in tones])}, "dawnotch tb")
+
+    fit = fits["tones"]
+    for tone in tones:
+        phasor = fit.phasor(tone.frequency)
+        gain = tonefit.transducer_gain(phasor, tone.amplitude)
+        print(f"tone {tone.frequency / 1e6:10.3f} MHz: source {tone.power_dbm:7.2f} dBm, "
+              f"S21 {20 * math.log10(abs(gain)):8.3f} dB at {math.degrees(math.atan2(gain.imag, gain.real)):7.2f} deg, "
+              f"output {tonefit.load_dbm(phasor):8.3f} dBm")
+    print(f"longest run: {max(cpu.values()):.1f} CPU s (log in {base})")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dawnotch.tb")
+    parser.add_argument("--bench", choices=sorted(BENCHES), help="signoff command bench at the corner in SIGNOFF_*")
+    parser.add_argument("--lo", type=float, help="LO frequency in Hz")
+    parser.add_argument("--range", dest="range_name", choices=sorted(RANGE_NODES))
+    parser.add_argument("--tones", help="frequency:dBm pairs separated by commas (available source power)")
+    parser.add_argument("--lp", type=float, help="Lp in henries, in place of design/network.toml")
+    parser.add_argument("--root", default=".", help="project folder (default: the working folder)")
+    arguments = parser.parse_args(argv)
+    root = Path(arguments.root).resolve()
+
+    try:
+        if arguments.bench:
+            if arguments.tones or arguments.lo or arguments.range_name:
+                raise BenchError("--bench takes no --lo, --range or --tones")
+            setup, base = signoff_setup(root, arguments.lp)
+            figures = BENCHES[arguments.bench](setup, base)
+            for name, value in figures.items():
+                if not math.isfinite(value):
+                    raise BenchError(f"{name} is not finite")
+            for name, value in figures.items():
+                print(f"{name} = {value:.4f}", flush=True)
+        else:
+            if arguments.lo is None or arguments.range_name is None or arguments.tones is None:
+                raise BenchError("give --bench, or all of --lo, --range and --tones")
+            if not (math.isfinite(arguments.lo) and arguments.lo > 0):
+                raise BenchError(f"--lo must be a positive frequency, got {arguments.lo!r}")
+            tones_mode(root, arguments.lo, arguments.range_name, parse_tones(arguments.tones), arguments.lp)
+    except (BenchError, tonefit.FitError) as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+[shared
+cb_f = 1.4e-10

@@ -1,0 +1,2 @@
+[range.hi]
+lp_h = 3.2e-9
