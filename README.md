@@ -18,7 +18,25 @@ RANGE selects an LO of 0.4 to 0.8 GHz (low) or 0.8 to 1.2 GHz (high).
 
 ## Results
 
-RESULTS_TABLE
+Figures of the schematic (sg13_lv transistors with junction areas and estimated wire loads), from `signoff sim signoff/dawnotch.toml BENCH --corner CORNER` on the first commit, unless the row says otherwise. The core is not drawn yet, so no figure is from an extracted layout.
+
+| Row | Limit | Figure | Corners run | Source |
+|---|---|---|---|---|
+| il_600, loss at a 0.6 GHz LO | 6.5 dB at most | 4.38 dB (tt), 4.02 dB (ss_hot) | tt, ss_hot | filter bench, schematic |
+| il_1000, loss at a 1.0 GHz LO | 6.5 dB at most | 4.93 dB (tt), 4.36 dB (ss_hot); the tb bench gives 4.80 dB (ss_cold) and 5.39 dB (ff_hot) | all four | filter and tb benches, schematic |
+| rejection at the deepest point, LO + 64.5 MHz | 22 dB at least | 21.5 dB (tt), 18.2 dB (ss_hot), unmet | tt, ss_hot | filter bench, schematic |
+| function, LO over LO + 60 MHz | 15 dB at least | 21.3 dB (tt, `make tb`), 15.97 dB (ss_cold), 22.44 dB (ff_hot) | tt, ss_cold, ff_hot | tb bench, schematic |
+| gain_drop, -5 dBm blocker at LO + 60 MHz | 1 dB at most | -0.80 dB (ss_cold), -0.01 dB (ff_hot); a negative drop is a gain rise | ss_cold, ff_hot | tb bench, schematic |
+| nf, at a 1.0 GHz LO | 8 dB at most | 2.78 dB, an estimate | tt | noise bench, .noise of the schematic folded by the equivalent network |
+| power, at a 1.2 GHz LO | 16 mW at most | 12.68 mW | tt | power bench, schematic |
+| startup | 20 ns at most | 2 to 4 ns | all four | phases bench, schematic |
+| phase_order | 0 | 0 of 16 power-up states fail | all four | phases bench, schematic |
+| phase_gap_mismatch, half supply | 0 ps at least | 10.9 ps least of 8 samples | tt | phases bench, schematic |
+| clkbuf_stability | 45 deg at least | 79 to 88 deg | all four | clkbuf_loop bench, schematic |
+| zero window over both ranges (own rows) | 40 to 80 MHz | +7.5 to +126.5 MHz, unmet | typical | zeros bench, equivalent network |
+| bw_600, bw_1000, model_gap, lower_zero | | not measured: the model is not built | | |
+
+The whole run is `signoff run signoff/dawnotch.toml`, which CI makes on every landing. Every unmet row and every part not built yet stands in `signoff/pending` with its reason.
 
 ## Getting started
 
