@@ -1,5 +1,4 @@
 # Bank loss at the LO
-import math
 import os
 import sys
 from pathlib import Path

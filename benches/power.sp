@@ -4,9 +4,12 @@ dawnotch supply power at a 1.2 GHz LO
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/dawnotch.sp
 
-* supply with the wiring resistance of a pad
+* supply through the resistance of a pad
+* The run skips the operating point (uic), which converges only through ngspice's transient
+* fallback. VDD starts charged, because a ramp would couple through the pMOS capacitors.
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 0.1
+.ic v(vdd)={vdd}
 
 * ports terminated, Lp of the network file at Q 20
 Rsource rfin 0 50
@@ -23,7 +26,7 @@ Xdut rfin rfout ckp ckn range en vdd 0 dawnotch
 .control
 set num_threads=1
 save i(Vsupply) v(vsupply)
-tran 2p 60n 0 4p
+tran 2p 60n 0 4p uic
 
 * average over 48 LO periods after start-up
 let supply_mw = -v(vsupply)*i(Vsupply)*1e3

@@ -4,7 +4,6 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
-from scipy.linalg import expm
 
 TANK_FACTOR = math.pi**2/4
 HARMONIC_SHUNT = 4.28
@@ -43,6 +42,15 @@ def load(path, band):
             raise NetworkError(f"{path}: {key} = {value!r} is not a positive number")
         values[key] = float(value)
     return values
+
+
+def stamp(matrix, i, j, value):
+    """Add a two-terminal element between nodes i and j (j None for ground)."""
+    matrix[i, i] += value
+    if j is not None:
+        matrix[j, j] += value
+        matrix[i, j] -= value
+        matrix[j, i] -= value
 
 
 def tank(values):
@@ -113,11 +121,7 @@ def s21_equivalent(values, f, rsw=None):
     y = np.zeros((4, 4), dtype=complex)
 
     def branch(i, j, admittance):
-        y[i, i] += admittance
-        if j is not None:
-            y[j, j] += admittance
-            y[i, j] -= admittance
-            y[j, i] -= admittance
+        stamp(y, i, j, admittance)
 
     branch(0, None, 1/R0 + s*cport)
     branch(3, None, 1/R0 + s*cport)
@@ -153,11 +157,7 @@ def s21_switched(values, freqs, rsw=None, overlap_s=0.0):
     drive = np.zeros(n)
 
     def cap(i, j, c):
-        cmat[i, i] += c
-        if j is not None:
-            cmat[j, j] += c
-            cmat[i, j] -= c
-            cmat[j, i] -= c
+        stamp(cmat, i, j, c)
 
     cap(0, None, cport)
     cap(3, None, cport)
@@ -184,10 +184,7 @@ def s21_switched(values, freqs, rsw=None, overlap_s=0.0):
         g = g0.copy()
         for k in on:
             for node, store in ((1, 4 + k), (2, 8 + k)):
-                g[node, node] += 1/rsw
-                g[store, store] += 1/rsw
-                g[node, store] -= 1/rsw
-                g[store, node] -= 1/rsw
+                stamp(g, node, store, 1/rsw)
         lam, vec = np.linalg.eig(-cinv @ g)
         steps.append((duration, lam, vec, np.linalg.inv(vec) @ b, vec, np.linalg.inv(vec)))
 

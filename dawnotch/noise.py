@@ -486,14 +486,10 @@ def prepare(folder, text):
     (folder / "deck.sp").write_text(text)
 
     # copy the kit start-up file without KLU, which breaks .noise
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise NoiseError("PDK_ROOT is not set")
-    kit_init = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit_init.is_file():
-        raise NoiseError(f"{kit_init} is missing")
-    init = [line for line in kit_init.read_text().splitlines() if not re.match(r"\s*option\s+klu\b", line, re.IGNORECASE)]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\nset num_threads=1\n")
+    try:
+        tb.write_spiceinit(folder, without_klu=True)
+    except tb.BenchError as error:
+        raise NoiseError(str(error)) from None
 
 
 def simulate(folder):

@@ -220,7 +220,12 @@ def deck(title, setup, tones, sign):
     lines += [
         "* EN tied high, RANGE to the supply for hi and to ground for lo",
         f"Xdut rfin rfout ckp ckn {RANGE_NODES[setup.range_name]} vdd vdd 0 dawnotch",
-        "Vdd vdd 0 {vdd}",
+        "* The run skips the operating point (uic), which can fail to converge with the latches, the",
+        "* self-biased buffer and the pMOS capacitors. VDD starts charged, because a ramp would couple",
+        "* through the pMOS capacitors and leave every storage node near VDD for microseconds.",
+        "Vsupply supply 0 {vdd}",
+        "Rsupply supply vdd 0.1",
+        ".ic v(vdd)={vdd}",
         f"Xclock ckp ckn 0 benchclock fclk={2 * setup.lo:.12g} amp={CLOCK_AMPLITUDE:g}",
         "",
     ]
@@ -250,7 +255,7 @@ def deck(title, setup, tones, sign):
         "set numdgt=12",
         "set norefvalue",
         "save v(rfout)",
-        f"tran {STEP:.6g} {STOP:.6g} {start:.12g} {STEP:.6g}",
+        f"tran {STEP:.6g} {STOP:.6g} {start:.12g} {STEP:.6g} uic",
         "linearize v(rfout)",
         f"wrdata {OUTPUT} v(rfout)",
         ".endc",
@@ -267,14 +272,21 @@ def write_run(run, text):
         (run.folder / stale).unlink(missing_ok=True)
     (run.folder / "deck.sp").write_text(text)
 
-    # copy the kit start-up file, which ngspice reads from the working folder
+    write_spiceinit(run.folder)
+
+
+def write_spiceinit(folder, without_klu=False):
+    """Copy the kit start-up file, which ngspice reads from the working folder, on one thread."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
     kit_init = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not kit_init.is_file():
         raise BenchError(f"{kit_init} is missing")
-    (run.folder / ".spiceinit").write_text(kit_init.read_text() + "\nset num_threads=1\n")
+    lines = kit_init.read_text().splitlines()
+    if without_klu:
+        lines = [line for line in lines if not re.match(r"\s*option\s+klu\b", line, re.IGNORECASE)]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\nset num_threads=1\n")
 
 
 def simulate(run):

@@ -123,11 +123,15 @@ def test_range_and_enable_pins(range_name, node):
 def test_clock_and_transient():
     text = tb.deck("clock", simple_setup(0.6e9), [Tone(0.6e9, -30)], 1)
     assert element(text, "Xclock") == ["Xclock", "ckp", "ckn", "0", "benchclock", "fclk=1200000000", "amp=0.6"]
-    step, stop, start, limit = (float(field) for field in element(text, "tran")[1:])
+    fields = element(text, "tran")
+    assert fields[-1] == "uic"
+    step, stop, start, limit = (float(field) for field in fields[1:-1])
     assert stop == pytest.approx(250e-9)
     assert stop - start == pytest.approx(52 / 0.6e9, rel=1e-9)
     assert step == limit == pytest.approx(5e-12)
     assert "set num_threads=1" in text and "save v(rfout)" in text
+    assert element(text, "Vsupply") == ["Vsupply", "supply", "0", "{vdd}"]
+    assert element(text, ".ic") == [".ic", "v(vdd)={vdd}"]
 
 
 # Includes

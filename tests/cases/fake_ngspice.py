@@ -18,7 +18,7 @@ def main():
     # read the deck
     tones = [(float(amplitude), float(frequency))
              for amplitude, frequency in re.findall(r"(?m)^Vtone\d+ \S+ \S+ dc 0 sin\(0 (\S+) (\S+) 0 0 90\)$", text)]
-    step, stop, start, _ = (float(field) for field in re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$", text).groups())
+    step, stop, start, _ = (float(field) for field in re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)(?: uic)?$", text).groups())
     output = re.search(r"(?m)^wrdata (\S+) v\(rfout\)$", text)[1]
 
     if mode == "fail":

@@ -10,4 +10,4 @@ The pMOS capacitors put about 1.2 nF from the storage nodes straight onto VDD. W
 
 ## Fix
 
-The power bench feeds VDD through 0.1 ohm, the resistance of a supply pad. The transistor testbench runs with the whole clock path in front of the banks, whose edges are slower, and did not need it.
+Every whole-filter bench feeds VDD through 0.1 ohm, the resistance of a supply pad, and starts with VDD already charged (doc/failures/operating-point.md).
