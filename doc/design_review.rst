@@ -29,7 +29,7 @@ The table keeps each failing case, its severity, the fix, and the test or run of
      - The harmonic loss of the 4-path bank was underestimated, and the switch resistance adds a charge-sharing loss with the node capacitance.
      - Blocks il_600, il_1000
      - The sizing solves the ideal-switch network exactly, with the node capacitance and the switch resistance.
-     - ``runs/il-attempt-1.md``. The one-bank block simulation at ss_hot is not made yet and stands in the pending list.
+     - ``runs/il-attempt-1.md``, and the one-bank block simulation at ss_hot in ``runs/bank-ss_hot.md`` (bank_loss bench: 1.56 dB across a 50 ohm line, 0.49 dB more for each pF at N).
    * - R4
      - The MIM limit of the kit (MIM.gR, 174,800 um2) allows about 28 pF per path, which leaves 9.9 dB at the LO.
      - Puts il_600, il_1000 and nf at risk
@@ -64,7 +64,7 @@ The table keeps each failing case, its severity, the fix, and the test or run of
      - The planned C_B cannot meet 6.5 dB at the LO within the MIM limit.
      - Blocks il_600, il_1000, nf
      - Fixed. Each path adds pMOS capacitors (gate on the storage node, channel on VDD) in parallel with its MIM units, for 153.7 pF. The nMOS capacitor of the suggested fix leaks ten times more through the gate, and that current would lift N1 by tens of millivolts at ff_hot.
-     - ``runs/il-attempt-1.md``, the filter bench.
+     - ``runs/il-attempt-1.md`` and the filter bench, whose loss at the LO is 3.8 to 5.4 dB over the corners.
    * - C2
      - The zero leaves the 40 to 80 MHz window over much of each range, and no row saw it.
      - Degrades the stated function

@@ -18,25 +18,28 @@ RANGE selects an LO of 0.4 to 0.8 GHz (low) or 0.8 to 1.2 GHz (high).
 
 ## Results
 
-Figures of the schematic (sg13_lv transistors with junction areas and estimated wire loads), from `signoff sim signoff/dawnotch.toml BENCH --corner CORNER` on the first commit, unless the row says otherwise. The core is not drawn yet, so no figure is from an extracted layout.
+Figures of the schematic (sg13_lv transistors with junction areas and estimated wire loads), from the signoff run of commit 37565e1 in a clean clone (`.ci/run`). The core is not drawn yet, so no figure is from an extracted layout.
 
-| Row | Limit | Figure | Corners run | Source |
-|---|---|---|---|---|
-| il_600, loss at a 0.6 GHz LO | 6.5 dB at most | 4.38 dB (tt), 4.02 dB (ss_hot) | tt, ss_hot | filter bench, schematic |
-| il_1000, loss at a 1.0 GHz LO | 6.5 dB at most | 4.93 dB (tt), 4.36 dB (ss_hot); the tb bench gives 4.80 dB (ss_cold) and 5.39 dB (ff_hot) | all four | filter and tb benches, schematic |
-| rejection at the deepest point, LO + 64.5 MHz | 22 dB at least | 21.5 dB (tt), 18.2 dB (ss_hot), unmet | tt, ss_hot | filter bench, schematic |
-| function, LO over LO + 60 MHz | 15 dB at least | 21.3 dB (tt, `make tb`), 15.97 dB (ss_cold), 22.44 dB (ff_hot) | tt, ss_cold, ff_hot | tb bench, schematic |
-| gain_drop, -5 dBm blocker at LO + 60 MHz | 1 dB at most | -0.80 dB (ss_cold), -0.01 dB (ff_hot); a negative drop is a gain rise | ss_cold, ff_hot | tb bench, schematic |
-| nf, at a 1.0 GHz LO | 8 dB at most | 2.78 dB, an estimate | tt | noise bench, .noise of the schematic folded by the equivalent network |
-| power, at a 1.2 GHz LO | 16 mW at most | 12.68 mW | tt | power bench, schematic |
-| startup | 20 ns at most | 2 to 4 ns | all four | phases bench, schematic |
-| phase_order | 0 | 0 of 16 power-up states fail | all four | phases bench, schematic |
-| phase_gap_mismatch, half supply | 0 ps at least | 10.9 ps least of 8 samples | tt | phases bench, schematic |
-| clkbuf_stability | 45 deg at least | 79 to 88 deg | all four | clkbuf_loop bench, schematic |
-| zero window over both ranges (own rows) | 40 to 80 MHz | +7.5 to +126.5 MHz, unmet | typical | zeros bench, equivalent network |
-| bw_600, bw_1000, model_gap, lower_zero | | not measured: the model is not built | | |
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| il_600, loss at a 0.6 GHz LO (dB) | 6.5 at most | 4.38 | 4.02 | 3.79 | 4.98 | filter |
+| il_1000, loss at a 1.0 GHz LO (dB) | 6.5 at most | 4.93 | 4.37 | 4.02 | 5.44 | filter |
+| rejection at LO + 64.5 MHz (dB) | 22 at least | 21.26 | 17.96 | 16.59 | 22.29 | filter, unmet |
+| function, LO over LO + 60 MHz (dB) | 15 at least | 21.23 | 17.93 | 16.56 | 22.30 | tb |
+| gain_drop, -5 dBm blocker at LO + 60 MHz (dB) | 1 at most | -0.01 | -0.02 | -0.01 | -0.01 | tb |
+| nf at a 1.0 GHz LO (dB), an estimate | 8 at most | 2.78 | | | | noise |
+| power at a 1.2 GHz LO (mW) | 16 at most | 12.69 | | | | power |
+| startup (ns) | 20 at most | 2 | 3 | 4 | 2 | phases |
+| phase_order, failing power-up states | 0 | 0 | 0 | 0 | 0 | phases |
+| gap at the switch threshold (ps) | 0 at least | 5.67 | 3.12 | 20.89 | 3.40 | phases |
+| phase_gap_mismatch, half supply, least of 8 samples (ps) | 0 at least | 10.91 | | | | phases |
+| clkbuf_stability (deg) | 45 at least | 79.2 | 86.1 | 87.9 | 79.4 | clkbuf_loop |
+| iip3, stretch (dBm) | 15 at least | 29.0 | | | | iip3 |
+| upper zero at the range ends, own rows (MHz from the LO) | 40 to 80 | +7.5 to +126.5 | | | | zeros, unmet |
 
-The whole run is `signoff run signoff/dawnotch.toml`, which CI makes on every landing. Every unmet row and every part not built yet stands in `signoff/pending` with its reason.
+A negative gain drop is a gain rise of the wanted tone under the blocker.
+The noise figure folds the path noise through the equivalent network, which shows 1.2 dB less loss than the transistors, so it reads low by about that much.
+bw_600, bw_1000, model_gap and lower_zero wait for the harmonic-transfer model. Every unmet row and every part not built yet stands in `signoff/pending` with its reason.
 
 ## Getting started
 
