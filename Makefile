@@ -6,16 +6,20 @@ TONES ?= 1.0e9:-30,1.06e9:-30
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: tb zeros sizing test
+.PHONY: tb zeros sizing test install-python
 
-tb:
+# Python packages of the benches, model and tests
+install-python:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+tb: install-python
 	$(PYTHON) -m dawnotch.tb --lo $(LO) --range $(RANGE) --tones "$(TONES)"
 
-zeros:
-	$(PYTHON) -m dawnotch.zeros --range $(RANGE)
+zeros: install-python
+	$(PYTHON) -m dawnotch.zeros --range $(RANGE) $(if $(BAND),--band $(BAND))
 
-sizing:
+sizing: install-python
 	$(PYTHON) -m dawnotch.sizing
 
-test:
+test: install-python
 	$(PYTHON) -m pytest -v tests

@@ -141,6 +141,8 @@ let startup = $settled*1e9
 echo "startup_ns = $&startup"
 
 * measure gaps, duty and edges over the last periods
+* A meas that finds no edge keeps the value it had, so each one starts from -1 and
+* every miss is counted; the gap figures are withheld if any edge is missing.
 setplot $ramped
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
 let v20 = 0.4*vh
@@ -151,44 +153,64 @@ let gap_most = -1
 let duty_least = 1
 let duty_most = 0
 let edge_most = 0
+let missed = 0
 foreach j 0 1 2
   let t0 = 18n + $j*period
   foreach k 1 2 3 4 5 6 7 8
+    let tfall = -1
+    let trise = -1
     meas tran tfall when v($gates[$k])=$&vh fall=1 from=$&t0 > /dev/null
     let t1 = tfall - margin
     meas tran trise when v($nexts[$k])=$&vh rise=1 from=$&t1 > /dev/null
+    let missed = missed + (tfall lt 0) + (trise lt 0)
     let gap = trise - tfall
     let gap_half = min(gap_half, gap)
     let gap_most = max(gap_most, gap)
+    let tfall = -1
+    let trise = -1
     meas tran tfall when v($gates[$k])=$threshold fall=1 from=$&t0 > /dev/null
     let t1 = tfall - margin
     meas tran trise when v($nexts[$k])=$threshold rise=1 from=$&t1 > /dev/null
+    let missed = missed + (tfall lt 0) + (trise lt 0)
     let gap = trise - tfall
     let gap_vt = min(gap_vt, gap)
+    let tup = -1
+    let tdown = -1
     meas tran tup when v($gates[$k])=$&vh rise=1 from=$&t0 > /dev/null
     meas tran tdown when v($gates[$k])=$&vh fall=1 from=$&tup > /dev/null
+    let missed = missed + (tup lt 0) + (tdown lt 0)
     let duty = (tdown - tup)/period
     let duty_least = min(duty_least, duty)
     let duty_most = max(duty_most, duty)
+    let tlow = -1
+    let thigh = -1
     meas tran tlow when v($gates[$k])=$&v20 rise=1 from=$&t0 > /dev/null
     meas tran thigh when v($gates[$k])=$&v80 rise=1 from=$&tlow > /dev/null
+    let missed = missed + (tlow lt 0) + (thigh lt 0)
     let edge_most = max(edge_most, thigh - tlow)
+    let tlow = -1
+    let thigh = -1
     meas tran thigh when v($gates[$k])=$&v80 fall=1 from=$&t0 > /dev/null
     meas tran tlow when v($gates[$k])=$&v20 fall=1 from=$&thigh > /dev/null
+    let missed = missed + (tlow lt 0) + (thigh lt 0)
     let edge_most = max(edge_most, tlow - thigh)
   end
 end
-let gap_ps = gap_half*1e12
-let gap_max_ps = gap_most*1e12
-let gap_vt_ps = gap_vt*1e12
-let duty_pct = duty_least*100
-let duty_max_pct = duty_most*100
-let edge_ps = edge_most*1e12
-echo "gap_ps = $&gap_ps"
-echo "gap_max_ps = $&gap_max_ps"
-echo "gap_vt_ps = $&gap_vt_ps"
-echo "duty_pct = $&duty_pct"
-echo "duty_max_pct = $&duty_max_pct"
-echo "edge_ps = $&edge_ps"
+if missed > 0
+  echo "error: $&missed edge measurements found no edge, so no gap, duty or edge figure is given"
+else
+  let gap_ps = gap_half*1e12
+  let gap_max_ps = gap_most*1e12
+  let gap_vt_ps = gap_vt*1e12
+  let duty_pct = duty_least*100
+  let duty_max_pct = duty_most*100
+  let edge_ps = edge_most*1e12
+  echo "gap_ps = $&gap_ps"
+  echo "gap_max_ps = $&gap_max_ps"
+  echo "gap_vt_ps = $&gap_vt_ps"
+  echo "duty_pct = $&duty_pct"
+  echo "duty_max_pct = $&duty_max_pct"
+  echo "edge_ps = $&edge_ps"
+end
 .endc
 .end

@@ -43,7 +43,8 @@ def run(root):
     plan, wanted, notch = plans(root)
 
     # run both ranges at once, two ngspice runs each
-    setups = {band: dataclasses.replace(setup, lo=lo, range_name=band, lp=tb.choose_lp(root, band, None))
+    setups = {band: dataclasses.replace(setup, lo=lo, range_name=band, lp=tb.choose_lp(root, band, None),
+                                        band=tb.choose_band(root, band, lo))
               for band, lo in LO_HZ.items()}
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {band: pool.submit(tb.measure, setups[band], Path(base)/band, plan[band], f"dawnotch filter {band}")

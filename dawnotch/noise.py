@@ -430,16 +430,17 @@ def core_deck(title, header, includes, on):
     return "\n".join(lines) + "\n"
 
 
-def coupling_deck(title, header, includes, lo=LO_BENCH):
+def coupling_deck(title, header, includes, lo=LO_BENCH, band=0):
     """Four copies of the coupling for its admittance matrix and a fifth behind noiseless ports for its noise."""
+    pins = " ".join(["vdd", *tb.band_nodes(band)])
     lines = [f"* {title}", *header, *(f".include {path}" for path in includes), ""]
-    lines += ["Vdd vdd 0 {vdd}", "", "* admittance copies, RANGE high, each driven at one port"]
+    lines += ["Vdd vdd 0 {vdd}", "", f"* admittance copies, RANGE high, BAND code {band}, each driven at one port"]
     for column in range(len(PORTS)):
         nodes = " ".join(f"c{column}{row}" for row in range(len(PORTS)))
-        lines += [f"Xc{column} {nodes} vdd vdd 0 coupling"]
+        lines += [f"Xc{column} {nodes} {pins} vdd 0 coupling"]
         lines += [f"V{column}{row} c{column}{row} 0 dc 0 ac {1 if row == column else 0}" for row in range(len(PORTS))]
     lines += ["", "* noise copy, RANGE high"]
-    lines += [f"Xcn {' '.join(f'q{row}' for row in range(len(PORTS)))} vdd vdd 0 coupling"]
+    lines += [f"Xcn {' '.join(f'q{row}' for row in range(len(PORTS)))} {pins} vdd 0 coupling"]
     for row in range(len(PORTS)):
         lines += [f"Vq{row} s{row} 0 dc 0 ac {1 if row == 1 else 0}", f"Rq{row} s{row} q{row} {PORT_OHM:g} noisy=0"]
     lines += ["Vref pref 0 dc 0 ac 1", f"Rport pref ref {PORT_OHM:g} noisy=0", f"Rref ref 0 {REFERENCE_OHM:g}", ""]
@@ -584,6 +585,7 @@ class Setup:
     includes: tuple
     temperature: float
     network_path: Path
+    band: int = 0
 
 
 def needed_includes(root, netlist=None):
@@ -623,6 +625,7 @@ def signoff_setup(root, network_path):
         includes=needed_includes(root, environment["SIGNOFF_NETLIST"]),
         temperature=temperature,
         network_path=Path(network_path),
+        band=choose_band(root),
     )
     return setup, Path(environment["SIGNOFF_DIR"]).resolve()
 
@@ -632,7 +635,15 @@ def typical_setup(root, network_path):
         header = tb.typical_header()
     except tb.BenchError as error:
         raise NoiseError(str(error)) from None
-    return Setup(header=header, includes=needed_includes(root), temperature=27.0, network_path=Path(network_path))
+    return Setup(header=header, includes=needed_includes(root), temperature=27.0, network_path=Path(network_path),
+                 band=choose_band(root))
+
+
+def choose_band(root):
+    try:
+        return tb.choose_band(root, BAND, LO_BENCH)
+    except tb.BenchError as error:
+        raise NoiseError(str(error)) from None
 
 
 def load_values(path):
@@ -651,7 +662,8 @@ def bench(setup, base):
     for name, on in names.items():
         title = "dawnotch noise, core with every path off" if on is None else f"dawnotch noise, core with path {on} held on"
         decks[base / name] = core_deck(title, setup.header, setup.includes, on)
-    decks[base / "coupling"] = coupling_deck("dawnotch noise, coupling at the LO", setup.header, setup.includes)
+    decks[base / "coupling"] = coupling_deck("dawnotch noise, coupling at the LO", setup.header, setup.includes,
+                                             band=setup.band)
     logs = run_decks(decks)
 
     # check temperature and operating points

@@ -21,6 +21,7 @@ CLOCK_AMPLITUDE = 0.6
 LP_Q = 20
 PARALLEL = 4
 RANGE_NODES = {"hi": "vdd", "lo": "0"}
+BAND_BITS = 4
 KIT = "ihp-sg13g2"
 OUTPUT = "rfout.txt"
 
@@ -74,6 +75,9 @@ class Setup:
     lp: float
     header: tuple
     includes: tuple
+    band: int = 0
+    step: float = STEP
+    stop: float = STOP
 
 
 @dataclass(frozen=True)
@@ -147,6 +151,18 @@ def choose_lp(root, range_name, override):
     return read_lp(Path(root) / "design" / "network.toml", range_name)
 
 
+def choose_band(root, range_name, lo):
+    """BAND code whose sub-band holds the LO, from design/bands.toml."""
+    from dawnotch import bands
+
+    try:
+        code = bands.code_for(range_name, lo, Path(root) / "design" / "bands.toml")
+    except bands.BandError as error:
+        raise BenchError(str(error)) from None
+    progress(f"range {range_name}, LO {lo / 1e9:.3f} GHz: BAND code {code}")
+    return code
+
+
 def series_resistance(lp, lo):
     return 2 * math.pi * lo * lp / LP_Q
 
@@ -213,13 +229,25 @@ def typical_header(vdd=1.2, temp=27):
 
 # Deck
 
+def band_nodes(code):
+    """Supply or ground for BAND0 to BAND3, least significant bit first."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2**BAND_BITS:
+        raise BenchError(f"BAND code {code!r} is not a whole number from 0 to {2**BAND_BITS - 1}")
+    return ["vdd" if code >> bit & 1 else "0" for bit in range(BAND_BITS)]
+
+
+def dut_pins(setup):
+    """RANGE and BAND nodes of the filter for one setup."""
+    return " ".join([RANGE_NODES[setup.range_name], *band_nodes(setup.band)])
+
+
 def deck(title, setup, tones, sign):
     lines = [f"* {title}", *setup.header, *(f".include {path}" for path in setup.includes), ""]
 
     # filter under test
     lines += [
-        "* EN tied high, RANGE to the supply for hi and to ground for lo",
-        f"Xdut rfin rfout ckp ckn {RANGE_NODES[setup.range_name]} vdd vdd 0 dawnotch",
+        f"* EN tied high, RANGE to the supply for hi and to ground for lo, BAND code {setup.band}",
+        f"Xdut rfin rfout ckp ckn {dut_pins(setup)} vdd vdd 0 dawnotch",
         "* The run skips the operating point (uic), which can fail to converge with the latches, the",
         "* self-biased buffer and the pMOS capacitors. VDD starts charged, because a ramp would couple",
         "* through the pMOS capacitors and leave every storage node near VDD for microseconds.",
@@ -246,7 +274,7 @@ def deck(title, setup, tones, sign):
     ]
 
     # transient and record
-    start = STOP - (tonefit.PERIODS + MARGIN_PERIODS) / setup.lo
+    start = setup.stop - (tonefit.PERIODS + MARGIN_PERIODS) / setup.lo
     lines += [
         ".control",
         "set num_threads=1",
@@ -255,7 +283,7 @@ def deck(title, setup, tones, sign):
         "set numdgt=12",
         "set norefvalue",
         "save v(rfout)",
-        f"tran {STEP:.6g} {STOP:.6g} {start:.12g} {STEP:.6g} uic",
+        f"tran {setup.step:.6g} {setup.stop:.6g} {start:.12g} {setup.step:.6g} uic",
         "linearize v(rfout)",
         f"wrdata {OUTPUT} v(rfout)",
         ".endc",
@@ -305,7 +333,7 @@ def simulate(run):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def check_run(folder, code, stop=STOP):
+def check_run(folder, code, stop=STOP, step=STEP):
     folder = Path(folder)
     log = folder / "run.log"
     if not log.is_file():
@@ -322,12 +350,12 @@ def check_run(folder, code, stop=STOP):
     except tonefit.FitError as error:
         raise BenchError(str(error)) from None
     # linearize lays its grid from the start time, so the last point may fall short by a step
-    if time[-1] < stop - 2 * STEP:
+    if time[-1] < stop - 2 * step:
         raise BenchError(f"{folder / OUTPUT} ends at {time[-1]:.6g} s, before the stop time {stop:.6g} s")
     return time, value
 
 
-def run_all(runs, decks):
+def run_all(runs, decks, stop=STOP, step=STEP):
     for run in runs:
         write_run(run, decks[run.name])
 
@@ -345,7 +373,7 @@ def run_all(runs, decks):
     for run, (code, seconds) in zip(runs, outcomes):
         cpu[run.name] = seconds
         try:
-            records[run.name] = check_run(run.folder, code)
+            records[run.name] = check_run(run.folder, code, stop, step)
         except BenchError as error:
             failures.append(str(error))
     if failures:
@@ -358,9 +386,9 @@ def measure(setup, base, plan, title):
 
     plan maps a measurement name to (source tones, fitted frequencies)."""
     base = Path(base)
-    start = STOP - (tonefit.PERIODS + MARGIN_PERIODS) / setup.lo
+    start = setup.stop - (tonefit.PERIODS + MARGIN_PERIODS) / setup.lo
     if start <= 0:
-        raise BenchError(f"{tonefit.PERIODS} periods of a {setup.lo:.4g} Hz LO do not fit in {STOP:.3g} s")
+        raise BenchError(f"{tonefit.PERIODS} periods of a {setup.lo:.4g} Hz LO do not fit in {setup.stop:.3g} s")
     for measurement, (_, frequencies) in plan.items():
         try:
             tonefit.check_plan(frequencies, setup.lo)
@@ -374,7 +402,7 @@ def measure(setup, base, plan, title):
             runs.append(run)
             decks[run.name] = deck(f"{title}, {run.name.replace('_', ' ')}", setup, tones, sign)
 
-    records, cpu = run_all(runs, decks)
+    records, cpu = run_all(runs, decks, setup.stop, setup.step)
     write_cpu_log(base / "cpu.log", cpu)
 
     fits = {}
@@ -478,6 +506,7 @@ def signoff_setup(root, lp_override):
         lp=choose_lp(root, "hi", lp_override),
         header=(f".include {environment['SIGNOFF_HEADER']}",),
         includes=(environment["SIGNOFF_NETLIST"], *spice_files, stimulus),
+        band=choose_band(root, "hi", LO_BENCH),
     )
     return setup, environment["SIGNOFF_DIR"]
 
@@ -489,15 +518,18 @@ def stimulus_file(root):
     return path
 
 
-def tones_mode(root, lo, range_name, tones, lp_override):
+def tones_mode(root, lo, range_name, tones, lp_override, step=STEP, stop=STOP):
     setup = Setup(
         lo=lo,
         range_name=range_name,
         lp=choose_lp(root, range_name, lp_override),
         header=typical_header(),
         includes=(*project_includes(Path(root) / "spice"), stimulus_file(root)),
+        band=choose_band(root, range_name, lo),
+        step=step,
+        stop=stop,
     )
-    base = Path(root) / "build" / "tb" / f"{range_name}_{lo / 1e6:.0f}mhz"
+    base = Path(root) / "build" / "tb" / f"{range_name}_{lo / 1e6:.0f}mhz_{step * 1e12:g}ps_{stop * 1e9:g}ns"
     fits, cpu = measure(setup, base, {"tones": (tones, [tone.frequency for tone in tones])}, "dawnotch tb")
 
     fit = fits["tones"]
@@ -517,6 +549,8 @@ def main(argv=None):
     parser.add_argument("--range", dest="range_name", choices=sorted(RANGE_NODES))
     parser.add_argument("--tones", help="frequency:dBm pairs separated by commas (available source power)")
     parser.add_argument("--lp", type=float, help="Lp in henries, in place of design/network.toml")
+    parser.add_argument("--step", type=float, default=STEP, help="transient step limit in s (default %(default)g)")
+    parser.add_argument("--stop", type=float, default=STOP, help="transient stop time in s (default %(default)g)")
     parser.add_argument("--root", default=".", help="project folder (default: the working folder)")
     arguments = parser.parse_args(argv)
     root = Path(arguments.root).resolve()
@@ -537,7 +571,10 @@ def main(argv=None):
                 raise BenchError("give --bench, or all of --lo, --range and --tones")
             if not (math.isfinite(arguments.lo) and arguments.lo > 0):
                 raise BenchError(f"--lo must be a positive frequency, got {arguments.lo!r}")
-            tones_mode(root, arguments.lo, arguments.range_name, parse_tones(arguments.tones), arguments.lp)
+            if not (0 < arguments.step <= 20e-12 and 0 < arguments.stop <= 1e-6):
+                raise BenchError(f"--step {arguments.step!r} or --stop {arguments.stop!r} is out of range")
+            tones_mode(root, arguments.lo, arguments.range_name, parse_tones(arguments.tones), arguments.lp,
+                       arguments.step, arguments.stop)
     except (BenchError, tonefit.FitError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1

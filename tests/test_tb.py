@@ -54,6 +54,7 @@ def project(tmp_path):
     (root / "spice" / "notes.sp").write_text("* no subcircuit here\n")
     (root / "benches" / "stimulus.sp").write_text("* stimulus\n.subckt benchclock CKP CKN VSS fclk=2e9 amp=0.6\n.ends\n")
     shutil.copy(CASES / "tb_network_range.toml", root / "design" / "network.toml")
+    shutil.copy(CASES / "bands_good.toml", root / "design" / "bands.toml")
     return root
 
 
@@ -116,7 +117,8 @@ def test_lp_resistor_gives_q_of_20(lo):
 @pytest.mark.parametrize("range_name, node", [("hi", "vdd"), ("lo", "0")])
 def test_range_and_enable_pins(range_name, node):
     text = tb.deck("pins", simple_setup(range_name=range_name), [Tone(1.0e9, -30)], 1)
-    assert element(text, "Xdut") == ["Xdut", "rfin", "rfout", "ckp", "ckn", node, "vdd", "vdd", "0", "dawnotch"]
+    assert element(text, "Xdut") == ["Xdut", "rfin", "rfout", "ckp", "ckn", node, "0", "0", "0", "0", "vdd", "vdd", "0",
+                                     "dawnotch"]
     assert element(text, "Rload") == ["Rload", "rfout", "0", "50"]
 
 
@@ -323,8 +325,8 @@ def test_own_mode_prints_each_tone(project, fake, capsys):
     assert tb.main(["--lo", "1.0e9", "--range", "hi", "--tones", "1.0e9:-30,1.06e9:-30", "--root", str(project)]) == 0
     out = capsys.readouterr().out
     assert re.search(r"tone +1000\.000 MHz: source +-30\.00 dBm, S21 +-1\.938 dB at +-30\.00 deg, output +-31\.938 dBm", out)
-    assert (project / "build" / "tb" / "hi_1000mhz" / "tones_minus" / "deck.sp").is_file()
-    assert (project / "build" / "tb" / "hi_1000mhz" / "tones_plus" / ".spiceinit").read_text().startswith("* kit start-up")
+    assert (project / "build" / "tb" / "hi_1000mhz_5ps_250ns" / "tones_minus" / "deck.sp").is_file()
+    assert (project / "build" / "tb" / "hi_1000mhz_5ps_250ns" / "tones_plus" / ".spiceinit").read_text().startswith("* kit start-up")
 
 
 def test_own_mode_refuses_close_tones(project, fake, capsys):
