@@ -3,10 +3,11 @@ PYTHON ?= python3
 LO ?= 1.0e9
 RANGE ?= hi
 TONES ?= 1.0e9:-30,1.06e9:-30
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: tb zeros sizing test install-python
+.PHONY: tb zeros sizing bands test install-python layout core-netlist extract
 
 # Python packages of the benches, model and tests
 install-python:
@@ -21,5 +22,21 @@ zeros: install-python
 sizing: install-python
 	$(PYTHON) -m dawnotch.sizing
 
+bands: install-python
+	$(PYTHON) -m dawnotch.bands
+
 test: install-python
 	$(PYTHON) -m pytest -v tests
+
+# Drawn core: Magic script, then signoff's extraction with the parallel fingers merged
+layout:
+	rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	test -s build/layout/core.gds
+
+core-netlist: layout install-python
+	signoff extract layout/extract.toml core
+	$(PYTHON) -m dawnotch.extracted build/extracted/core.spice build/layout/core_merged.spice
+
+extract: core-netlist
+	signoff sim signoff/core.toml core_loss --corner tt

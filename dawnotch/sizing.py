@@ -27,10 +27,11 @@ NOTCH_HZ = np.arange(NOTCH_WINDOW_HZ[0], NOTCH_WINDOW_HZ[1] + 1e6, 2e6)
 OFFSETS_HZ = np.concatenate([PASSBAND_HZ, NOTCH_HZ])
 AT_LO = int(np.argmin(np.abs(PASSBAND_HZ)))
 
-# parasitics at N1 and N2: wiring, the drains of four switches, and the off range sections
-WIRING_F = 0.25e-12
+# parasitics at N1 and N2: the core's wiring (extracted), the drains of four switches, and the
+# section switches of the coupling (AC runs of the coupling block at tt)
+WIRING_F = 0.3e-12
 DRAIN_F_PER_UM = 0.64e-15
-RANGE_SWITCH_F = 0.3e-12
+SECTION_F = {"hi": 0.65e-12, "lo": 0.6e-12}
 PORT_F = 0.2e-12
 
 
@@ -70,7 +71,7 @@ def load_corners(path):
 
 
 def node_capacitance(width_um, band):
-    return WIRING_F + 4*width_um*DRAIN_F_PER_UM + (RANGE_SWITCH_F if band == "hi" else 0.0)
+    return WIRING_F + 4*width_um*DRAIN_F_PER_UM + SECTION_F[band]
 
 
 def figures(values, corner, width_um):
@@ -120,21 +121,21 @@ def evaluate(x, corners, width_um):
     return result
 
 
-def misses(m, channel):
+def misses(m, channel, loss_max_db=LOSS_MAX_DB):
     """Penalty of one range at one corner: loss, bandwidth and, if held, the channel rule."""
-    penalty = 3*max(0.0, m["il_db"] - LOSS_MAX_DB)
+    penalty = 3*max(0.0, m["il_db"] - loss_max_db)
     penalty += 2*max(0.0, BW_MIN_MHZ - m["bw_mhz"]) + 2*max(0.0, m["bw_mhz"] - BW_MAX_MHZ)
     if channel:
-        penalty += 3*max(0.0, m["channel_db"] - (LOSS_MAX_DB + 0.3))
+        penalty += 3*max(0.0, m["channel_db"] - (loss_max_db + 0.3))
         penalty += 3*max(0.0, m["band_low_mhz"] + CHANNEL_HZ/1e6) + 3*max(0.0, CHANNEL_HZ/1e6 - m["band_high_mhz"])
     return penalty
 
 
-def cost(x, corners, width_um, channel):
+def cost(x, corners, width_um, channel, loss_max_db=LOSS_MAX_DB):
     result = evaluate(x, corners, width_um)
     penalty = 0.0
     for band, part in result.items():
-        penalty += sum(misses(m, channel) for m in part["corners"].values())
+        penalty += sum(misses(m, channel, loss_max_db) for m in part["corners"].values())
         low, high = ZERO_WINDOW_MHZ
         zero = min(part["zero_mhz"], 1e3)
         penalty += max(0.0, low - zero) + max(0.0, zero - high)
@@ -168,6 +169,7 @@ def main(argv=None):
     parser.add_argument("--switch-width-um", type=float, default=350.0)
     parser.add_argument("--corners", default="design/switch.toml", help="switch resistance and gap of each corner")
     parser.add_argument("--no-channel", action="store_true", help="drop the channel rule from the search")
+    parser.add_argument("--loss-max-db", type=float, default=LOSS_MAX_DB, help="loss at the LO that the search holds")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--generations", type=int, default=40)
     parser.add_argument("--workers", type=int, default=1)
@@ -192,7 +194,7 @@ def main(argv=None):
         hi, lo = network.load(args.start, "hi"), network.load(args.start, "lo")
         start = [hi["cb_f"]*1e12, math.log10(hi["lp_h"]*1e9), hi["cc1_f"]*1e12, hi["cc2_f"]*1e12, hi["cc_f"]*1e12,
                  lo["cc1_f"]*1e12, lo["cc2_f"]*1e12, lo["cc_f"]*1e12]
-    found = differential_evolution(cost, bounds, args=(corners, width, not args.no_channel), seed=args.seed,
+    found = differential_evolution(cost, bounds, args=(corners, width, not args.no_channel, args.loss_max_db), seed=args.seed,
                                    maxiter=args.generations, popsize=10, tol=1e-8, polish=False, x0=start,
                                    workers=args.workers, updating="deferred" if args.workers > 1 else "immediate")
 

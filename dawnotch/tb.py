@@ -15,7 +15,7 @@ from pathlib import Path
 
 from dawnotch import tonefit
 
-STOP = 250e-9
+STOP = 200e-9
 MARGIN_PERIODS = 2
 CLOCK_AMPLITUDE = 0.6
 LP_Q = 20
@@ -25,10 +25,12 @@ BAND_BITS = 4
 KIT = "ihp-sg13g2"
 OUTPUT = "rfout.txt"
 
-# The switch gates have edges of 40 ps or less (20-80 %), so a 5 ps limit puts 8 or more steps
-# on each edge and the step control refines further where it must. A 2 ps limit took 1.7 times
-# the CPU with the clock path and core in place and moved the fitted gains by under 0.01 dB.
+# A 5 ps step limit with a truncation error factor of 14 and a relative tolerance of 1e-3, stopping
+# at 200 ns, fitted the gains at the LO and at LO + 60 MHz within 0.005 dB of a run at 2 ps, 250 ns
+# and the configuration's tolerances, in 0.42 times its CPU (runs/cpu-time.md).
 STEP = 5e-12
+TRTOL = 14.0
+RELTOL = 1e-3
 
 # Bench tones
 LO_BENCH = 1.0e9
@@ -78,6 +80,8 @@ class Setup:
     band: int = 0
     step: float = STEP
     stop: float = STOP
+    trtol: float = TRTOL
+    reltol: float = RELTOL
 
 
 @dataclass(frozen=True)
@@ -255,6 +259,7 @@ def deck(title, setup, tones, sign):
         "Rsupply supply vdd 0.1",
         ".ic v(vdd)={vdd}",
         f"Xclock ckp ckn 0 benchclock fclk={2 * setup.lo:.12g} amp={CLOCK_AMPLITUDE:g}",
+        f".option trtol={setup.trtol:g} reltol={setup.reltol:g}",
         "",
     ]
 
@@ -518,7 +523,7 @@ def stimulus_file(root):
     return path
 
 
-def tones_mode(root, lo, range_name, tones, lp_override, step=STEP, stop=STOP):
+def tones_mode(root, lo, range_name, tones, lp_override, step=STEP, stop=STOP, trtol=TRTOL, reltol=RELTOL):
     setup = Setup(
         lo=lo,
         range_name=range_name,
@@ -528,8 +533,11 @@ def tones_mode(root, lo, range_name, tones, lp_override, step=STEP, stop=STOP):
         band=choose_band(root, range_name, lo),
         step=step,
         stop=stop,
+        trtol=trtol,
+        reltol=reltol,
     )
-    base = Path(root) / "build" / "tb" / f"{range_name}_{lo / 1e6:.0f}mhz_{step * 1e12:g}ps_{stop * 1e9:g}ns"
+    base = Path(root) / "build" / "tb" / (f"{range_name}_{lo / 1e6:.0f}mhz_{step * 1e12:g}ps_{stop * 1e9:g}ns_"
+                                          f"trtol{trtol:g}_reltol{reltol:g}")
     fits, cpu = measure(setup, base, {"tones": (tones, [tone.frequency for tone in tones])}, "dawnotch tb")
 
     fit = fits["tones"]
@@ -551,6 +559,8 @@ def main(argv=None):
     parser.add_argument("--lp", type=float, help="Lp in henries, in place of design/network.toml")
     parser.add_argument("--step", type=float, default=STEP, help="transient step limit in s (default %(default)g)")
     parser.add_argument("--stop", type=float, default=STOP, help="transient stop time in s (default %(default)g)")
+    parser.add_argument("--trtol", type=float, default=TRTOL, help="truncation error factor (default %(default)g)")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="relative tolerance (default %(default)g)")
     parser.add_argument("--root", default=".", help="project folder (default: the working folder)")
     arguments = parser.parse_args(argv)
     root = Path(arguments.root).resolve()
@@ -571,10 +581,11 @@ def main(argv=None):
                 raise BenchError("give --bench, or all of --lo, --range and --tones")
             if not (math.isfinite(arguments.lo) and arguments.lo > 0):
                 raise BenchError(f"--lo must be a positive frequency, got {arguments.lo!r}")
-            if not (0 < arguments.step <= 20e-12 and 0 < arguments.stop <= 1e-6):
-                raise BenchError(f"--step {arguments.step!r} or --stop {arguments.stop!r} is out of range")
+            if not (0 < arguments.step <= 20e-12 and 0 < arguments.stop <= 1e-6 and 1 <= arguments.trtol <= 100
+                    and 1e-6 <= arguments.reltol <= 1e-2):
+                raise BenchError("--step, --stop, --trtol or --reltol is out of range")
             tones_mode(root, arguments.lo, arguments.range_name, parse_tones(arguments.tones), arguments.lp,
-                       arguments.step, arguments.stop)
+                       arguments.step, arguments.stop, arguments.trtol, arguments.reltol)
     except (BenchError, tonefit.FitError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1

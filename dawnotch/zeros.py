@@ -97,11 +97,12 @@ class Run:
     folder: Path
 
 
-def bank_deck(header, netlist):
+def bank_deck(header, netlist, bank_file=None):
     return "\n".join([
         "* zeros bench: C_B and the node capacitance of one bank",
         f".include {header}",
         f".include {netlist}",
+        *([f".include {bank_file}"] if bank_file else []),
         "Vsupply vdd 0 {vdd}",
         "",
         "* Every switch is off. One copy is driven at its storage node B0 and the other at N.",
@@ -279,9 +280,17 @@ def environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not found[name].is_file():
             raise ZerosError(f"{name} names {found[name]}, which is missing")
-    missing = {"bank", "coupling"} - tb.netlist_names(found["SIGNOFF_NETLIST"])
-    if missing:
-        raise ZerosError(f"the netlist lacks {', '.join(sorted(missing))}; list it in the bench's cell")
+    names = tb.netlist_names(found["SIGNOFF_NETLIST"])
+    if "coupling" not in names:
+        raise ZerosError("the netlist lacks coupling; list it in the bench's cell")
+
+    # A drawn core is flat, so the bank comes from its schematic, which LVS holds to the layout.
+    found["bank"] = None
+    if "bank" not in names:
+        found["bank"] = (Path(__file__).resolve().parent.parent/"spice"/"bank.sp")
+        if not found["bank"].is_file():
+            raise ZerosError(f"the netlist lacks bank and {found['bank']} is missing")
+        progress(f"bank from {found['bank']}, since the netlist has none")
     return found
 
 
@@ -296,7 +305,7 @@ def bench(network_path, bands_path):
     # simulate the bank, then every coupling setting
     cpu = {}
     progress("bank run started")
-    text, cpu["bank"] = simulate(base/"bank", bank_deck(header, netlist))
+    text, cpu["bank"] = simulate(base/"bank", bank_deck(header, netlist, env["bank"]))
     bank = parse_bank(text, f"{base/'bank'/'run.log'}")
     progress(f"bank run done in {cpu['bank']:.1f} CPU s: C_B {bank['cb']*1e12:.2f} pF, "
              f"node {bank['cnode']*1e12:.3f} pF")

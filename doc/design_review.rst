@@ -68,10 +68,35 @@ The table keeps each failing case, its severity, the fix, and the test or run of
    * - C2
      - The zero leaves the 40 to 80 MHz window over much of each range, and no row saw it.
      - Degrades the stated function
-     - Still open. The zeros bench finds the upper zero at +7.5 MHz (0.4 GHz) to +126.5 MHz (0.8 GHz) in the low range and +32.6 to +118.0 MHz in the high range. Sub-bands with their own coupling sections, chosen by a band code beside RANGE, are the planned fix.
-     - Rows zero_window_low and zero_window_high (listed in signoff/pending).
+     - Sub-bands: BAND0 to BAND3 switch binary sections of Cc1 and Cc2 on the port side, 16 codes a range, designed by ``python3 -m dawnotch.bands``. The high range holds the window at every corner. In the low range the MIM corners alone spread the zero by a factor of about 2.2 at a 0.4 GHz LO, wider than the window, so no code can hold it there without trimming.
+     - The zeros bench at every corner and every sub-band edge (rows zero_window_low and zero_window_high, listed in signoff/pending with their figures).
    * - C3
      - The loss and bandwidth rows can pass while the upper half of the channel at the LO is lost.
      - Degrades the stated function
-     - Still open. The sizing puts the upper 3-dB edge 2 MHz above the LO in both ranges, so LO + 5 MHz lies outside the 3-dB band. The model bench must hold LO - 5 MHz to LO + 5 MHz inside the 3-dB band with at most 6.5 dB of loss.
-     - Comes with the model bench (listed in signoff/pending).
+     - Still open. Searches that held the channel rule never put the upper 3-dB edge above LO + 4.5 MHz, even at 25 MHz of bandwidth, because every capacitance at N1 and N2 pulls the even mode below the LO and only an Lp small enough to lose the upper zero lifts it. The design keeps the zero and the locked rows.
+     - ``runs/rejection-attempt-3.md``. The channel rows come with the model bench (listed in signoff/pending).
+   * - R10
+     - The power row cannot buy the switch width that the slow corners need at 0.052 mW per um of drive.
+     - Blocks rejection at every corner
+     - The drive chain is redesigned toward 1.3 times the gate-charging floor, and the switches grow to 350 um. C_B, Lp and the coupling are searched again at each corner's switch resistance and gap, with a smaller C_B among the candidates.
+     - ``runs/rejection-attempt-3.md`` (the width trade), the filter bench at every corner and the power bench.
+   * - R11
+     - 36 whole-circuit transients took 182 CPU minutes, against 200 CPU minutes for all of CI.
+     - Blocks CI on a 2-core machine
+     - Each whole-circuit transient is held to 3 CPU minutes by its stop time and truncation error factor, checked against a 2 ps reference run.
+     - ``runs/cpu-time.md``.
+   * - R12
+     - Extraction is capacitance only, so wiring resistance in series with a switch is not simulated.
+     - Blocks the source of il, rejection and iip3
+     - The models configuration gives the drawn core its layout key, so the whole-filter benches simulate it extracted. The layout script prints the wiring resistance of each switch path from sheet resistance and squares.
+     - ``signoff/dawnotch.toml`` (core with its layout and extracted netlist) and the report of ``make layout``.
+   * - R13
+     - The zeros bench and the model took C_B and the coupling from nominal values, so the corners were invisible to the zero window.
+     - Margin on the zero window and bandwidth rows
+     - The zeros bench takes C_B (small-signal at a storage node, pMOS included) and the coupling of every RANGE and BAND setting from short simulations at each corner.
+     - The zeros bench at every corner and every sub-band edge. The model's part comes with the harmonic-transfer model.
+   * - R14
+     - A quarter-value slip in one MIM line would move C_B by 16 % at most.
+     - Fault coverage
+     - The C_B fault writes the whole of C_B at a quarter. C_B is now pMOS capacitors alone, so the fault is one line a path.
+     - Comes with the model bench and bw_1000 (listed in signoff/pending).

@@ -10,11 +10,11 @@ set pmos_width 72.0
 set pmos_fingers 8
 set inverter_length 0.13
 set mim_side 75.0
-set mim_per_node 2
-set pcap_width 560.0
+set mim_per_node 0
+set pcap_width 417.0
 set pcap_length 5.0
 set pcap_fingers 6
-set pcap_per_node 4
+set pcap_per_node 6
 set resistor_width 0.5
 set resistor_length 3.7
 

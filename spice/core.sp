@@ -21,22 +21,6 @@ XMp22 S2_2 G2 VDD VDD sg13_lv_pmos w=72u l=0.13u ng=16 as=15.03p ad=13.68p ps=87
 XMn23 S2_3 G3 VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMp23 S2_3 G3 VDD VDD sg13_lv_pmos w=72u l=0.13u ng=16 as=15.03p ad=13.68p ps=87.68u pd=78.08u
 
-* gate routes to both banks (wire estimate)
-Cwg0 G0 VSS 30f
-Cwg1 G1 VSS 30f
-Cwg2 G2 VSS 30f
-Cwg3 G3 VSS 30f
-
-* switch gate routes (wire estimate)
-Cws10 S1_0 VSS 10f
-Cws11 S1_1 VSS 10f
-Cws12 S1_2 VSS 10f
-Cws13 S1_3 VSS 10f
-Cws20 S2_0 VSS 10f
-Cws21 S2_1 VSS 10f
-Cws22 S2_2 VSS 10f
-Cws23 S2_3 VSS 10f
-
 * banks
 Xbank1 N1 S1_0 S1_1 S1_2 S1_3 VDD VSS bank
 Xbank2 N2 S2_0 S2_1 S2_2 S2_3 VDD VSS bank

@@ -128,7 +128,7 @@ def test_clock_and_transient():
     fields = element(text, "tran")
     assert fields[-1] == "uic"
     step, stop, start, limit = (float(field) for field in fields[1:-1])
-    assert stop == pytest.approx(250e-9)
+    assert stop == pytest.approx(200e-9)
     assert stop - start == pytest.approx(52 / 0.6e9, rel=1e-9)
     assert step == limit == pytest.approx(5e-12)
     assert "set num_threads=1" in text and "save v(rfout)" in text
@@ -237,7 +237,7 @@ def write_result(folder, log="ngspice done\n", stop=250e-9, rows=True):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log").write_text(log)
     if rows:
-        time = np.arange(198e-9, stop + 1e-15, 5e-12)
+        time = np.arange(stop - 2e-9, stop + 1e-15, 5e-12)
         np.savetxt(folder / "rfout.txt", np.column_stack([time, np.cos(2 * np.pi * 1e9 * time)]), fmt="%.12e")
     return folder
 
@@ -250,10 +250,10 @@ def test_good_run_is_read(tmp_path):
 @pytest.mark.parametrize("log, code, rows, stop, message", [
     ("", 1, True, 250e-9, "exited with code 1"),
     ("doAnalyses: TRAN:  Timestep too small\n", 0, True, 250e-9, "Timestep too small"),
-    ("Error: no such vector v(rfout)\n", 0, True, 250e-9, "no such vector"),
-    ("simulation(s) aborted\n", 0, True, 250e-9, "aborted"),
-    ("", 0, False, 250e-9, "no such file"),
-    ("", 0, True, 240e-9, "before the stop time"),
+    ("Error: no such vector v(rfout)\n", 0, True, 200e-9, "no such vector"),
+    ("simulation(s) aborted\n", 0, True, 200e-9, "aborted"),
+    ("", 0, False, 200e-9, "no such file"),
+    ("", 0, True, 190e-9, "before the stop time"),
 ])
 def test_failed_run_fails(tmp_path, log, code, rows, stop, message):
     folder = write_result(tmp_path / "run", log, stop, rows)
@@ -325,8 +325,8 @@ def test_own_mode_prints_each_tone(project, fake, capsys):
     assert tb.main(["--lo", "1.0e9", "--range", "hi", "--tones", "1.0e9:-30,1.06e9:-30", "--root", str(project)]) == 0
     out = capsys.readouterr().out
     assert re.search(r"tone +1000\.000 MHz: source +-30\.00 dBm, S21 +-1\.938 dB at +-30\.00 deg, output +-31\.938 dBm", out)
-    assert (project / "build" / "tb" / "hi_1000mhz_5ps_250ns" / "tones_minus" / "deck.sp").is_file()
-    assert (project / "build" / "tb" / "hi_1000mhz_5ps_250ns" / "tones_plus" / ".spiceinit").read_text().startswith("* kit start-up")
+    assert (project / "build" / "tb" / "hi_1000mhz_5ps_200ns_trtol14_reltol0.001" / "tones_minus" / "deck.sp").is_file()
+    assert (project / "build" / "tb" / "hi_1000mhz_5ps_200ns_trtol14_reltol0.001" / "tones_plus" / ".spiceinit").read_text().startswith("* kit start-up")
 
 
 def test_own_mode_refuses_close_tones(project, fake, capsys):

@@ -1,15 +1,26 @@
 # CPU time of one whole-circuit transient
 
-Each tb and filter run is one ngspice process on one thread: the whole filter as transistors, 250 ns at a 5 ps step limit, with the clock path, both banks and the coupling. The runner reads each process's own user and system time from the operating system when it ends.
+Each tb, filter and iip3 run is one ngspice process on one thread: the whole filter as transistors, with the clock path, both banks and the coupling with its sub-band switches.
+The runner reads each process's own user and system time from the operating system when it ends.
 
-Taken from the signoff run of commit 37565e1 in a clean clone (`.ci/run`), where the four corners ran at once on 8 cores. The figure is the longest of the runs of each bench (cpu_s).
+## Step, stop time and tolerances against a reference
 
-| corner | tb (CPU s) | filter (CPU s) |
-|---|---|---|
-| tt | 244 | 243 |
-| ss_hot | 199 | 192 |
-| ss_cold | 216 | 208 |
-| ff_hot | 306 | 302 |
+The gains at the LO and at LO + 60 MHz were fitted at tt from pairs of runs of `make tb LO=1.0e9 RANGE=hi TONES=1.0e9:-30,1.06e9:-30` with the options `--step`, `--stop`, `--trtol` and `--reltol`.
+The netlist was the schematic of the design in progress: 350 um switches with the former 40/72 um final inverters, C_B of pMOS capacitors alone, and the sub-band coupling.
+The machine ran other simulations at the same time, so the CPU figures compare with each other and not with the first landing's.
 
-The budget is 300 CPU s (5 CPU minutes). It holds at tt, ss_hot and ss_cold and is missed by 2 % at ff_hot.
-In the run of the commit before it, two of the sixteen transients stopped at the operating point ('Transient op failed, timestep too small'). The runs now skip the operating point, as in doc/failures/operating-point.md.
+| step limit (ps) | stop (ns) | trtol | reltol | S21 at the LO (dB) | S21 at LO + 60 MHz (dB) | CPU of the longer run (s) |
+|---|---|---|---|---|---|---|
+| 2 | 250 | 7 | 1e-4 | -7.518 | -32.496 | 752 |
+| 5 | 250 | 7 | 1e-4 | -7.532 | -32.535 | 582 |
+| 5 | 200 | 14 | 1e-4 | -7.540 | -32.519 | 394 |
+| 5 | 180 | 14 | 1e-4 | -7.533 | -32.485 | 343 |
+| 5 | 200 | 14 | 1e-3 | -7.517 | -32.501 | 245 |
+
+The first row is the reference. The last setting stays within 0.005 dB of it at both tones and takes 0.42 times the CPU of the former setting (second row), so the whole-circuit benches now use it.
+A 10 ps step limit took more CPU than 5 ps over the first 10 ns (more steps were rejected at the switch edges), and the KLU solver took 17 % more than the default one.
+
+## Whole circuit with the extracted core
+
+The same transient with the merged extracted core in place of the schematic core took the same CPU over its first 20 ns (47 s against 49 s), so the extraction adds nothing noticeable once the fingers are merged.
+Signoff's own extraction writes every finger as a device (544 MOS fingers in the core); one 150 ns run of the core alone took 9 to 10 CPU minutes with it, against under one minute with the fingers merged.
