@@ -41,6 +41,7 @@ POLY_MODELS = ("rsil", "rppd", "rhigh")
 TEMPERATURE_SLACK_K = 0.5
 GAIN_SLACK = 1e-3
 BOSMA_SLACK = 0.05
+EXCESS_LIMIT = 1.5
 POLY_SLACK = 0.01
 NODE_LIMIT_V = 0.01
 CONDUCTION_RATIO = 10.0
@@ -97,8 +98,8 @@ class NoiseNetwork:
         self.admittance(a, b, 1/ohms)
         self.noise_current(a, b, thermal(kelvin)/ohms, group)
 
-    def block(self, nodes, matrix, kelvin, group="added"):
-        """A passive block given by its admittance matrix, with the thermal noise of its real part."""
+    def block(self, nodes, matrix, kelvin, group="added", excess=1.0):
+        """A passive block given by its admittance matrix, with excess times the thermal noise of its real part."""
         matrix = np.asarray(matrix, dtype=complex)
         where = [self.index[node] for node in nodes]
         real = ((matrix + matrix.conj().T)/2).real
@@ -106,7 +107,7 @@ class NoiseNetwork:
             raise NoiseError("the block's conductance matrix is not passive")
         self.y[np.ix_(where, where)] += matrix
         covariance = np.zeros(self.y.shape)
-        covariance[np.ix_(where, where)] = thermal(kelvin)*real
+        covariance[np.ix_(where, where)] = excess*thermal(kelvin)*real
         self._add(group, covariance)
 
     def _add(self, group, covariance):
@@ -145,12 +146,12 @@ def bench_values(values):
     return dict(values, lo_hz=LO_BENCH)
 
 
-def equivalent(values, f, banks, kelvin, coupling=None):
+def equivalent(values, f, banks, kelvin, coupling=None, excess=1.0):
     """The filter's equivalent network with its noise sources.
 
     banks holds, for the bank at N1 and at N2, the series noise resistance at kelvin and the noise
     current density at its baseband nodes. coupling is the admittance matrix of the coupling netlist
-    over RFIN, N1, N2 and RFOUT, whose real part is added."""
+    over RFIN, N1, N2 and RFOUT, whose real part is added with excess times its thermal noise."""
     s = 2j*math.pi*f
     cp, lt = network.tank(values)
     rsw = values["rsw_ohm"]
@@ -193,7 +194,7 @@ def equivalent(values, f, banks, kelvin, coupling=None):
 
     # loss of the coupling netlist
     if coupling is not None:
-        net.block(PORTS, np.real(coupling), kelvin, "coupling")
+        net.block(PORTS, np.real(coupling), kelvin, "coupling", excess)
     return net
 
 
@@ -203,16 +204,16 @@ def s21(net, source="rfin", output="rfout"):
     return 2*z[net.index[output]]
 
 
-def noise_figure_db(values, banks, kelvin, coupling=None, f=None):
+def noise_figure_db(values, banks, kelvin, coupling=None, f=None, excess=1.0):
     values = bench_values(values)
-    net = equivalent(values, values["lo_hz"] if f is None else f, banks, kelvin, coupling)
+    net = equivalent(values, values["lo_hz"] if f is None else f, banks, kelvin, coupling, excess)
     return to_db(noise_factor(net, "rfout"))
 
 
-def contributions(values, banks, kelvin, coupling=None):
+def contributions(values, banks, kelvin, coupling=None, excess=1.0):
     """Share of the output noise of each group at the LO, as fractions of the total less the load."""
     values = bench_values(values)
-    densities = equivalent(values, values["lo_hz"], banks, kelvin, coupling).output_noise("rfout")
+    densities = equivalent(values, values["lo_hz"], banks, kelvin, coupling, excess).output_noise("rfout")
     densities.pop("load", None)
     total = sum(densities.values())
     return {group: value/total for group, value in densities.items()}
@@ -383,6 +384,20 @@ def predicted_port_noise(matrix, four_kt, node, termination_ohm=PORT_OHM):
     z = np.linalg.solve(terminated.T, unit)
     real = ((matrix + matrix.conj().T)/2).real
     return float((z @ (four_kt*real) @ z.conj()).real)
+
+
+def coupling_excess(measured, predicted, where, limit=EXCESS_LIMIT, slack=BOSMA_SLACK):
+    """Noise of the coupling over the thermal noise of its loss.
+
+    The section switches are biased by their gate drivers, so the coupling may give somewhat more
+    than thermal noise. Less than thermal, or far more, means the run is wrong."""
+    if predicted <= 0:
+        raise NoiseError(f"{where}: no loss to make noise")
+    ratio = measured/predicted
+    if not (1 - slack <= ratio <= limit):
+        raise NoiseError(f"{where}: .noise gives {ratio:.3f} times the thermal noise of its own loss, "
+                         f"outside {1 - slack:g} to {limit:g}")
+    return ratio
 
 
 def check_thermal(measured, predicted, where, slack=BOSMA_SLACK):
@@ -705,18 +720,21 @@ def bench(setup, base):
         ratio = poly_ratio(run, four_kt, f"kit resistor {model}")
         progress(f"kit resistor {model}: .noise is {ratio:.4f} times the thermal noise of its conductance")
     matrix = coupling_admittance(base / "coupling" / "ac_coupling.txt", LO_BENCH)
+    excess = 1.0
     for node in ("n1", "n2"):
         frequencies, onoise, _ = read_noise(base / "coupling" / f"noise_{node}.txt")
         measured = float(onoise[at_frequency(frequencies, LO_BENCH, base / "coupling" / f"noise_{node}.txt")])
-        ratio = check_thermal(measured, predicted_port_noise(matrix, four_kt, node), f"coupling at {node.upper()}")
+        ratio = coupling_excess(measured, predicted_port_noise(matrix, four_kt, node), f"coupling at {node.upper()}")
+        excess = max(excess, ratio)
         progress(f"coupling at {node.upper()}: .noise is {ratio:.4f} times the thermal noise of its loss")
+    progress(f"coupling noise taken as {excess:.4f} times the thermal noise of its loss")
     omega = 2*math.pi*LO_BENCH
     for key, (row, column) in (("cc1_f", (0, 1)), ("cc_f", (1, 2)), ("cc2_f", (2, 3))):
         progress(f"{key}: netlist {-matrix[row, column].imag/omega*1e12:.2f} pF, network file {values[key]*1e12:.2f} pF")
 
     # fold into the equivalent network
-    nf = noise_figure_db(values, banks, kelvin, matrix)
-    shares = contributions(values, banks, kelvin, matrix)
+    nf = noise_figure_db(values, banks, kelvin, matrix, excess=excess)
+    shares = contributions(values, banks, kelvin, matrix, excess)
     progress("output noise at the LO: " + ", ".join(f"{group} {100*share:.1f} %" for group, share in sorted(shares.items())))
     return {"nf_db": nf, "rn_ohm": rn}
 

@@ -33,8 +33,8 @@ The table keeps each failing case, its severity, the fix, and the test or run of
    * - R4
      - The MIM limit of the kit (MIM.gR, 174,800 um2) allows about 28 pF per path, which leaves 9.9 dB at the LO.
      - Puts il_600, il_1000 and nf at risk
-     - C_B is built from two 75 um MIM units (MIM.g) and pMOS capacitors (case C1). The IP holds 148,200 um2 of MIM.
-     - The sizing record. DRC of the drawn core comes with the layout.
+     - C_B is built from pMOS capacitors alone (case C1), and the MIM of the IP is the coupling's, 111,305 um2 in units within MIM.g.
+     - The sizing record, the report of ``python3 -m dawnotch.bands``, and the DRC of the drawn core in ``signoff/core.toml``.
    * - R5
      - A plain .noise deck of the clocked filter cannot give a noise figure at 1.0 GHz.
      - Blocks nf
@@ -63,7 +63,7 @@ The table keeps each failing case, its severity, the fix, and the test or run of
    * - C1
      - The planned C_B cannot meet 6.5 dB at the LO within the MIM limit.
      - Blocks il_600, il_1000, nf
-     - Fixed. Each path adds pMOS capacitors (gate on the storage node, channel on VDD) in parallel with its MIM units, for 153.7 pF. The nMOS capacitor of the suggested fix leaks ten times more through the gate, and that current would lift N1 by tens of millivolts at ff_hot.
+     - Fixed. C_B is pMOS capacitors (gate on the storage node, channel on VDD), 151 pF a path, and since the sub-band coupling C_B holds no MIM at all. The nMOS capacitor of the suggested fix leaks ten times more through the gate, and that current would lift N1 by tens of millivolts at ff_hot.
      - ``runs/il-attempt-1.md`` and the filter bench, whose loss at the LO is 3.8 to 5.4 dB over the corners.
    * - C2
      - The zero leaves the 40 to 80 MHz window over much of each range, and no row saw it.
@@ -78,7 +78,7 @@ The table keeps each failing case, its severity, the fix, and the test or run of
    * - R10
      - The power row cannot buy the switch width that the slow corners need at 0.052 mW per um of drive.
      - Blocks rejection at every corner
-     - The drive chain is redesigned toward 1.3 times the gate-charging floor, and the switches grow to 350 um. C_B, Lp and the coupling are searched again at each corner's switch resistance and gap, with a smaller C_B among the candidates.
+     - Third rejection attempt. C_B, Lp and the coupling were searched again at each corner's switch resistance and gap for widths of 300 to 450 um, and a 350 um point with a redesigned drive chain was built. Its transistors lost 1.4 to 2.0 dB more than the ideal-switch solve and missed the loss rows, so the design keeps 200 um, and rejection stays pending with its figure.
      - ``runs/rejection-attempt-3.md`` (the width trade), the filter bench at every corner and the power bench.
    * - R11
      - 36 whole-circuit transients took 182 CPU minutes, against 200 CPU minutes for all of CI.

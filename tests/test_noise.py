@@ -563,3 +563,30 @@ def test_bench_without_coupling_fails(project, signoff, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "no subcircuit coupling" in captured.err
+
+
+# Coupling noise above thermal
+
+def test_coupling_excess_is_read_and_bounded():
+    assert noise.coupling_excess(1.16e-18, 1.0e-18, "coupling at N1") == pytest.approx(1.16)
+    with pytest.raises(NoiseError, match="outside 0.95 to 1.5"):
+        noise.coupling_excess(0.8e-18, 1.0e-18, "coupling at N1")
+    with pytest.raises(NoiseError, match="outside 0.95 to 1.5"):
+        noise.coupling_excess(2.0e-18, 1.0e-18, "coupling at N2")
+    with pytest.raises(NoiseError, match="no loss"):
+        noise.coupling_excess(1.0e-18, 0.0, "coupling at N2")
+
+
+def test_coupling_excess_scales_only_the_coupling_noise():
+    net = noise.NoiseNetwork(("a", "b"))
+    net.resistor("a", None, 50.0, noise.T0, "source")
+    net.resistor("b", None, 50.0, noise.T0, "load")
+    matrix = np.array([[1e-3, -1e-3], [-1e-3, 1e-3]])
+    net.block(("a", "b"), matrix, noise.T0, "coupling", excess=1.25)
+    other = noise.NoiseNetwork(("a", "b"))
+    other.resistor("a", None, 50.0, noise.T0, "source")
+    other.resistor("b", None, 50.0, noise.T0, "load")
+    other.block(("a", "b"), matrix, noise.T0, "coupling")
+    scaled, plain = net.output_noise("b"), other.output_noise("b")
+    assert scaled["coupling"] == pytest.approx(1.25*plain["coupling"])
+    assert scaled["source"] == pytest.approx(plain["source"])
