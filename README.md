@@ -18,7 +18,29 @@ RANGE selects an LO of 0.4 to 0.8 GHz (low) or 0.8 to 1.2 GHz (high), and the 4-
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of commit ec75abe in a clean clone (`.ci/run`). The core (two banks and the eight final inverters) is drawn, and the whole-filter benches simulate its extracted netlist; the clock path and the coupling are schematics with junction areas and estimated wire loads. The noise figure comes from the core configuration after commit 5c254c0 (`signoff sim signoff/core.toml noise --corner tt`), which counts the coupling's excess noise.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| il_600, loss at a 0.6 GHz LO (dB) | 6.5 at most | 5.47 | 5.28 | 4.95 | 6.06 | filter |
+| il_1000, loss at a 1.0 GHz LO (dB) | 6.5 at most | 6.74 | 6.17 | 5.81 | 7.45 | filter, unmet at tt and ff_hot |
+| rejection at LO + 64.5 MHz (dB) | 22 at least | 21.10 | 17.75 | 16.84 | 21.81 | filter, unmet |
+| function, LO over LO + 60 MHz (dB) | 15 at least | 21.10 | 17.73 | 16.81 | 21.89 | tb |
+| gain_drop, -5 dBm blocker at LO + 60 MHz (dB) | 1 at most | -0.03 | -0.02 | -0.02 | -0.03 | tb |
+| nf at a 1.0 GHz LO (dB), an estimate | 8 at most | 3.14 | | | | noise (core) |
+| power at a 1.2 GHz LO (mW) | 16 at most | 11.39 | | | | power |
+| startup (ns) | 20 at most | 2 | 3 | 4 | 2 | phases |
+| phase_order, failing power-up states | 0 | 0 | 0 | 0 | 0 | phases |
+| gap at the switch threshold (ps) | 0 at least | 13.11 | 12.95 | 29.68 | 9.73 | phases |
+| gap at the switch threshold, least of 8 samples (ps) | 0 at least | 7.18 | | | | phases |
+| phase_gap_mismatch, half supply, least of 8 samples (ps) | 0 at least | 17.41 | | | | phases |
+| upper zero over every sub-band, least and greatest (MHz from the LO) | 40 to 80 | 47.6 to 62.0 | 58.6 to 77.9 | 59.5 to 77.1 | 33.5 to 47.3 | zeros, unmet at ff_hot |
+| clkbuf_stability, phase margin of the bias loop (deg) | 45 at least | 79.2 to 87.9 over the four corners | | | | clkbuf_loop |
+| iip3, stretch (dBm) | 15 at least | 23.9 | | | | iip3 |
+
+A negative gain drop is a gain rise of the wanted tone under the blocker.
+The zero window is missed by the low range at ff_hot, at a 0.4 GHz LO.
+bw_600, bw_1000, model_gap and lower_zero wait for the harmonic-transfer model. Every unmet row and every part not built yet stands in `signoff/pending` with its reason.
 
 ## Getting started
 
