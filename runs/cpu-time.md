@@ -24,3 +24,7 @@ A 10 ps step limit took more CPU than 5 ps over the first 10 ns (more steps were
 
 The same transient with the merged extracted core in place of the schematic core took the same CPU over its first 20 ns (47 s against 49 s), so the extraction adds nothing noticeable once the fingers are merged.
 Signoff's own extraction writes every finger as a device (544 MOS fingers in the core); one 150 ns run of the core alone took 9 to 10 CPU minutes with it, against under one minute with the fingers merged.
+
+## CI total
+
+In the CI run of commit ec75abe in a clean clone (8 cores, with other simulations running beside it), the 36 whole-circuit transients of tb, filter and iip3 took 183 CPU minutes (270 to 336 CPU s each), and the whole run 51 minutes of wall time. The phases, zeros, noise and power benches, the layout build, extraction, DRC, LVS and the planted faults come on top, so the total is near or over the 200 CPU minutes of the budget; it stands in signoff/pending as cpu_budget.
