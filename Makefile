@@ -7,7 +7,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: tb zeros sizing bands test install-python layout core-netlist extract
+.PHONY: tb zeros sizing bands test install-python layout core-netlist extract logic flow
 
 # Python packages of the benches, model and tests
 install-python:
@@ -40,3 +40,10 @@ core-netlist: layout install-python
 
 extract: core-netlist
 	signoff sim signoff/core.toml core_loss --corner tt
+
+# Control logic: Icarus testbenches, then the stock flow with STA at both corners
+logic:
+	$(PYTHON) -m dawnotch.logic --bench
+
+flow:
+	$(PYTHON) -m dawnotch.flow --bench

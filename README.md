@@ -112,6 +112,35 @@ The drawn core measures 910 by 174 um (0.158 mm2). The MIM of the IP is all in t
 
 ![core layout](doc/layout-core.png)
 
+## Control logic
+
+ctrl (rtl/ctrl.sv) is synthesisable SystemVerilog on the kit's standard cells.
+It brings RANGE, BAND and EN into the 50 MHz configuration clock through two-flop synchronisers and asserts ready once the synchronised settings have been still for 16 cycles (320 ns) with en_q high.
+Any change of a synchronised input restarts the count, so ready is low while en_q is low and for 16 cycles after a change of range or band.
+The active-low reset is asynchronous and clears every register.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 50 MHz configuration clock |
+| rst_n | input | asynchronous reset, active low |
+| range, band[3:0], en | input | asynchronous settings |
+| range_q, band_q[3:0], en_q | output | settings after the synchronisers, two cycles later |
+| ready | output | en_q high and the 16-cycle count done |
+
+The testbench (rtl/ctrl_tb.sv) changes every input bit in turn and checks the synchroniser latency, the 16 low cycles of ready, a restart during settling and ready low while en is low.
+The reset test (rtl/ctrl_reset_tb.sv) counts X and Z on the outputs and outputs left set, under reset with unknown inputs and for 40 cycles after it.
+The flow bench runs the stock OpenROAD flow with flow/ctrl/config.mk and then times the routed netlist with OpenSTA at the slow and the fast corner, one at a time, with the flow's SPEF and a 5 % derate.
+
+| Figure | Value | Run |
+|---|---|---|
+| failures | 0 | `signoff sim signoff/dawnotch.toml logic --corner tt` |
+| unknown_outputs | 0 | same run |
+| violations (detailed-route DRC and antenna) | 0 | `signoff sim signoff/dawnotch.toml flow --corner tt` |
+| slack_slow_ns (hold, band_meta to band_q) | 0.316 | same run |
+| slack_fast_ns (hold, band_meta to band_q) | 0.133 | same run |
+
+The flow bench took 108 CPU s in that run. With the planted fault (tests/faults/ctrl_range.patch) applied to a copy, the logic bench reported 389 failures.
+
 ## Commands
 
 | Command | What it does |
@@ -124,7 +153,9 @@ The drawn core measures 910 by 174 um (0.158 mm2). The MIM of the IP is all in t
 | `make core-netlist` | extracts the core with signoff and merges its parallel fingers (build/layout/core_merged.spice) |
 | `make extract` | the extracted core's one-bank loss at tt |
 | `make test` | unit and known-answer tests |
+| `make logic` | the control logic's testbench and reset test in Icarus (build/logic) |
+| `make flow` | the control logic through the stock OpenROAD flow, timed at the slow and fast corners (build/flow) |
 | `signoff run signoff/dawnotch.toml` | every row at the corners tt, ss_hot, ss_cold and ff_hot |
 | `signoff run signoff/core.toml` | DRC, LVS and the noise figure of the drawn core |
 
-The harmonic-transfer model, the control logic and the datasheet are not built yet. `signoff/pending` lists them with every row that is not met.
+The harmonic-transfer model and the datasheet are not built yet. `signoff/pending` lists them with every row that is not met.
