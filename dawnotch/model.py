@@ -1,0 +1,322 @@
+# Harmonic-transfer model
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from dawnotch import network
+
+R0 = 50.0
+PATHS = network.PATHS
+NODES = ("rfin", "n1", "n2", "rfout")
+
+# Forty harmonics of the LO on each side hold the passband and the stopband within 0.01 dB of
+# eighty with the measured conductance shapes (tests/test_model.py shows the convergence).
+HARMONICS = 40
+
+# An ideal switch has a rectangular conductance, whose Fourier series falls only as 1/m.
+IDEAL_HARMONICS = 400
+
+# Search spans around the LO
+PASSBAND_SPAN_HZ = 60e6
+WINDOW_HZ = (40e6, 80e6)
+LOWER_SPAN_HZ = (-250e6, -15e6)
+STEP_HZ = 0.25e6
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass
+class Network:
+    """Elements of the whole filter in the form that the solve uses.
+
+    c and g are the 4 x 4 nodal capacitance and conductance matrices of everything linear between
+    RFIN, N1, N2 and RFOUT (coupling, node parasitics, port loads). spectra[b][k] holds the Fourier
+    coefficients g_m, m = -M..M, of switch k of bank b over one LO period.
+    """
+    lo_hz: float
+    c: np.ndarray
+    g: np.ndarray
+    lp_h: float
+    lp_ohm: float
+    cb_f: float
+    hold_ohm: float
+    spectra: list
+
+
+# Conductance spectra
+
+def spectrum_of_samples(samples, harmonics):
+    """Fourier coefficients g_m = (1/T) integral g(t) exp(-j m w0 t) dt from uniform samples over a period."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if count < 4*harmonics + 2:
+        raise ModelError(f"{count} samples of a period cannot give {2*harmonics} harmonics")
+    coefficients = np.fft.fft(samples)/count
+    orders = np.arange(-2*harmonics, 2*harmonics + 1)
+    return coefficients[orders % count]
+
+
+def spectrum_of_window(start, stop, period, conductance, harmonics):
+    """Fourier coefficients of a rectangular conductance, on from start to stop."""
+    orders = np.arange(-2*harmonics, 2*harmonics + 1)
+    w0 = 2*math.pi/period
+    result = np.empty(orders.size, dtype=complex)
+    for index, m in enumerate(orders):
+        if m == 0:
+            result[index] = conductance*(stop - start)/period
+        else:
+            result[index] = conductance*(np.exp(-1j*m*w0*start) - np.exp(-1j*m*w0*stop))/(1j*m*w0*period)
+    return result
+
+
+def toeplitz(spectrum, harmonics):
+    """Conversion matrix G[n, m] = g_(n-m) over the harmonics -N..N."""
+    size = 2*harmonics + 1
+    centre = 2*harmonics
+    rows = np.arange(size)[:, None] - np.arange(size)[None, :]
+    return spectrum[centre + rows]
+
+
+# Solve
+
+def harmonic_grid(f, lo_hz, harmonics):
+    return f + lo_hz*np.arange(-harmonics, harmonics + 1)
+
+
+def bank_admittance(spectra, cb_f, hold_ohm, omegas, harmonics):
+    """Harmonic admittance of one bank at its RF node.
+
+    Switch k carries I = G_k (V_N - V_B) into its storage node, where G_k (V_N - V_B) = D V_B with
+    D = diag(j w_n C_B + 1/R_hold). So V_B = (D + G_k)^-1 G_k V_N and the path admits
+    Y_k = G_k - G_k (D + G_k)^-1 G_k. The bank is the sum over its four paths.
+    """
+    d = np.diag(1j*omegas*cb_f + 1/hold_ohm)
+    total = np.zeros((omegas.size, omegas.size), dtype=complex)
+    for spectrum in spectra:
+        gk = toeplitz(spectrum, harmonics)
+        total += gk - gk @ np.linalg.solve(d + gk, gk)
+    return total
+
+
+def system(net, omegas, harmonics):
+    """Nodal matrix of the whole filter over the harmonic grid omegas."""
+    size = 2*harmonics + 1
+    matrix = np.zeros((4*size, 4*size), dtype=complex)
+
+    # linear elements, one block per node pair
+    for i in range(4):
+        for j in range(4):
+            block = net.g[i, j] + 1j*omegas*net.c[i, j]
+            matrix[i*size:(i + 1)*size, j*size:(j + 1)*size] += np.diag(block)
+    ports = 1/R0
+    lp = 1/(net.lp_ohm + 1j*omegas*net.lp_h)
+    for i, j, value in ((0, 0, ports), (3, 3, ports), (0, 0, lp), (3, 3, lp), (0, 3, -lp), (3, 0, -lp)):
+        matrix[i*size:(i + 1)*size, j*size:(j + 1)*size] += np.diag(value*np.ones(size))
+
+    # banks at N1 and N2
+    for node, spectra in ((1, net.spectra[0]), (2, net.spectra[1])):
+        matrix[node*size:(node + 1)*size, node*size:(node + 1)*size] += bank_admittance(
+            spectra, net.cb_f, net.hold_ohm, omegas, harmonics)
+
+    return matrix
+
+
+def s21(net, freqs, harmonics=HARMONICS):
+    """Transducer gain from a 50 ohm source at RFIN to a 50 ohm load at RFOUT.
+
+    Every node voltage is v(t) = sum_n V_n exp(j (w + n w0) t). A linear element gives
+    I_n = Y(j (w + n w0)) V_n, a bank couples the harmonics of its node, and the source drives
+    the n = 0 term of RFIN through R0. S21 = 2 V_RFOUT,0 is the output at the input frequency.
+    """
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    size = 2*harmonics + 1
+    result = np.empty(freqs.size, dtype=complex)
+    for index, f in enumerate(freqs):
+        omegas = 2*math.pi*harmonic_grid(f, net.lo_hz, harmonics)
+        if np.any(np.abs(omegas) < 1.0):
+            raise ModelError(f"{f/1e6:.3f} MHz puts a harmonic at DC, where the solve is singular")
+        matrix = system(net, omegas, harmonics)
+        drive = np.zeros(4*size, dtype=complex)
+        drive[harmonics] = 1/R0
+        voltages = np.linalg.solve(matrix, drive)
+        result[index] = 2*voltages[3*size + harmonics]
+    return result
+
+
+def gain_db(net, freqs, harmonics=HARMONICS):
+    return 20*np.log10(np.abs(s21(net, freqs, harmonics)))
+
+
+def s21_at_lo(net, phase_rad=0.0, harmonics=HARMONICS):
+    """Transducer gain of a real tone exactly at the LO, cos(w0 t + phase) with the clock's t = 0.
+
+    Its baseband lands at DC, where the two sidebands of the real tone meet, so the grid is
+    n w0 with the source driving n = +1 and n = -1 by (1/2) exp(+-j phase). S21 is the output's
+    n = +1 phasor over the source's.
+    """
+    size = 2*harmonics + 1
+    matrix = system(net, 2*math.pi*net.lo_hz*np.arange(-harmonics, harmonics + 1), harmonics)
+    drive = np.zeros(4*size, dtype=complex)
+    drive[harmonics + 1] = np.exp(1j*phase_rad)/2/R0
+    drive[harmonics - 1] = np.exp(-1j*phase_rad)/2/R0
+    voltages = np.linalg.solve(matrix, drive)
+    return 2*voltages[3*size + harmonics + 1]/(np.exp(1j*phase_rad)/2)
+
+
+# Networks from the equivalent-network values
+
+def lti_matrices(cc1, cc, cc2, cnode1, cnode2, cport):
+    c = np.zeros((4, 4))
+    for i, j, value in ((0, 1, cc1), (1, 2, cc), (2, 3, cc2)):
+        network.stamp(c, i, j, value)
+    for i, value in ((0, cport), (1, cnode1), (2, cnode2), (3, cport)):
+        network.stamp(c, i, None, value)
+    return c, np.zeros((4, 4))
+
+
+def ideal(values, rsw=None, overlap_s=0.0, harmonics=IDEAL_HARMONICS, hold_ohm=math.inf):
+    """Network of ideal switches, each conducting a quarter period plus overlap_s, as network.s21_switched."""
+    rsw = values["rsw_ohm"] if rsw is None else rsw
+    period = 1/values["lo_hz"]
+    quarter = period/PATHS
+    bank = [spectrum_of_window(k*quarter - overlap_s/2, (k + 1)*quarter + overlap_s/2, period, 1/rsw, harmonics)
+            for k in range(PATHS)]
+    c, g = lti_matrices(values["cc1_f"], values["cc_f"], values["cc2_f"], values["cnode_f"], values["cnode_f"],
+                        values["cport_f"])
+    return Network(lo_hz=values["lo_hz"], c=c, g=g, lp_h=values["lp_h"],
+                   lp_ohm=2*math.pi*values["lo_hz"]*values["lp_h"]/values["q_lp"], cb_f=values["cb_f"],
+                   hold_ohm=hold_ohm if math.isfinite(hold_ohm) else 1e18, spectra=[bank, list(bank)])
+
+
+# Parameter files
+
+PARAMETER_SECTIONS = ("clock", "bank", "lp", "coupling", "switch")
+
+
+def _number(table, key, where, low=None, high=None):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{where}: {key} must be a finite number, got {value!r}")
+    if (low is not None and value < low) or (high is not None and value > high):
+        raise ModelError(f"{where}: {key} = {value!r} lies outside {low} to {high}")
+    return float(value)
+
+
+def _matrix(table, key, where):
+    value = table.get(key)
+    try:
+        array = np.array(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{where}: {key} must be a 4 x 4 table of numbers") from None
+    if array.shape != (4, 4) or not np.all(np.isfinite(array)):
+        raise ModelError(f"{where}: {key} must be a 4 x 4 table of finite numbers")
+    return array
+
+
+def load(path, harmonics=HARMONICS):
+    """Network from a parameter file that the model bench writes from its block simulations."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such parameter file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: not a TOML parameter file ({error})") from None
+    for section in PARAMETER_SECTIONS:
+        if not isinstance(data.get(section), dict):
+            raise ModelError(f"{path}: the section [{section}] is missing")
+    where = str(path)
+    lo_hz = _number(data["clock"], "lo_hz", f"{where} [clock]", 1e8, 1e10)
+    cb_f = _number(data["bank"], "cb_f", f"{where} [bank]", 1e-12, 1e-9)
+    hold_ohm = _number(data["bank"], "hold_ohm", f"{where} [bank]", 1.0, 1e15)
+    lp_h = _number(data["lp"], "lp_h", f"{where} [lp]", 1e-11, 1e-6)
+    q = _number(data["lp"], "q", f"{where} [lp]", 1.0, 1e4)
+    c = _matrix(data["coupling"], "c_f", f"{where} [coupling]")
+    g = _matrix(data["coupling"], "g_s", f"{where} [coupling]")
+    if np.any(np.abs(c) > 1e-9) or np.any(np.diag(c) < 0):
+        raise ModelError(f"{where} [coupling]: c_f holds an implausible capacitance")
+
+    # conductance over one period, a list of samples for each switch of each bank
+    spectra = []
+    for bank in ("bank1", "bank2"):
+        paths = data["switch"].get(bank)
+        if not isinstance(paths, list) or len(paths) != PATHS:
+            raise ModelError(f"{where} [switch]: {bank} must list the conductance samples of {PATHS} switches")
+        shapes = []
+        for k, samples in enumerate(paths):
+            try:
+                array = np.array(samples, dtype=float)
+            except (TypeError, ValueError):
+                raise ModelError(f"{where} [switch]: {bank} switch {k} holds a value that is not a number") from None
+            if array.ndim != 1 or not np.all(np.isfinite(array)) or np.any(array < 0) or array.max() <= 0:
+                raise ModelError(f"{where} [switch]: {bank} switch {k} needs finite conductances of zero or more")
+            shapes.append(spectrum_of_samples(array, harmonics))
+        spectra.append(shapes)
+    return Network(lo_hz=lo_hz, c=c, g=g, lp_h=lp_h, lp_ohm=2*math.pi*lo_hz*lp_h/q, cb_f=cb_f,
+                   hold_ohm=hold_ohm, spectra=spectra)
+
+
+# Figures of a response
+
+def sweep(net, start, stop, step=STEP_HZ, harmonics=HARMONICS):
+    """Gain on a grid offset by half a step from the LO, whose own response needs s21_at_lo."""
+    offsets = np.arange(start - net.lo_hz, stop - net.lo_hz + step/2, step) + step/2
+    freqs = net.lo_hz + offsets[offsets <= stop - net.lo_hz]
+    return freqs, gain_db(net, freqs, harmonics)
+
+
+def crossing(freqs, gains, level, index, direction):
+    """Frequency where gains falls through level, walking from index in direction (+1 or -1)."""
+    i = index
+    while 0 <= i + direction < freqs.size:
+        j = i + direction
+        if gains[j] < level <= gains[i]:
+            share = (gains[i] - level)/(gains[i] - gains[j])
+            return freqs[i] + share*(freqs[j] - freqs[i])
+        i = j
+    raise ModelError(f"the response stays within 3 dB of its peak up to {freqs[i]/1e6:.2f} MHz")
+
+
+def passband(net, harmonics=HARMONICS):
+    """Peak, 3-dB edges and bandwidth of the passband around the LO."""
+    lo = net.lo_hz
+    freqs, gains = sweep(net, lo - PASSBAND_SPAN_HZ, lo + PASSBAND_SPAN_HZ, harmonics=harmonics)
+    near = np.abs(freqs - lo) <= PASSBAND_SPAN_HZ/2
+    peak = int(np.flatnonzero(near)[np.argmax(gains[near])])
+    level = gains[peak] - 3.0103
+    low = crossing(freqs, gains, level, peak, -1)
+    high = crossing(freqs, gains, level, peak, +1)
+    return {"peak_hz": float(freqs[peak]), "peak_db": float(gains[peak]), "low_hz": low, "high_hz": high,
+            "bw_hz": high - low}
+
+
+def channel(net, half_width_hz=5e6, harmonics=HARMONICS):
+    """Worst loss over LO +- half_width, and the worst drop below the passband peak there."""
+    lo = net.lo_hz
+    band = passband(net, harmonics)
+    freqs = lo + np.linspace(-half_width_hz, half_width_hz, 21)
+    freqs = freqs[freqs != lo]
+    gains = np.append(gain_db(net, freqs, harmonics), -loss_at_lo(net, harmonics))
+    return {"loss_db": float(-gains.min()), "drop_db": float(band["peak_db"] - gains.min()), **band}
+
+
+def deepest(net, span=WINDOW_HZ, harmonics=HARMONICS):
+    """Frequency and gain of the least gain between LO + span[0] and LO + span[1]."""
+    freqs, gains = sweep(net, net.lo_hz + span[0], net.lo_hz + span[1], harmonics=harmonics)
+    index = int(np.argmin(gains))
+    return float(freqs[index]), float(gains[index])
+
+
+def loss_at_lo(net, harmonics=HARMONICS):
+    return float(-20*math.log10(abs(s21_at_lo(net, 0.0, harmonics))))
+
+
+def rejection(net, span=WINDOW_HZ, harmonics=HARMONICS):
+    """Gain at the LO over the gain at the deepest point of span."""
+    f, gain = deepest(net, span, harmonics)
+    return f, -loss_at_lo(net, harmonics) - gain

@@ -28,3 +28,5 @@ Signoff's own extraction writes every finger as a device (544 MOS fingers in the
 ## CI total
 
 In the CI run of commit ec75abe in a clean clone (8 cores, with other simulations running beside it), the 36 whole-circuit transients of tb, filter and iip3 took 183 CPU minutes (270 to 336 CPU s each), and the whole run 51 minutes of wall time. The phases, zeros, noise and power benches, the layout build, extraction, DRC, LVS and the planted faults come on top, so the total is near or over the 200 CPU minutes of the budget; it stands in signoff/pending as cpu_budget.
+
+The clean-clone CI run of commit ecfd737 (control logic added) took 267 CPU minutes, 15954 s user and 83 s system by `/usr/bin/time -v` around `.ci/run`, in 41.6 minutes of wall time with nothing else running. It ended SIGNOFF PASS for the core and SIGNOFF OPEN for the filter, so CI passed, but the CPU total is over the 200 minutes of the budget.
