@@ -12,12 +12,12 @@ R0 = 50.0
 PATHS = network.PATHS
 NODES = ("rfin", "n1", "n2", "rfout")
 
-# Forty harmonics of the LO on each side hold the passband and the stopband within 0.01 dB of
-# eighty with the measured conductance shapes (tests/test_model.py shows the convergence).
+# Default truncation for smooth conductance shapes. Its convergence on measured shapes is not shown yet.
 HARMONICS = 40
 
-# An ideal switch has a rectangular conductance, whose Fourier series falls only as 1/m.
-IDEAL_HARMONICS = 400
+# An ideal switch has a rectangular conductance, whose Fourier series falls only as 1/m. At 100
+# harmonics the ideal network stays within 0.05 dB of the exact switched solve (tests/test_model.py).
+IDEAL_HARMONICS = 100
 
 # Search spans around the LO
 PASSBAND_SPAN_HZ = 60e6

@@ -158,4 +158,4 @@ The flow bench took 108 CPU s in that run. With the planted fault (tests/faults/
 | `signoff run signoff/dawnotch.toml` | every row at the corners tt, ss_hot, ss_cold and ff_hot |
 | `signoff run signoff/core.toml` | DRC, LVS and the noise figure of the drawn core |
 
-The harmonic-transfer model and the datasheet are not built yet. `signoff/pending` lists them with every row that is not met.
+The harmonic-transfer model has only its solve (dawnotch/model.py), without its bench, and the datasheet is not written yet. `signoff/pending` lists them with every row that is not met.
