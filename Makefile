@@ -7,7 +7,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: tb zeros sizing bands test install-python layout core-netlist extract logic flow
+.PHONY: tb zeros sizing bands test install-python layout core-netlist extract logic flow power-sweep
 
 # Python packages of the benches, model and tests
 install-python:
@@ -24,6 +24,10 @@ sizing: install-python
 
 bands: install-python
 	$(PYTHON) -m dawnotch.bands
+
+# Supply power at six LOs, tt, extracted core (make core-netlist first)
+power-sweep: install-python
+	$(PYTHON) -m dawnotch.power --sweep
 
 test: install-python
 	$(PYTHON) -m pytest -v tests

@@ -4,7 +4,9 @@ import argparse
 import dataclasses
 import math
 import re
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from dawnotch import tb
@@ -14,6 +16,30 @@ STOP = 60e-9
 AVERAGE_FROM = 20e-9
 STEP = 2e-12
 FIGURE = re.compile(r"^power_mw = (\S+)\s*$", re.MULTILINE)
+
+# Sweep against the LO
+SWEEP = (("lo", 0.4e9), ("lo", 0.6e9), ("lo", 0.8e9), ("hi", 0.8e9), ("hi", 1.0e9), ("hi", 1.2e9))
+SWEEP_WORKERS = 3
+EXTRACTED = Path("build/layout/core_merged.spice")
+RECORD = Path("runs/power-lo.md")
+PLOT = Path("doc/power-lo.png")
+SWEEP_COMMAND = "make power-sweep"
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    range_name: str
+    lo: float
+    band: int
+
+    @property
+    def name(self):
+        return f"{self.range_name}_{self.lo / 1e6:.0f}mhz"
+
+
+@dataclasses.dataclass(frozen=True)
+class Folder:
+    folder: Path
 
 
 def deck(setup):
@@ -79,6 +105,21 @@ def read_power(log_path):
     return value
 
 
+def check_log(folder, code):
+    """Power of one finished run, after the log and the exit code show no failure."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise tb.BenchError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    found = tb.LOG_ERROR.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
+        raise tb.BenchError(f"ngspice reported '{line.strip()}' in {log}")
+    if code != 0:
+        raise tb.BenchError(f"ngspice exited with code {code} in {folder}")
+    return read_power(log)
+
+
 def run(root):
     setup, base = tb.signoff_setup(root, None)
     setup = dataclasses.replace(setup, lo=LO, band=tb.choose_band(root, "hi", LO))
@@ -87,24 +128,147 @@ def run(root):
     tb.progress(f"power started in {run.folder}")
     code, cpu = tb.simulate(run)
     tb.progress(f"power finished with code {code} after {cpu:.1f} CPU s")
-    log = run.folder / "run.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    found = tb.LOG_ERROR.search(text)
-    if found:
-        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
-        raise tb.BenchError(f"ngspice reported '{line.strip()}' in {log}")
-    if code != 0:
-        raise tb.BenchError(f"ngspice exited with code {code} in {run.folder}")
-    return {"power_mw": read_power(log), "cpu_s": cpu}
+    return {"power_mw": check_log(run.folder, code), "cpu_s": cpu}
+
+
+# Sweep
+
+def sweep_plan(root):
+    """Every LO of the sweep with the BAND code whose sub-band holds it."""
+    return [Point(range_name, lo, tb.choose_band(root, range_name, lo)) for range_name, lo in SWEEP]
+
+
+def sweep_includes(root):
+    """Extracted core, then the project's schematics of every other block."""
+    netlist = (Path(root) / EXTRACTED).resolve()
+    if not netlist.is_file():
+        raise tb.BenchError(f"{netlist} is missing (make core-netlist builds it)")
+    given = tb.netlist_names(netlist)
+    if "core" not in given:
+        raise tb.BenchError(f"{netlist} defines no subcircuit core")
+    return (netlist, *tb.project_includes(Path(root) / "spice", given), tb.stimulus_file(root))
+
+
+def sweep(root, base, workers=SWEEP_WORKERS):
+    """Power of the whole filter at tt at every LO of the plan, as (point, mW, CPU s)."""
+    root, base = Path(root), Path(base)
+    plan = sweep_plan(root)
+    header, includes = tb.typical_header(), sweep_includes(root)
+
+    # write one folder per LO
+    folders = []
+    for point in plan:
+        setup = tb.Setup(lo=point.lo, range_name=point.range_name, lp=tb.choose_lp(root, point.range_name, None),
+                         header=header, includes=includes, band=point.band)
+        folder = base / point.name
+        tb.write_run(Folder(folder), deck(setup))
+        folders.append(folder)
+
+    def one(folder):
+        tb.progress(f"power {folder.name} started in {folder}")
+        code, cpu = tb.simulate(Folder(folder))
+        tb.progress(f"power {folder.name} finished with code {code} after {cpu:.1f} CPU s")
+        return code, cpu
+
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(folders)))) as pool:
+        outcomes = list(pool.map(one, folders))
+
+    # check every run before giving up, so the log names all failures
+    results, failures = [], []
+    for point, folder, (code, cpu) in zip(plan, folders, outcomes):
+        try:
+            results.append((point, check_log(folder, code), cpu))
+        except tb.BenchError as error:
+            failures.append(str(error))
+    if failures:
+        raise tb.BenchError("; ".join(failures))
+    return results
+
+
+def commit_of(root, generated=(RECORD, PLOT)):
+    """Short hash of the checked-out commit, marked when tracked files other than the outputs differ."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise tb.BenchError(f"git cannot name the commit in {root}: {error}") from None
+    if not head:
+        raise tb.BenchError(f"git named no commit in {root}")
+    changed = {line[3:].strip() for line in status.splitlines()} - {str(path) for path in generated}
+    return f"{head} with uncommitted changes to {', '.join(sorted(changed))}" if changed else head
+
+
+def record(results, commit, plot_name=PLOT.name):
+    lines = [
+        "# Supply power against the LO",
+        "",
+        f"This record and doc/{plot_name} are generated by `{SWEEP_COMMAND}` (`python3 -m dawnotch.power --sweep`).",
+        "The whole filter runs as transistors with the extracted core at tt (1.2 V, 27 C), EN high, both ports "
+        "terminated in 50 ohm and Lp at Q 20, with the BAND code whose sub-band holds each LO.",
+        f"The supply power is averaged over whole LO periods from {AVERAGE_FROM * 1e9:g} ns to about "
+        f"{STOP * 1e9:g} ns of the transient.",
+        f"Commit {commit}, corner tt, command `{SWEEP_COMMAND}`.",
+        "",
+        "| LO (GHz) | RANGE | BAND | power (mW) | CPU (s) |",
+        "|---|---|---|---|---|",
+    ]
+    for point, power_mw, cpu in results:
+        lines.append(f"| {point.lo / 1e9:.1f} | {point.range_name} | {point.band} | {power_mw:.2f} | {cpu:.0f} |")
+    lines += [
+        "",
+        "The specification's limit is 16 mW at most at a 1.2 GHz LO, typical. The other LOs have no limit.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def plot(results, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(4.8, 3.2), dpi=100)
+    for range_name, marker, label in (("lo", "o", "RANGE low"), ("hi", "s", "RANGE high")):
+        chosen = [(point.lo / 1e9, power_mw) for point, power_mw, _ in results if point.range_name == range_name]
+        if chosen:
+            axes.plot(*zip(*chosen), marker=marker, label=label)
+    axes.axhline(16, color="grey", linestyle="--", linewidth=1, label="limit at 1.2 GHz")
+    axes.set_xlabel("LO (GHz)")
+    axes.set_ylabel("supply power at tt (mW)")
+    axes.set_ylim(0, 18)
+    axes.grid(True, linewidth=0.5)
+    axes.legend(fontsize=8, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+def sweep_main(root):
+    results = sweep(root, root / "build" / "power-sweep")
+    commit = commit_of(root)
+    for point, power_mw, cpu in results:
+        print(f"{point.range_name} {point.lo / 1e9:.1f} GHz BAND {point.band:2d}: {power_mw:.3f} mW, {cpu:.0f} CPU s",
+              flush=True)
+    (root / RECORD).write_text(record(results, commit))
+    plot(results, root / PLOT)
+    print(f"wrote {RECORD} and {PLOT}", flush=True)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dawnotch.power")
-    parser.add_argument("--bench", action="store_true", required=True, help="signoff command bench at the corner in SIGNOFF_*")
+    mode = parser.add_mutually_exclusive_group(required=True)
+    mode.add_argument("--bench", action="store_true", help="signoff command bench at the corner in SIGNOFF_*")
+    mode.add_argument("--sweep", action="store_true", help=f"every LO of the sweep at tt, writing {RECORD} and {PLOT}")
     parser.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
+    root = Path(arguments.root).resolve()
     try:
-        figures = run(Path(arguments.root).resolve())
+        if arguments.sweep:
+            sweep_main(root)
+            return 0
+        figures = run(root)
     except tb.BenchError as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1
