@@ -234,7 +234,7 @@ def plot(results, path):
         chosen = [(point.lo / 1e9, power_mw) for point, power_mw, _ in results if point.range_name == range_name]
         if chosen:
             axes.plot(*zip(*chosen), marker=marker, label=label)
-    axes.axhline(16, color="grey", linestyle="--", linewidth=1, label="limit at 1.2 GHz")
+    axes.plot([LO / 1e9], [16], linestyle="none", marker="v", color="grey", label="limit, 1.2 GHz only")
     axes.set_xlabel("LO (GHz)")
     axes.set_ylabel("supply power at tt (mW)")
     axes.set_ylim(0, 18)

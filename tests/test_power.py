@@ -1,5 +1,8 @@
 # Supply power bench
+
+import os
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -50,3 +53,81 @@ def test_band_code_is_checked():
     with pytest.raises(tb.BenchError, match="BAND code"):
         tb.band_nodes(16)
     assert tb.band_nodes(6) == ["0", "vdd", "vdd", "0"]
+
+
+# Sweep against the LO on a stand-in simulator
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    for folder in ("spice", "benches", "design", "build/layout"):
+        (root / folder).mkdir(parents=True)
+    ports = {"dawnotch": "RFIN RFOUT CKP CKN RANGE EN VDD VSS", "core": "N1 N2 G0 G1 G2 G3 VDD VSS",
+             "coupling": "RFIN N1 N2 RFOUT RANGE VDD VSS"}
+    for name, pins in ports.items():
+        (root / "spice" / f"{name}.sp").write_text(f"* {name}\n.subckt {name} {pins}\n.ends {name}\n")
+    (root / "build/layout/core_merged.spice").write_text("* extracted\n.subckt core N1 N2 G0 G1 G2 G3 VDD VSS\n.ends\n")
+    (root / "benches" / "stimulus.sp").write_text("* stimulus\n.subckt benchclock CKP CKN VSS fclk=2e9 amp=0.6\n.ends\n")
+    shutil.copy(CASES / "tb_network_range.toml", root / "design" / "network.toml")
+    shutil.copy(CASES / "bands_good.toml", root / "design" / "bands.toml")
+
+    init = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    init.parent.mkdir(parents=True)
+    init.write_text("* kit start-up\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return root
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """Stand-in that prints 5 mW for each GHz of LO, read from the bench clock at twice the LO."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n"
+                       "fclk=$(sed -n 's/^Xclock .* fclk=\\([0-9.e+]*\\) .*/\\1/p' \"$2\")\n"
+                       "case \"$(pwd)\" in *\"$FAKE_FAILING\"*) echo 'Error: timestep too small'; exit 1;; esac\n"
+                       "python3 -c \"print(f'power_mw = {2.5e-9 * $fclk:.6e}')\"\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_FAILING", "no folder of this name")
+    return monkeypatch
+
+
+def test_sweep_plan_takes_each_band_from_the_table(project):
+    plan = power.sweep_plan(project)
+    assert [(point.range_name, point.lo, point.band) for point in plan] == [
+        ("lo", 0.4e9, 0), ("lo", 0.6e9, 1), ("lo", 0.8e9, 2), ("hi", 0.8e9, 0), ("hi", 1.0e9, 4), ("hi", 1.2e9, 4)]
+    assert len({point.name for point in plan}) == len(plan)
+
+
+def test_sweep_reads_each_run(project, fake_ngspice, tmp_path):
+    results = power.sweep(project, tmp_path / "runs")
+    found = {(point.range_name, point.lo): power_mw for point, power_mw, _ in results}
+    assert found == pytest.approx({("lo", 0.4e9): 2.0, ("lo", 0.6e9): 3.0, ("lo", 0.8e9): 4.0,
+                                   ("hi", 0.8e9): 4.0, ("hi", 1.0e9): 5.0, ("hi", 1.2e9): 6.0})
+    deck = (tmp_path / "runs" / "lo_800mhz" / "deck.sp").read_text()
+    assert re.search(r"(?m)^Xdut rfin rfout ckp ckn 0 0 vdd 0 0 vdd vdd 0 dawnotch$", deck)
+    assert "core_merged.spice" in deck and "spice/core.sp" not in deck
+
+
+def test_one_failed_run_fails_the_sweep(project, fake_ngspice, tmp_path):
+    fake_ngspice.setenv("FAKE_FAILING", "hi_1000mhz")
+    with pytest.raises(tb.BenchError, match="hi_1000mhz"):
+        power.sweep(project, tmp_path / "runs")
+
+
+def test_sweep_needs_the_extracted_core(project, fake_ngspice, tmp_path):
+    (project / "build/layout/core_merged.spice").unlink()
+    with pytest.raises(tb.BenchError, match="make core-netlist"):
+        power.sweep(project, tmp_path / "runs")
+
+
+def test_record_lists_every_point():
+    points = [power.Point("lo", 0.4e9, 0), power.Point("hi", 1.2e9, 15)]
+    text = power.record([(points[0], 3.861, 40.0), (points[1], 11.394, 90.0)], "abc1234")
+    assert "| 0.4 | lo | 0 | 3.86 | 40 |" in text and "| 1.2 | hi | 15 | 11.39 | 90 |" in text
+    assert "make power-sweep" in text and "abc1234" in text and "tt" in text
