@@ -18,7 +18,7 @@ RANGE selects an LO of 0.4 to 0.8 GHz (low) or 0.8 to 1.2 GHz (high), and the 4-
 
 ## Results
 
-Figures from the CI run of commit ec75abe in a clean clone (`.ci/run`). The core (two banks and the eight final inverters) is drawn, and the whole-filter benches simulate its extracted netlist; the clock path and the coupling are schematics with junction areas and estimated wire loads. The noise figure comes from the core configuration after commit 5c254c0 (`signoff sim signoff/core.toml noise --corner tt`), which counts the coupling's excess noise.
+Figures from the CI run of commit ec75abe in a clean clone (`.ci/run`). No circuit or bench of the whole filter has changed since, and the CI run of commit 8ee9a25 gave the same worst figures for il_600, il_1000 and rejection. The core (two banks and the eight final inverters) is drawn, and the whole-filter benches simulate its extracted netlist; the clock path and the coupling are schematics with junction areas and estimated wire loads. The noise figure comes from `signoff run signoff/core.toml` at commit 8ee9a25 (SIGNOFF PASS, with DRC clean, LVS matched and the core's area at 157,931 um2), and counts the coupling's excess noise. The datasheet (doc/datasheet.md) gives every row with its source and run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -27,8 +27,8 @@ Figures from the CI run of commit ec75abe in a clean clone (`.ci/run`). The core
 | rejection at LO + 64.5 MHz (dB) | 22 at least | 21.10 | 17.75 | 16.84 | 21.81 | filter, unmet |
 | function, LO over LO + 60 MHz (dB) | 15 at least | 21.10 | 17.73 | 16.81 | 21.89 | tb |
 | gain_drop, -5 dBm blocker at LO + 60 MHz (dB) | 1 at most | -0.03 | -0.02 | -0.02 | -0.03 | tb |
-| nf at a 1.0 GHz LO (dB), an estimate | 8 at most | 3.14 | | | | noise (core) |
-| power at a 1.2 GHz LO (mW) | 16 at most | 11.39 | | | | power |
+| nf at a 1.0 GHz LO (dB), an estimate | 8 at most | 3.14 | | | | noise (core), commit 8ee9a25 |
+| power at a 1.2 GHz LO (mW) | 16 at most | 11.39 | | | | power, and `make power-sweep` at commit ab7a5a0 |
 | startup (ns) | 20 at most | 2 | 3 | 4 | 2 | phases |
 | phase_order, failing power-up states | 0 | 0 | 0 | 0 | 0 | phases |
 | gap at the switch threshold (ps) | 0 at least | 13.11 | 12.95 | 29.68 | 9.73 | phases |
@@ -40,7 +40,9 @@ Figures from the CI run of commit ec75abe in a clean clone (`.ci/run`). The core
 
 A negative gain drop is a gain rise of the wanted tone under the blocker.
 The zero window is missed by the low range at ff_hot, at a 0.4 GHz LO.
-bw_600, bw_1000, model_gap and lower_zero wait for the harmonic-transfer model. Every unmet row and every part not built yet stands in `signoff/pending` with its reason.
+bw_600, bw_1000, model_gap, the channel rows and lower_zero wait for the harmonic-transfer model. Every unmet row and every part not built yet stands in `signoff/pending` with its reason.
+
+The supply power grows almost in proportion to the LO: 3.86, 5.75 and 7.64 mW at 0.4, 0.6 and 0.8 GHz in the low range, and 7.64, 9.52 and 11.39 mW at 0.8, 1.0 and 1.2 GHz in the high range (`make power-sweep` at tt, commit ab7a5a0, runs/power-lo.md).
 
 ## Getting started
 
@@ -76,8 +78,8 @@ The table gives the LO span of every code (design/bands.toml, written by `make b
 
 | BAND | low range (MHz) | high range (MHz) |
 |---|---|---|
-| 0 | 400.0 to 408.7 | 800.0 to 815.0 |
-| 1 | 408.7 to 419.3 | 815.0 to 829.7 |
+| 0 | 400.0 to 408.7 | 800.0 to 814.9 |
+| 1 | 408.7 to 419.3 | 814.9 to 829.7 |
 | 2 | 419.3 to 430.8 | 829.7 to 845.4 |
 | 3 | 430.8 to 443.2 | 845.4 to 862.1 |
 | 4 | 443.2 to 456.9 | 862.1 to 879.8 |
@@ -86,8 +88,8 @@ The table gives the LO span of every code (design/bands.toml, written by `make b
 | 7 | 488.2 to 506.6 | 919.1 to 940.9 |
 | 8 | 506.6 to 527.4 | 940.9 to 964.3 |
 | 9 | 527.4 to 550.6 | 964.3 to 989.8 |
-| 10 | 550.6 to 577.2 | 989.8 to 1017.3 |
-| 11 | 577.2 to 607.7 | 1017.3 to 1047.5 |
+| 10 | 550.6 to 577.1 | 989.8 to 1017.3 |
+| 11 | 577.1 to 607.7 | 1017.3 to 1047.5 |
 | 12 | 607.7 to 643.7 | 1047.5 to 1080.3 |
 | 13 | 643.7 to 686.3 | 1080.3 to 1116.5 |
 | 14 | 686.3 to 738.1 | 1116.5 to 1156.3 |
@@ -108,7 +110,7 @@ Each block is a hand-written SPICE subcircuit in `spice/`, on sg13_lv devices.
 | coupling | Cc1, Cc and Cc2 with RANGE sections and binary BAND sections of Cc1 and Cc2, section switches on the port side, DC bias |
 | dawnotch | top level |
 
-The drawn core measures 910 by 174 um (0.158 mm2). The MIM of the IP is all in the coupling, 111,305 um2 against the 174,800 um2 of MIM.gR.
+The drawn core measures 910 by 174 um (0.158 mm2). The MIM of the IP is the coupling's 111,305 um2 and the 200 um2 of the clock buffer's two coupling capacitors, 111,505 um2 against the 174,800 um2 of MIM.gR.
 
 ![core layout](doc/layout-core.png)
 
@@ -152,10 +154,11 @@ The flow bench took 108 CPU s in that run. With the planted fault (tests/faults/
 | `make layout` | draws the core in Magic (build/layout/core.gds) and prints its area and wiring resistance |
 | `make core-netlist` | extracts the core with signoff and merges its parallel fingers (build/layout/core_merged.spice) |
 | `make extract` | the extracted core's one-bank loss at tt |
+| `make power-sweep` | whole filter at tt with the extracted core at six LOs, writing runs/power-lo.md and doc/power-lo.png |
 | `make test` | unit and known-answer tests |
 | `make logic` | the control logic's testbench and reset test in Icarus (build/logic) |
 | `make flow` | the control logic through the stock OpenROAD flow, timed at the slow and fast corners (build/flow) |
 | `signoff run signoff/dawnotch.toml` | every row at the corners tt, ss_hot, ss_cold and ff_hot |
 | `signoff run signoff/core.toml` | DRC, LVS and the noise figure of the drawn core |
 
-The harmonic-transfer model has only its solve (dawnotch/model.py), without its bench, and the datasheet is not written yet. `signoff/pending` lists them with every row that is not met.
+The harmonic-transfer model has only its solve (dawnotch/model.py), without its bench, so the datasheet (doc/datasheet.md) leaves its rows open. `signoff/pending` lists them with every row that is not met.

@@ -1,0 +1,263 @@
+# dawnotch datasheet
+
+dawnotch is a blocker-tolerant RF input filter IP on IHP SG13G2 for a multi-band cellular receiver.
+It passes the channel at the LO and places a transmission zero 40 to 80 MHz above it, where a strong adjacent signal is expected.
+Two 4-path switched-RC resonators at nodes N1 and N2 are coupled by capacitors (Cc1 from RFIN to N1, Cc from N1 to N2, Cc2 from N2 to RFOUT), and an off-chip inductor Lp joins RFIN to RFOUT.
+The main path and the Lp path cancel at the zeros, so the zero follows the LO as the clock moves.
+The signal path is passive, and only the clock path draws current.
+
+```
+ CKP,CKN (2xLO) --> clkbuf --CK,CKB--> divider --I,Q--> phasegen --P0..P3--> predrv --G0..G3--+
+ EN -----------------^                              ^ EN                                        |
+                                                                   +------------ core ---------v----+
+ RFIN --+-- Cc1 --+-- Cc --+-- Cc2 --+-- RFOUT                      | 8 final inverters, bank1 at N1, |
+        |         N1       N2        |                              | bank2 at N2, 4 x C_B each       |
+        |   (coupling, RANGE, BAND)  |                              +---------------------------------+
+        +------------- Lp (off-chip, Q 20) -------+
+```
+
+The clock buffer squares the differential 2xLO clock, the divider makes I and Q at the LO, and four AND gates form the 25 % phases that drive the eight switches of the two banks.
+Each bank has four 200 um nMOS switches, each into a storage capacitor C_B of pMOS capacitors (151 pF a path at tt).
+The banks and their final inverters form the drawn core; the clock path and the coupling are schematics.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| RFIN, RFOUT | analog | 50 ohm ports at 0 V DC, joined off-chip by Lp |
+| CKP, CKN | input | differential clock at twice the LO, AC coupled, 50 ohm source |
+| RANGE | input | high selects the 0.8 to 1.2 GHz range, low the 0.4 to 0.8 GHz range |
+| BAND0 to BAND3 | input | sub-band code, BAND0 the least significant bit |
+| EN | input | low stops the clock buffer and holds every switch off |
+| VDD, VSS | supply | core supply and ground |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply VDD | 1.08 to 1.32 V (1.2 V typical) |
+| Temperature | -40 to 85 C |
+| LO | 0.4 to 0.8 GHz (RANGE low), 0.8 to 1.2 GHz (RANGE high) |
+| Clock | sine at twice the LO, 0.6 V amplitude on each side through 50 ohm (the testbench's source) |
+| Lp | 27.7 nH with a Q of 20 at the LO, one value for every range and code |
+| RANGE, BAND | static while the filter runs |
+
+Nothing is trimmed.
+The figures below are taken at four corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C), with the kit's worst-case passives at the slow corners and best-case passives at ff_hot.
+
+## Choosing RANGE and BAND
+
+You set RANGE for the range that holds your LO and BAND for the sub-band that holds it.
+Code 0 switches in every BAND section and serves the lowest LO of its range.
+An LO on the edge between two codes is served by the higher code.
+The spans come from design/bands.toml, which `make bands` writes, and `make zeros RANGE=lo BAND=3` prints the zeros of one code at both ends of its span.
+
+| BAND | RANGE low (MHz) | RANGE high (MHz) |
+|---|---|---|
+| 0 | 400.0 to 408.7 | 800.0 to 814.9 |
+| 1 | 408.7 to 419.3 | 814.9 to 829.7 |
+| 2 | 419.3 to 430.8 | 829.7 to 845.4 |
+| 3 | 430.8 to 443.2 | 845.4 to 862.1 |
+| 4 | 443.2 to 456.9 | 862.1 to 879.8 |
+| 5 | 456.9 to 471.8 | 879.8 to 898.8 |
+| 6 | 471.8 to 488.2 | 898.8 to 919.1 |
+| 7 | 488.2 to 506.6 | 919.1 to 940.9 |
+| 8 | 506.6 to 527.4 | 940.9 to 964.3 |
+| 9 | 527.4 to 550.6 | 964.3 to 989.8 |
+| 10 | 550.6 to 577.1 | 989.8 to 1017.3 |
+| 11 | 577.1 to 607.7 | 1017.3 to 1047.5 |
+| 12 | 607.7 to 643.7 | 1047.5 to 1080.3 |
+| 13 | 643.7 to 686.3 | 1080.3 to 1116.5 |
+| 14 | 686.3 to 738.1 | 1116.5 to 1156.3 |
+| 15 | 738.1 to 800.0 | 1156.3 to 1200.0 |
+
+After a change of RANGE, BAND or EN, wait for ready from the control logic (see Control logic) before you use the output.
+
+## Performance
+
+Every figure names its source and the run that made it.
+"Extracted" means the whole filter as transistors with the drawn core simulated from its extracted netlist (capacitance only) and the clock path and the coupling as schematics with junction areas and estimated wire loads.
+"Schematic" means the clock path as schematic, loaded by the extracted core.
+"Model bench" marks the rows of the harmonic-transfer model, which is not built yet.
+
+| Run | Command | Corners | Commit |
+|---|---|---|---|
+| CI ec75abe | `bash .ci/run` in a clean clone, which runs `signoff run` on every configuration | tt, ss_hot, ss_cold, ff_hot | ec75abe |
+| CI 8ee9a25 | the same | the same | 8ee9a25 |
+| core 8ee9a25 | `signoff run signoff/core.toml`, outside CI | tt for the noise figure | 8ee9a25 |
+| power sweep | `make power-sweep`, outside CI | tt | ab7a5a0 |
+
+No circuit, layout or bench of the whole filter changed between ec75abe and 8ee9a25, and the CI run of 8ee9a25 gave the same worst figures for il_600, il_1000 and rejection as that of ec75abe.
+
+### Rows of the specification
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| il_600, loss at a 0.6 GHz LO, RANGE low (dB) | 6.5 at most | 5.47 | 5.28 | 4.95 | 6.06 | extracted | CI ec75abe, CI 8ee9a25 | met |
+| il_1000, loss at a 1.0 GHz LO, RANGE high (dB) | 6.5 at most | 6.74 | 6.17 | 5.81 | 7.45 | extracted | CI ec75abe, CI 8ee9a25 | unmet at tt and ff_hot |
+| rejection, at the deepest point 40 to 80 MHz above a 1.0 GHz LO (dB) | 22 at least | 21.10 | 17.75 | 16.84 | 21.81 | extracted | CI ec75abe, CI 8ee9a25 | unmet at every corner |
+| model_gap_600, model loss against the transistors at 0.6 GHz (dB) | 0.7 at most | | | | | model bench against extracted | | waits for the model bench (signoff/pending) |
+| model_gap_1000, model loss against the transistors at 1.0 GHz (dB) | 0.7 at most | | | | | model bench against extracted | | waits for the model bench (signoff/pending) |
+| bw_600, 3-dB bandwidth at a 0.6 GHz LO (MHz) | 10 to 25 | | | | | model bench | | waits for the model bench (signoff/pending) |
+| bw_1000, 3-dB bandwidth at a 1.0 GHz LO (MHz) | 10 to 25 | | | | | model bench | | waits for the model bench (signoff/pending) |
+| channel at a 0.6 GHz LO, LO - 5 to LO + 5 MHz inside the 3-dB band | loss 6.5 dB at most throughout | | | | | model bench | | waits for the model bench (signoff/pending) |
+| channel at a 1.0 GHz LO, LO - 5 to LO + 5 MHz inside the 3-dB band | loss 6.5 dB at most throughout | | | | | model bench | | waits for the model bench (signoff/pending) |
+| nf at a 1.0 GHz LO (dB), an estimate | 8 at most, tt | 3.14 | | | | extracted core, .noise with each path held on, folded over four paths | core 8ee9a25 | met |
+| gain_drop, -5 dBm blocker at LO + 60 MHz, 1.0 GHz LO (dB) | 1 at most | -0.03 | -0.02 | -0.02 | -0.03 | extracted | CI ec75abe | met |
+| power at a 1.2 GHz LO, clock buffer included (mW) | 16 at most, tt | 11.39 | | | | extracted | CI ec75abe, power sweep | met |
+| function_tt, gain at the LO over LO + 60 MHz, 1.0 GHz LO (dB) | 15 at least, tt | 21.10 | | | | extracted | CI ec75abe | met |
+| function, the same at every corner (dB) | 15 at least | 21.10 | 17.73 | 16.81 | 21.89 | extracted | CI ec75abe | met |
+| startup, supply ramp to four correct phases (ns) | 20 at most | 2 | 3 | 4 | 2 | schematic | CI ec75abe | met |
+| phase_order, failing power-up states of the divider | 0 | 0 | 0 | 0 | 0 | schematic | CI ec75abe | met |
+| clkbuf_stability, phase margin of the bias loop (deg) | 45 at least | 79.2 to 87.9 over the four corners | | | | schematic | CI ec75abe | met |
+| phase_gap_mismatch, least gap at half supply, 8 samples (ps) | 0 at least | 17.41 | | | | schematic | CI ec75abe | met |
+| logic_bench, failures of the control-logic testbench | 0 | 0 | | | | RTL in Icarus | CI 8ee9a25 | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | CI 8ee9a25 | met |
+| flow_violations, detailed-route DRC and antenna | 0 | 0 | | | | routed control logic | CI 8ee9a25 | met |
+| slack_slow, slow corner with 5 % derate (ns) | 0 at least | 0.316 | | | | routed control logic with its SPEF | CI 8ee9a25 | met |
+| slack_fast, fast corner with 5 % derate (ns) | 0 at least | 0.133 | | | | routed control logic with its SPEF | CI 8ee9a25 | met |
+| iip3, stretch, tones at LO + 40 and LO + 80 MHz, 1.0 GHz LO (dBm) | 15 at least, tt | 23.9 | | | | extracted | CI ec75abe | printed, in doubt (see Open items) |
+| lower_zero, stretch, rejection at the lower zero, 1.0 GHz LO (dB) | 15 at least, tt | | | | | model bench | | waits for the model bench (signoff/pending) |
+
+The corner columns hold the figure at each corner, and a row set at tt alone has only its tt figure.
+A negative gain drop is a rise of the wanted tone under the blocker.
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+It folds the path noise through the equivalent network, whose loss at a 1.0 GHz LO is about 1.2 dB below that of the transistors, so the estimate reads low by about that much.
+
+### Rows of the zero window and the clock phases
+
+These rows hold the design's own budgets at every corner.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| zero_window_low, least offset of the upper zero over every sub-band (MHz) | 40 at least | 47.6 | 58.6 | 59.5 | 33.5 | sixth-order polynomial with C_B and the coupling from block simulations (extracted core, schematic coupling) | CI ec75abe | unmet at ff_hot |
+| zero_window_high, greatest offset of the upper zero (MHz) | 80 at most | 62.0 | 77.9 | 77.1 | 47.3 | the same | CI ec75abe | met |
+| phase_gap_threshold, least gap where each switch gate crosses its corner's threshold (ps) | 0 at least | 13.11 | 12.95 | 29.68 | 9.73 | schematic | CI ec75abe | met |
+| phase_gap_threshold_mismatch, the same at tt, 8 samples (ps) | 0 at least | 7.18 | | | | schematic | CI ec75abe | met |
+
+### Drawn core
+
+| Figure | Limit | Value | Source | Run |
+|---|---|---|---|---|
+| DRC (the kit's rules) | no violation | no violation | drawn layout | core 8ee9a25 |
+| LVS against spice/core.sp and spice/bank.sp | match | 40 devices and 8 ports match | drawn layout | core 8ee9a25 |
+| core.area_um2 | none | 157,931 um2 | drawn layout | core 8ee9a25 |
+| nf (as above) | 8 dB at most, tt | 3.14 dB | extracted core | core 8ee9a25 |
+
+That run ended in SIGNOFF PASS, as did the core configuration in CI 8ee9a25.
+As signoff notes, its DRC ran no antenna rules and no density rules, which run only on cells marked for them.
+
+### Planted faults
+
+| Fault | Caught by | Run |
+|---|---|---|
+| phasegen with one AND input swapped (tests/faults/phasegen_swap.patch) | phase_order | CI 8ee9a25 |
+| RANGE synchroniser output inverted in ctrl (tests/faults/ctrl_range.patch) | logic_bench | CI 8ee9a25 |
+| a via left out between a final inverter and its switch gate (tests/faults/core_via.patch) | LVS of the core | core 8ee9a25 |
+| the whole of C_B at a quarter of its value | bw_1000 | waits for the model bench (signoff/pending) |
+
+## Open items
+
+The following rows and budgets are not met, and each stands in signoff/pending with its reason.
+
+- il_1000 is missed at tt (6.74 dB) and ff_hot (7.45 dB). The section switches of the sub-band coupling add 0.5 to 0.9 pF at N1 and N2 and the extracted core 0.3 pF more, which the banks recharge at every phase change. The fix is a sizing that counts this node capacitance, with section switches of less off capacitance.
+- rejection is missed at every corner after three recorded attempts (see Rejection trade below). Its best figures are those in the table.
+- zero_window_low is missed at ff_hot in the low range (33.5 MHz at a 0.4 GHz LO). The MIM corners alone spread the upper zero there by a factor of about 2.2, wider than the window, so no code can hold it without trimming. The high range holds the window at every corner.
+- model_gap_600, model_gap_1000, bw_600, bw_1000, the channel rows, lower_zero and the C_B fault wait for the model bench, and `make model-sweep` is not built.
+- The iip3 figure is in doubt. A two-tone run outside CI suggests that the fit reads passband ringing from the start of the tones, so 23.9 dBm is at best a lower bound. `make iip3`, the long two-tone run, is not built.
+- The gap between switch gates at half supply is 21.8 to 31.3 ps over the corners against a budget of 5 to 12 ps, because the threshold gap must stay at 0 ps or more at ff_hot.
+- At the crossing of ss devices with bcs passives (1.08 V, 85 C) the gap at the switch threshold is -8.5 ps.
+- The predriver, final inverters and switch gates take 10.4 mW at a 1.2 GHz LO against a budget of 9.0 mW. The power row itself is met.
+- The worst switch path has 0.105 ohm of wiring and via resistance against a budget of 0.1 ohm.
+- The clean-clone CI run took 267 CPU minutes against a budget of 200.
+
+## Power against the LO
+
+Only the clock path draws current, so the supply power grows almost in proportion to the LO.
+The sweep below runs the whole filter at tt with the extracted core and the BAND code that holds each LO, and averages the supply power over whole LO periods from 20 to 60 ns.
+Both ends of the range boundary (0.8 GHz in the low range at BAND 15 and in the high range at BAND 0) draw the same power, because the coupling draws no supply current beyond leakage.
+
+| LO (GHz) | RANGE | BAND | Power (mW) |
+|---|---|---|---|
+| 0.4 | low | 0 | 3.86 |
+| 0.6 | low | 11 | 5.75 |
+| 0.8 | low | 15 | 7.64 |
+| 0.8 | high | 0 | 7.64 |
+| 1.0 | high | 10 | 9.52 |
+| 1.2 | high | 15 | 11.39 |
+
+These figures come from `make power-sweep` at commit ab7a5a0 (tt), which also writes runs/power-lo.md and the plot.
+The specification limits the power only at 1.2 GHz (16 mW at most, tt).
+
+![Supply power against the LO at tt](power-lo.png)
+
+## Responses
+
+The responses at a 0.6 and a 1.0 GHz LO and the map of the upper zero over the sub-bands come from the harmonic-transfer model, which waits for its bench. The loss at the LO against C_B and the offsets and losses of the model sweep wait for it too.
+
+![Response at a 0.6 GHz LO](response-600.png)
+
+![Response at a 1.0 GHz LO](response-1000.png)
+
+![Upper zero over the sub-bands](notch-map.png)
+
+## Rejection trade
+
+The rejection at the slow corners is set by the effective switch resistance, which falls with switch width, and the width is bounded by the power row.
+The third recorded attempt searched C_B, Lp and the coupling with the ideal-switch solve at each width, with the drive chain at 1.3 times the gate-charging floor.
+
+| Width (um) | IP power at 1.2 GHz (mW) | Rejection tt (dB) | ss_hot (dB) | ss_cold (dB) | ff_hot (dB) | Loss at 1.0 GHz, tt (dB) |
+|---|---|---|---|---|---|---|
+| 300 | 12.0 | 26.7 | 22.6 | 20.1 | 30.3 | 5.74 |
+| 350 | 13.6 | 26.0 | 22.0 | 19.6 | 29.1 | 5.92 |
+| 400 | 15.3 | 28.1 | 23.8 | 21.3 | 31.9 | 5.75 |
+| 450 | 16.9 | 29.1 | 24.7 | 22.1 | 33.0 | 5.92 |
+
+These are ideal-switch predictions, not transistor figures.
+The 350 um point was then built as transistors and run through the filter bench at every corner. It lost the loss rows (il_1000 of 6.50 to 8.19 dB) before it reached 22 dB of rejection (16.3 dB at ss_cold), because its drive chain lengthened the conduction gap at the slow corners.
+22 dB at ss_cold therefore needs switches above 450 um with gaps of 30 ps or less. That is beyond the power row even with a drive chain at 1.3 times the floor, an efficiency that no chain of this design has reached.
+The design keeps 200 um switches, and the rejection row stays unmet with the figures of the table above.
+
+## Area and MIM
+
+| Part | Area (um2) | Source |
+|---|---|---|
+| Core (two banks, eight final inverters) | 157,931 | drawn layout, core 8ee9a25 |
+| Coupling | about 121,000 | estimate from spice/coupling.sp |
+| Clock path (clkbuf, divider, phasegen, predrv) | not estimated | schematic |
+
+The drawn core measures about 910 by 174 um.
+The coupling is a schematic, so its area is an estimate.
+Its 32 MIM units hold 167 pF at the kit's 1.5 fF/um2 (with 40 aF/um of edge) in 111,305 um2 of plate, or about 118,800 um2 with 1 um of spacing around each unit.
+The 19 section switches (1,718 um of width in all) and the 26 devices of the select gates take about 2,100 um2 at twice their diffusion and gate area, and the 21 bias resistors under 100 um2.
+The wiring between the units is not counted, so a drawn coupling will be larger.
+
+C_B holds no MIM, since it is built of pMOS capacitors alone.
+The MIM of the IP is therefore the coupling's 111,305 um2 and the 200 um2 of the two coupling capacitors of the clock buffer, 111,505 um2 against the kit's limit of 174,800 um2 (MIM.gR).
+
+![Drawn core](layout-core.png)
+
+## Control logic
+
+ctrl (rtl/ctrl.sv) is synthesisable SystemVerilog on the kit's standard cells.
+It brings the asynchronous settings RANGE, BAND and EN into a 50 MHz configuration clock and tells you when the filter has settled.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 50 MHz configuration clock |
+| rst_n | input | asynchronous reset, active low |
+| range, band[3:0], en | input | asynchronous settings |
+| range_q, band_q[3:0], en_q | output | settings after the synchronisers, to RANGE, BAND0 to BAND3 and EN of the filter |
+| ready | output | the filter is enabled and has settled |
+
+Each input passes through a two-flop synchroniser, so an output follows its input two clock cycles later.
+ready is en_q AND a count of 16 cycles (320 ns).
+Any change of a synchronised input restarts the count, and the change is seen one cycle ahead of the outputs, so the count restarts as the outputs take the new setting.
+ready is therefore low while en_q is low and for 16 cycles after any change of RANGE, BAND or EN.
+The reset clears every register, so after reset ready stays low until en has been high for 16 cycles past the synchronisers.
+A change on several bits of band is not guaranteed to arrive in one cycle, but each step restarts the count, so ready rises only after the last bit has settled.
+
+The testbench (rtl/ctrl_tb.sv) changes every input bit in turn and checks the synchroniser latency, the 16 low cycles of ready, a restart during settling and ready low while en is low.
+The reset test (rtl/ctrl_reset_tb.sv) counts unknown outputs under reset with unknown inputs and for 40 cycles after it.
+The stock OpenROAD flow (flow/ctrl/config.mk) places and routes the logic, and OpenSTA times the routed netlist at the slow and fast corners with the flow's SPEF and a 5 % derate.
+The figures are in the table of the specification rows.
