@@ -6,41 +6,37 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-from dawnotch import network, tb, tonefit
+from dawnotch import blocks, model, tb, tonefit
 
 LO_HZ = {"lo": 0.6e9, "hi": 1.0e9}
-WINDOW_HZ = (40e6, 80e6)
 WANTED_DBM = -30.0
 
 
-def deepest_point(values):
-    """Frequency of the least gain 40 to 80 MHz above the LO, from the ideal-switch solve."""
-    lo = values["lo_hz"]
-    freqs = lo + np.arange(WINDOW_HZ[0], WINDOW_HZ[1] + 0.5e6, 0.5e6)
-    gain = np.abs(network.s21_switched(values, freqs))
-    return float(freqs[int(np.argmin(gain))])
-
-
-def plans(root):
-    """Tones of each range: the wanted tone at the LO, and in the high range the deepest point."""
-    path = Path(root)/"design"/"network.toml"
-    hi = network.load(path, "hi")
-    deep = deepest_point(hi)
-    tb.progress(f"deepest point {(deep - hi['lo_hz'])/1e6:+.1f} MHz from the LO, taken from the ideal-switch solve "
-                f"of the equivalent network in {path} (the harmonic-transfer model is not built yet)")
+def plans(notch_hz):
+    """Tones of each range: the wanted tone at the LO, and in the high range the model's deepest point."""
     wanted = {band: tb.Tone(lo, WANTED_DBM) for band, lo in LO_HZ.items()}
-    notch = tb.Tone(deep, WANTED_DBM)
+    notch = tb.Tone(notch_hz, WANTED_DBM)
     return {
         "lo": {"lo": ([wanted["lo"]], [wanted["lo"].frequency])},
         "hi": {"hi": ([wanted["hi"], notch], [wanted["hi"].frequency, notch.frequency])},
     }, wanted, notch
 
 
+def model_figures(root, base):
+    """Loss at each LO and the deepest point above the 1.0 GHz LO, from the model at this corner."""
+    env, _ = blocks.environment(root)
+    found, cpu = blocks.measure(root, env, Path(base)/"model", blocks.settings(root, LO_HZ.values()))
+    losses = {band: model.loss_at_lo(found[f"{lo/1e6:.0f}"][0]) for band, lo in LO_HZ.items()}
+    notch_hz, _ = model.deepest(found[f"{LO_HZ['hi']/1e6:.0f}"][0])
+    tb.progress(f"model: loss {losses['lo']:.2f} dB at 0.6 GHz and {losses['hi']:.2f} dB at 1.0 GHz, deepest point "
+                f"{(notch_hz - LO_HZ['hi'])/1e6:+.3f} MHz from the LO ({cpu:.1f} CPU s of block simulations)")
+    return losses, notch_hz
+
+
 def run(root):
     setup, base = tb.signoff_setup(root, None)
-    plan, wanted, notch = plans(root)
+    losses, notch_hz = model_figures(root, base)
+    plan, wanted, notch = plans(notch_hz)
 
     # run both ranges at once, two ngspice runs each
     setups = {band: dataclasses.replace(setup, lo=lo, range_name=band, lp=tb.choose_lp(root, band, None),
@@ -58,6 +54,10 @@ def run(root):
         "il_600_db": -gain_600,
         "il_1000_db": -gain_1000,
         "rejection_db": gain_1000 - tb.gain_db(fits["hi"], notch),
+        "model_gap_600_db": abs(losses["lo"] + gain_600),
+        "model_gap_1000_db": abs(losses["hi"] + gain_1000),
+        "model_il_600_db": losses["lo"],
+        "model_il_1000_db": losses["hi"],
         "deepest_offset_mhz": (notch.frequency - LO_HZ["hi"])/1e6,
         "cpu_s": max(max(result[1].values()) for result in results.values()),
     }
@@ -73,7 +73,7 @@ def main(argv=None):
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise tb.BenchError(f"{name} is not finite")
-    except (tb.BenchError, tonefit.FitError, network.NetworkError) as error:
+    except (tb.BenchError, tonefit.FitError, blocks.BlockError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1
     for name, value in figures.items():

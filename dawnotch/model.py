@@ -305,9 +305,9 @@ def channel(net, half_width_hz=5e6, harmonics=HARMONICS):
     return {"loss_db": float(-gains.min()), "drop_db": float(band["peak_db"] - gains.min()), **band}
 
 
-def deepest(net, span=WINDOW_HZ, harmonics=HARMONICS):
+def deepest(net, span=WINDOW_HZ, harmonics=HARMONICS, step=STEP_HZ):
     """Frequency and gain of the least gain between LO + span[0] and LO + span[1]."""
-    freqs, gains = sweep(net, net.lo_hz + span[0], net.lo_hz + span[1], harmonics=harmonics)
+    freqs, gains = sweep(net, net.lo_hz + span[0], net.lo_hz + span[1], step, harmonics)
     index = int(np.argmin(gains))
     return float(freqs[index]), float(gains[index])
 
@@ -316,7 +316,7 @@ def loss_at_lo(net, harmonics=HARMONICS):
     return float(-20*math.log10(abs(s21_at_lo(net, 0.0, harmonics))))
 
 
-def rejection(net, span=WINDOW_HZ, harmonics=HARMONICS):
+def rejection(net, span=WINDOW_HZ, harmonics=HARMONICS, step=STEP_HZ):
     """Gain at the LO over the gain at the deepest point of span."""
-    f, gain = deepest(net, span, harmonics)
+    f, gain = deepest(net, span, harmonics, step)
     return f, -loss_at_lo(net, harmonics) - gain
