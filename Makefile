@@ -7,7 +7,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: tb zeros sizing bands test install-python layout core-netlist extract logic flow power-sweep
+.PHONY: tb zeros sizing bands test install-python layout core-netlist extract logic flow model-sweep power-sweep
 
 # Python packages of the benches, model and tests
 install-python:
@@ -51,3 +51,7 @@ logic:
 
 flow:
 	$(PYTHON) -m dawnotch.flow --bench
+
+# Model over every sub-band at every corner: runs/model-sweep.md and the datasheet's plots
+model-sweep: install-python
+	$(PYTHON) -m dawnotch.model_sweep $(foreach corner,$(CORNER),--corner $(corner))

@@ -18,7 +18,8 @@ PORTS = model.NODES
 SETTLE_S = 10e-9
 SAMPLES = 512
 MAX_STEP = 5e-12
-PERIODIC_SLACK = 0.02
+# An edge that moves by 1 ps between periods changes its gate by about 25 mV where it is steepest.
+PERIODIC_SLACK = 0.05
 
 # small-signal frequencies: C_B at a baseband offset inside the channel, the core's node load at 1 GHz
 STORAGE_HZ = 10e6

@@ -22,7 +22,6 @@ IDEAL_HARMONICS = 100
 # Search spans around the LO
 PASSBAND_SPAN_HZ = 60e6
 WINDOW_HZ = (40e6, 80e6)
-LOWER_SPAN_HZ = (-250e6, -15e6)
 STEP_HZ = 0.25e6
 
 

@@ -9,7 +9,8 @@ from dawnotch import blocks, model, tb
 LOS = (0.6e9, 1.0e9)
 CHANNEL_HALF_WIDTH_HZ = 5e6
 
-# The lower zero is broad and lies over 100 MHz below the LO, so a coarser grid finds it.
+# The lower zero is broad and lies 150 to 300 MHz below the LO over the corners, so a coarse grid finds it.
+LOWER_SPAN_HZ = (-400e6, -15e6)
 LOWER_STEP_HZ = 1e6
 
 
@@ -34,7 +35,10 @@ def figures(net, name, harmonics=model.HARMONICS):
 def notch(net, harmonics=model.HARMONICS):
     """Deepest point 40 to 80 MHz above the LO, and the lower zero."""
     deep_hz, rejection = model.rejection(net, harmonics=harmonics)
-    low_hz, lower = model.rejection(net, model.LOWER_SPAN_HZ, harmonics, LOWER_STEP_HZ)
+    low_hz, lower = model.rejection(net, LOWER_SPAN_HZ, harmonics, LOWER_STEP_HZ)
+    if not LOWER_SPAN_HZ[0] + LOWER_STEP_HZ < low_hz - net.lo_hz < LOWER_SPAN_HZ[1] - LOWER_STEP_HZ:
+        raise blocks.BlockError(f"the least gain below the LO lies at {(low_hz - net.lo_hz)/1e6:+.1f} MHz, the edge of "
+                                "the searched span, so no lower zero was found")
     blocks.progress(f"deepest point {(deep_hz - net.lo_hz)/1e6:+.2f} MHz ({rejection:.2f} dB below the LO), "
                     f"lower zero {(low_hz - net.lo_hz)/1e6:+.2f} MHz ({lower:.2f} dB)")
     return {"deepest_offset_mhz": (deep_hz - net.lo_hz)/1e6, "rejection_db": rejection,

@@ -15,7 +15,7 @@ from pathlib import Path
 
 from dawnotch import tonefit
 
-STOP = 200e-9
+STOP = 150e-9
 MARGIN_PERIODS = 2
 CLOCK_AMPLITUDE = 0.6
 LP_Q = 20
@@ -27,7 +27,9 @@ OUTPUT = "rfout.txt"
 
 # A 5 ps step limit with a truncation error factor of 14 and a relative tolerance of 1e-3, stopping
 # at 200 ns, fitted the gains at the LO and at LO + 60 MHz within 0.005 dB of a run at 2 ps, 250 ns
-# and the configuration's tolerances, in 0.42 times its CPU (runs/cpu-time.md).
+# and the configuration's tolerances, in 0.42 times its CPU. Stopping at 150 ns moved the gains at
+# the LO and at the deepest point by 0.004 and 0.031 dB against 200 ns, in 0.71 times the CPU
+# (runs/cpu-time.md).
 STEP = 5e-12
 TRTOL = 14.0
 RELTOL = 1e-3

@@ -128,7 +128,7 @@ def test_clock_and_transient():
     fields = element(text, "tran")
     assert fields[-1] == "uic"
     step, stop, start, limit = (float(field) for field in fields[1:-1])
-    assert stop == pytest.approx(200e-9)
+    assert stop == pytest.approx(tb.STOP)
     assert stop - start == pytest.approx(52 / 0.6e9, rel=1e-9)
     assert step == limit == pytest.approx(5e-12)
     assert "set num_threads=1" in text and "save v(rfout)" in text
@@ -258,7 +258,7 @@ def test_good_run_is_read(tmp_path):
 def test_failed_run_fails(tmp_path, log, code, rows, stop, message):
     folder = write_result(tmp_path / "run", log, stop, rows)
     with pytest.raises(BenchError, match=message):
-        tb.check_run(folder, code)
+        tb.check_run(folder, code, 200e-9)
 
 
 def test_empty_output_fails(tmp_path):
@@ -325,8 +325,8 @@ def test_own_mode_prints_each_tone(project, fake, capsys):
     assert tb.main(["--lo", "1.0e9", "--range", "hi", "--tones", "1.0e9:-30,1.06e9:-30", "--root", str(project)]) == 0
     out = capsys.readouterr().out
     assert re.search(r"tone +1000\.000 MHz: source +-30\.00 dBm, S21 +-1\.938 dB at +-30\.00 deg, output +-31\.938 dBm", out)
-    assert (project / "build" / "tb" / "hi_1000mhz_5ps_200ns_trtol14_reltol0.001" / "tones_minus" / "deck.sp").is_file()
-    assert (project / "build" / "tb" / "hi_1000mhz_5ps_200ns_trtol14_reltol0.001" / "tones_plus" / ".spiceinit").read_text().startswith("* kit start-up")
+    assert (project / "build" / "tb" / "hi_1000mhz_5ps_150ns_trtol14_reltol0.001" / "tones_minus" / "deck.sp").is_file()
+    assert (project / "build" / "tb" / "hi_1000mhz_5ps_150ns_trtol14_reltol0.001" / "tones_plus" / ".spiceinit").read_text().startswith("* kit start-up")
 
 
 def test_own_mode_refuses_close_tones(project, fake, capsys):

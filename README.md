@@ -147,7 +147,7 @@ The flow bench took 108 CPU s in that run. With the planted fault (tests/faults/
 
 | Command | What it does |
 |---|---|
-| `make tb LO=... RANGE=lo\|hi TONES=f:dBm,...` | whole filter as transistors at tt, pairs of 200 ns runs with inverted stimulus, each tone fitted over the last 50 LO periods |
+| `make tb LO=... RANGE=lo\|hi TONES=f:dBm,...` | whole filter as transistors at tt, pairs of 150 ns runs with inverted stimulus, each tone fitted over the last 50 LO periods |
 | `make zeros RANGE=lo\|hi [BAND=n]` | zeros of the sixth-order polynomial, at the reference LO or at both ends of one code's span |
 | `make sizing` | searches C_B, the coupling and Lp at every corner of design/switch.toml |
 | `make bands` | designs the sub-band sections and writes design/bands.toml |

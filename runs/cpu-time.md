@@ -20,6 +20,17 @@ The machine ran other simulations at the same time, so the CPU figures compare w
 The first row is the reference. The last setting stays within 0.005 dB of it at both tones and takes 0.42 times the CPU of the former setting (second row), so the whole-circuit benches now use it.
 A 10 ps step limit took more CPU than 5 ps over the first 10 ns (more steps were rejected at the switch edges), and the KLU solver took 17 % more than the default one.
 
+## Stop time of 150 ns
+
+The design of commit 83edd69 (200 um switches, schematic core) was run at tt with `python3 -m dawnotch.tb --lo 1.0e9 --range hi --tones 1.0e9:-30,1.048125e9:-30` at two stop times, the second tone at the model's deepest point.
+
+| stop (ns) | S21 at the LO (dB) | S21 at LO + 48.125 MHz (dB) | CPU of the longer run (s) |
+|---|---|---|---|
+| 200 | -6.442 | -27.788 | 256.0 |
+| 150 | -6.446 | -27.757 | 182.5 |
+
+The loss moves by 0.004 dB and the gain at the deepest point by 0.031 dB, which no row's margin feels, so the whole-circuit benches stop at 150 ns and take 0.71 times the CPU.
+
 ## Whole circuit with the extracted core
 
 The same transient with the merged extracted core in place of the schematic core took the same CPU over its first 20 ns (47 s against 49 s), so the extraction adds nothing noticeable once the fingers are merged.
