@@ -12,11 +12,16 @@ R0 = 50.0
 PATHS = network.PATHS
 NODES = ("rfin", "n1", "n2", "rfout")
 
-# Default truncation for smooth conductance shapes. Its convergence on measured shapes is not shown yet.
+# Default truncation for smooth conductance shapes. With gate edges of 28 ps (20-80 %) and gaps of 10 to
+# 30 ps, the loss at the LO, the 3-dB edges and the deepest point move by under 0.005 dB and 0.05 MHz
+# from 40 to 80 harmonics (tests/test_model.py). Faster edges need more: at 20 ps the deepest point
+# moves by 0.13 MHz at 40 harmonics and by under 0.01 MHz at 50.
 HARMONICS = 40
 
-# An ideal switch has a rectangular conductance, whose Fourier series falls only as 1/m. At 100
-# harmonics the ideal network stays within 0.05 dB of the exact switched solve (tests/test_model.py).
+# An ideal switch has a rectangular conductance, whose Fourier series falls only as 1/m. Truncation
+# grounds every node above the last harmonic, so the error depends on what N1 and N2 see up there. With
+# the design's node capacitance, 100 harmonics stay within 0.05 dB of the exact switched solve. One bank
+# of 3 ohm switches alone across a 50 ohm line reads about 24/N dB low near the LO.
 IDEAL_HARMONICS = 100
 
 # Search spans around the LO
