@@ -82,7 +82,9 @@ def spectrum_of_window(start, stop, period, conductance, harmonics):
 def toeplitz(spectrum, harmonics):
     """Conversion matrix G[n, m] = g_(n-m) over the harmonics -N..N."""
     size = 2*harmonics + 1
-    centre = 2*harmonics
+    centre = spectrum.size//2
+    if centre < 2*harmonics:
+        raise ModelError(f"a spectrum of orders up to {centre} cannot fill the conversion matrix of {harmonics} harmonics")
     rows = np.arange(size)[:, None] - np.arange(size)[None, :]
     return spectrum[centre + rows]
 
@@ -171,6 +173,107 @@ def s21_at_lo(net, phase_rad=0.0, harmonics=HARMONICS):
     drive[harmonics - 1] = np.exp(-1j*phase_rad)/2/R0
     voltages = np.linalg.solve(matrix, drive)
     return 2*voltages[3*size + harmonics + 1]/(np.exp(1j*phase_rad)/2)
+
+
+# Noise
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+LOAD_GROUP = "load"
+SOURCE_GROUP = "source"
+
+
+def _per_path(value, name):
+    try:
+        array = np.broadcast_to(np.asarray(value, dtype=float), (2, PATHS))
+    except ValueError:
+        raise ModelError(f"{name} must be one number or one for each of the {PATHS} paths of both banks") from None
+    if not (np.all(np.isfinite(array)) and np.all(array >= 0)):
+        raise ModelError(f"{name} must hold finite numbers of zero or more")
+    return array
+
+
+def output_noise(net, offset_hz, kelvin, switch_excess=1.0, shunt_density=0.0, coupling_excess=1.0,
+                 harmonics=HARMONICS):
+    """Noise density at RFOUT at LO + offset_hz in V^2/Hz, by group.
+
+    The output is the n = 0 term of RFOUT, V_out = e^T A^-1 J, where A is the nodal matrix of system()
+    and J the noise currents injected at each node and harmonic. One solve A^T z = e gives the transfer
+    z from every injection. A noise current with the harmonic correlation matrix S (S[n, m] =
+    <I_n I_m*>) then gives z^T S z*. Inside a path, with w = (D + G_k)^-T D z_N at its RF node N,
+
+        a current from N into the storage node reaches the output through  t_s = -w,
+        a current into the storage node reaches it through                 t_b = z_N - w.
+
+    The switch is white noise modulated by its conductance, S = 4kT x G_k with G_k[n, m] = g_(n-m) and x
+    the excess over thermal (switch_excess). The hold resistor, the shunt current at the storage node
+    (shunt_density, A^2/Hz), Lp's series resistance, the coupling's real part g (times
+    coupling_excess) and both ports are stationary, so S is diagonal across harmonics. The ports are at
+    T0 and everything else at kelvin. The source's noise at n = 0 is the group "source", at the other
+    harmonics "harmonics" (noise folded from the LO's harmonics and the image).
+    """
+    switch_excess = _per_path(switch_excess, "switch_excess")
+    shunt_density = _per_path(shunt_density, "shunt_density")
+    if not (math.isfinite(kelvin) and kelvin > 0 and math.isfinite(coupling_excess) and coupling_excess >= 0):
+        raise ModelError("the temperature must be positive and the coupling's excess zero or more")
+    conductance = (net.g + net.g.T)/2
+    if np.linalg.eigvalsh(conductance).min() < -1e-9*max(np.abs(conductance).max(), 1e-30):
+        raise ModelError("the coupling's conductance matrix is not passive")
+
+    size = 2*harmonics + 1
+    omegas = 2*math.pi*harmonic_grid(net.lo_hz + offset_hz, net.lo_hz, harmonics)
+    if np.any(np.abs(omegas) < 1.0):
+        raise ModelError(f"an offset of {offset_hz/1e6:.3f} MHz puts a harmonic at DC, where the solve is singular")
+    unit = np.zeros(4*size)
+    unit[3*size + harmonics] = 1.0
+    z = np.linalg.solve(system(net, omegas, harmonics).T, unit).reshape(4, size)
+    four_kt = 4*BOLTZMANN*kelvin
+    densities = {}
+
+    # ports
+    source = 4*BOLTZMANN*T0/R0*np.abs(z[0])**2
+    densities[SOURCE_GROUP] = float(source[harmonics])
+    densities["harmonics"] = float(source.sum() - source[harmonics])
+    densities[LOAD_GROUP] = float(4*BOLTZMANN*T0/R0*np.sum(np.abs(z[3])**2))
+
+    # Lp series resistance
+    lp = net.lp_ohm + 1j*omegas*net.lp_h
+    densities["lp"] = float(np.sum(four_kt*net.lp_ohm/np.abs(lp)**2*np.abs(z[0] - z[3])**2))
+
+    # coupling
+    densities["coupling"] = float(coupling_excess*four_kt*np.einsum("in,ij,jn->", z, conductance, z.conj()).real)
+
+    # switches, hold resistors and storage-node currents
+    d = 1j*omegas*net.cb_f + 1/net.hold_ohm
+    switches = hold = shunt = 0.0
+    for bank, node in ((0, 1), (1, 2)):
+        for k, spectrum in enumerate(net.spectra[bank]):
+            gk = toeplitz(spectrum, harmonics)
+            w = np.linalg.solve((np.diag(d) + gk).T, d*z[node])
+            into_storage = np.sum(np.abs(z[node] - w)**2)
+            switches += switch_excess[bank, k]*four_kt*(w @ gk @ w.conj()).real
+            hold += four_kt/net.hold_ohm*into_storage
+            shunt += shunt_density[bank, k]*into_storage
+    densities["switches"] = float(switches)
+    densities["hold"] = float(hold)
+    densities["shunt"] = float(shunt)
+    return densities
+
+
+def noise_factor(densities):
+    """Output noise less the load's over the source's alone at the input frequency."""
+    if densities.get(SOURCE_GROUP, 0) <= 0:
+        raise ModelError("no noise from the source reaches RFOUT")
+    factor = sum(value for group, value in densities.items() if group != LOAD_GROUP)/densities[SOURCE_GROUP]
+    if not math.isfinite(factor):
+        raise ModelError("the noise factor is not finite")
+    return factor
+
+
+def noise_figure_db(net, offset_hz, kelvin, switch_excess=1.0, shunt_density=0.0, coupling_excess=1.0,
+                    harmonics=HARMONICS):
+    densities = output_noise(net, offset_hz, kelvin, switch_excess, shunt_density, coupling_excess, harmonics)
+    return 10*math.log10(noise_factor(densities))
 
 
 # Networks from the equivalent-network values

@@ -1,6 +1,7 @@
 # Noise figure estimate
 
 import argparse
+import importlib
 import math
 import os
 import re
@@ -14,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
-from dawnotch import network, tb
+from dawnotch import model, network, tb
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -22,7 +23,6 @@ KELVIN = 273.15
 LO_BENCH = 1.0e9
 BAND = "hi"
 PATHS = network.PATHS
-SIDEBAND = 2/math.pi**2
 KIT = tb.KIT
 
 # sweeps of the path runs and of the coupling run about the LO
@@ -31,8 +31,12 @@ OFFSET_STOP = 20e6
 OFFSET_POINTS = 20
 LO_SPAN = 1e6
 
+# The model's harmonic grid is singular at the LO itself, so nf_db is the worse of LO - 1 MHz and LO + 1 MHz.
+NF_OFFSET = 1e6
+
 PORT_OHM = 50.0
 REFERENCE_OHM = 1000.0
+RUNS = {"off": None, **{f"path{k}": k for k in range(PATHS)}}
 PARALLEL = 2
 PORTS = ("rfin", "n1", "n2", "rfout")
 POLY_MODELS = ("rsil", "rppd", "rhigh")
@@ -138,85 +142,6 @@ def noise_factor(net, output, source="source", load="load"):
 
 def to_db(factor):
     return 10*math.log10(factor)
-
-
-# Equivalent network of the filter
-
-def bench_values(values):
-    return dict(values, lo_hz=LO_BENCH)
-
-
-def equivalent(values, f, banks, kelvin, coupling=None, excess=1.0):
-    """The filter's equivalent network with its noise sources.
-
-    banks holds, for the bank at N1 and at N2, the series noise resistance at kelvin and the noise
-    current density at its baseband nodes. coupling is the admittance matrix of the coupling netlist
-    over RFIN, N1, N2 and RFOUT, whose real part is added with excess times its thermal noise."""
-    s = 2j*math.pi*f
-    cp, lt = network.tank(values)
-    rsw = values["rsw_ohm"]
-    rsh = network.HARMONIC_SHUNT*(network.R0 + rsw)
-    net = NoiseNetwork((*PORTS, "tank1", "tank2"))
-
-    # ports at T0
-    net.resistor("rfin", None, network.R0, T0, "source")
-    net.resistor("rfout", None, network.R0, T0, "load")
-    net.admittance("rfin", None, s*values["cport_f"])
-    net.admittance("rfout", None, s*values["cport_f"])
-
-    # coupling capacitors
-    net.admittance("rfin", "n1", s*values["cc1_f"])
-    net.admittance("n1", "n2", s*values["cc_f"])
-    net.admittance("n2", "rfout", s*values["cc2_f"])
-
-    # Lp and its series resistance as a Norton branch
-    rl = 2*math.pi*values["lo_hz"]*values["lp_h"]/values["q_lp"]
-    zlp = rl + s*values["lp_h"]
-    net.admittance("rfin", "rfout", 1/zlp)
-    net.noise_current("rfin", "rfout", thermal(kelvin)*rl/abs(zlp)**2, "lp")
-
-    # banks
-    if len(banks) != 2:
-        raise NoiseError(f"the network has two banks, got noise for {len(banks)}")
-    for node, tank, (rn, shunt) in zip(("n1", "n2"), ("tank1", "tank2"), banks):
-        net.admittance(node, None, s*values["cnode_f"])
-        net.admittance(node, tank, 1/rsw)
-        net.noise_current(node, tank, thermal(kelvin)*rn/rsw**2, "paths")
-        net.admittance(tank, None, s*cp + 1/(s*lt))
-
-        # Near the LO the tank's impedance is SIDEBAND times that of one baseband capacitor at the
-        # offset, so a noise current at the baseband nodes is larger by 1/SIDEBAND across the tank.
-        net.noise_current(tank, None, shunt/SIDEBAND, "paths")
-
-        # The harmonic shunt stands for the source's and load's noise folded down from the LO
-        # harmonics, so it is thermal at T0 and not at the corner's temperature.
-        net.resistor(tank, None, rsh, T0, "harmonics")
-
-    # loss of the coupling netlist
-    if coupling is not None:
-        net.block(PORTS, np.real(coupling), kelvin, "coupling", excess)
-    return net
-
-
-def s21(net, source="rfin", output="rfout"):
-    """S21 between 50 ohm ports of a network that already holds both port resistors."""
-    z = np.linalg.solve(net.y, np.eye(len(net.nodes))[net.index[source]]/network.R0)
-    return 2*z[net.index[output]]
-
-
-def noise_figure_db(values, banks, kelvin, coupling=None, f=None, excess=1.0):
-    values = bench_values(values)
-    net = equivalent(values, values["lo_hz"] if f is None else f, banks, kelvin, coupling, excess)
-    return to_db(noise_factor(net, "rfout"))
-
-
-def contributions(values, banks, kelvin, coupling=None, excess=1.0):
-    """Share of the output noise of each group at the LO, as fractions of the total less the load."""
-    values = bench_values(values)
-    densities = equivalent(values, values["lo_hz"], banks, kelvin, coupling, excess).output_noise("rfout")
-    densities.pop("load", None)
-    total = sum(densities.values())
-    return {group: value/total for group, value in densities.items()}
 
 
 # ngspice output
@@ -345,12 +270,37 @@ def worst_path(paths):
     return name, paths[name].white_ohm
 
 
-def folded(paths):
-    """Series noise resistance and baseband noise current of a bank, each path conducting a quarter period."""
-    if len(paths) != PATHS:
-        raise NoiseError(f"a bank needs {PATHS} paths, got {len(paths)}")
-    return (float(sum(path.white_ohm for path in paths)/PATHS),
-            float(sum(path.shunt_density for path in paths)/PATHS))
+def fold(net, banks, kelvin, coupling_excess=1.0, offsets=(-NF_OFFSET, NF_OFFSET)):
+    """Noise figure in dB of the measured noise through the harmonic-transfer network, the worse of offsets.
+
+    banks holds the PathNoise of each path of the bank at N1 and at N2, in path order. Each switch gets
+    its path's white R_n over the path's own series resistance as its excess over thermal, and each
+    storage node its path's shunt current. Returns the figure, its offset from the LO and the share of
+    each group in the output noise there, the load left out.
+    """
+    if len(banks) != 2 or any(len(bank) != PATHS for bank in banks):
+        raise NoiseError(f"the network has two banks of {PATHS} paths, got {[len(bank) for bank in banks]}")
+    excess, shunt = [], []
+    for bank in banks:
+        series = [float(np.median(path.series_ohm)) for path in bank]
+        if min(series) <= 0:
+            raise NoiseError("a path has no series resistance to scale its noise by")
+        excess.append([path.white_ohm/ohms for path, ohms in zip(bank, series)])
+        shunt.append([path.shunt_density for path in bank])
+
+    worst = None
+    for offset in offsets:
+        try:
+            densities = model.output_noise(net, offset, kelvin, excess, shunt, coupling_excess)
+            factor = model.noise_factor(densities)
+        except model.ModelError as error:
+            raise NoiseError(f"LO {offset/1e6:+g} MHz: {error}") from None
+        if worst is None or factor > worst[0]:
+            worst = (factor, offset, densities)
+    factor, offset, densities = worst
+    densities.pop(model.LOAD_GROUP)
+    total = sum(densities.values())
+    return to_db(factor), offset, {group: value/total for group, value in densities.items()}
 
 
 # Coupling netlist
@@ -668,13 +618,40 @@ def load_values(path):
         raise NoiseError(str(error)) from None
 
 
-def bench(setup, base):
-    """Run the path and coupling decks and fold their noise into the equivalent network at the LO."""
-    values = load_values(setup.network_path)
+def corner_network(setup, base):
+    """Harmonic-transfer network of the filter at the bench's corner, 1.0 GHz LO and band code.
+
+    Lp and the port capacitance are bench elements from the network file, and everything else comes
+    from the block simulations at the corner.
+    """
+    load_values(setup.network_path)
+    try:
+        blocks = importlib.import_module("dawnotch.blocks")
+    except ModuleNotFoundError as error:
+        if error.name != "dawnotch.blocks":
+            raise
+        raise NoiseError("the model network comes from the block simulations of dawnotch.blocks, "
+                         "which is not built") from None
+    net = blocks.network(setup, Path(base) / "blocks", LO_BENCH)
+    if not isinstance(net, model.Network):
+        raise NoiseError(f"dawnotch.blocks gave a {type(net).__name__}, not a model network")
+    return net
+
+
+@dataclass(frozen=True)
+class Measured:
+    """Noise sources of the core and the coupling at one corner."""
+    kelvin: float
+    banks: list
+    coupling: np.ndarray
+    coupling_excess: float
+
+
+def run(setup, base):
+    """Simulate the path and coupling decks and check that each ran at the corner's temperature."""
     base = Path(base)
-    names = {"off": None, **{f"path{k}": k for k in range(PATHS)}}
     decks = {}
-    for name, on in names.items():
+    for name, on in RUNS.items():
         title = "dawnotch noise, core with every path off" if on is None else f"dawnotch noise, core with path {on} held on"
         decks[base / name] = core_deck(title, setup.header, setup.includes, on)
     decks[base / "coupling"] = coupling_deck("dawnotch noise, coupling at the LO", setup.header, setup.includes,
@@ -694,31 +671,35 @@ def bench(setup, base):
         if abs(four_kt/thermal(kelvin) - 1) > TEMPERATURE_SLACK_K/kelvin:
             raise NoiseError(f"{folder}: the reference resistor gives 4kT = {four_kt:.5g}, "
                              f"not {thermal(kelvin):.5g} at {setup.temperature:g} C")
+    return kelvin
+
+
+def measure(base, kelvin):
+    """Noise of each path and of the coupling from the output of finished runs."""
+    base = Path(base)
+    four_kt = thermal(kelvin)
 
     # extract each path of each bank
-    four_kt = thermal(kelvin)
-    banks, paths = [], {}
+    banks = []
     for port in (1, 2):
         runs = {name: port_run(base / name / f"ac_n{port}.txt", base / name / f"noise_n{port}.txt", f"v(n{port})")
-                for name in names}
-        bank = {}
+                for name in RUNS}
+        bank = []
         for k in range(PATHS):
             where = f"N{port} path {k}"
-            bank[where] = path_noise(runs[f"path{k}"], runs["off"], four_kt, where)
-            found = bank[where]
+            found = path_noise(runs[f"path{k}"], runs["off"], four_kt, where)
             progress(f"{where}: R_n {found.white_ohm:.3f} ohm white and {found.shunt_density:.3e} A^2/Hz at the "
                      f"baseband node (misfit {100*found.misfit:.2f} %), series resistance "
                      f"{np.median(found.series_ohm):.3f} ohm, C_B {np.median(found.capacitance)*1e12:.1f} pF")
-        banks.append(folded(list(bank.values())))
-        paths.update(bank)
-    name, rn = worst_path(paths)
-    progress(f"noisiest path: {name}, R_n {rn:.3f} ohm (network rsw {values['rsw_ohm']:g} ohm)")
+            bank.append(found)
+        banks.append(bank)
 
     # check the kit's resistors and the coupling's thermal noise, and take its loss
-    for model in POLY_MODELS:
-        run = port_run(base / "coupling" / f"ac_{model}.txt", base / "coupling" / f"noise_{model}.txt", f"v(k{model})")
-        ratio = poly_ratio(run, four_kt, f"kit resistor {model}")
-        progress(f"kit resistor {model}: .noise is {ratio:.4f} times the thermal noise of its conductance")
+    for kind in POLY_MODELS:
+        resistor = port_run(base / "coupling" / f"ac_{kind}.txt", base / "coupling" / f"noise_{kind}.txt",
+                            f"v(k{kind})")
+        ratio = poly_ratio(resistor, four_kt, f"kit resistor {kind}")
+        progress(f"kit resistor {kind}: .noise is {ratio:.4f} times the thermal noise of its conductance")
     matrix = coupling_admittance(base / "coupling" / "ac_coupling.txt", LO_BENCH)
     excess = 1.0
     for node in ("n1", "n2"):
@@ -728,14 +709,28 @@ def bench(setup, base):
         excess = max(excess, ratio)
         progress(f"coupling at {node.upper()}: .noise is {ratio:.4f} times the thermal noise of its loss")
     progress(f"coupling noise taken as {excess:.4f} times the thermal noise of its loss")
-    omega = 2*math.pi*LO_BENCH
-    for key, (row, column) in (("cc1_f", (0, 1)), ("cc_f", (1, 2)), ("cc2_f", (2, 3))):
-        progress(f"{key}: netlist {-matrix[row, column].imag/omega*1e12:.2f} pF, network file {values[key]*1e12:.2f} pF")
+    return Measured(kelvin, banks, matrix, excess)
 
-    # fold into the equivalent network
-    nf = noise_figure_db(values, banks, kelvin, matrix, excess=excess)
-    shares = contributions(values, banks, kelvin, matrix, excess)
-    progress("output noise at the LO: " + ", ".join(f"{group} {100*share:.1f} %" for group, share in sorted(shares.items())))
+
+def bench(setup, base, net):
+    """Run the path and coupling decks and fold their noise through the harmonic-transfer network net."""
+    if abs(net.lo_hz/LO_BENCH - 1) > 1e-9:
+        raise NoiseError(f"the model network is set up for a {net.lo_hz/1e9:g} GHz LO, not {LO_BENCH/1e9:g} GHz")
+    found = measure(base, run(setup, base))
+    paths = {f"N{port} path {k}": path for port, bank in zip((1, 2), found.banks) for k, path in enumerate(bank)}
+    name, rn = worst_path(paths)
+    progress(f"noisiest path: {name}, R_n {rn:.3f} ohm")
+
+    # compare the coupling of the netlist and of the model network
+    omega = 2*math.pi*LO_BENCH
+    for label, (row, column) in (("Cc1", (0, 1)), ("Cc", (1, 2)), ("Cc2", (2, 3))):
+        progress(f"{label}: netlist {-found.coupling[row, column].imag/omega*1e12:.2f} pF, "
+                 f"model network {-net.c[row, column]*1e12:.2f} pF")
+
+    # fold through the model
+    nf, offset, shares = fold(net, found.banks, found.kelvin, found.coupling_excess)
+    progress(f"output noise at LO {offset/1e6:+g} MHz: "
+             + ", ".join(f"{group} {100*share:.1f} %" for group, share in sorted(shares.items())))
     return {"nf_db": nf, "rn_ohm": rn}
 
 
@@ -762,8 +757,8 @@ def main(argv=None):
             base = Path(arguments.work).resolve() if arguments.work else root / "build" / "noise"
             progress(f"typical corner from the kit, 27 C, in {base}")
         progress("nf_db is an estimate: .noise of the core with each path held on, folded over four paths "
-                 "by the equivalent network at the LO (ngspice has no periodic noise analysis)")
-        figures = bench(setup, base)
+                 "by the harmonic-transfer model at LO +- 1 MHz (ngspice has no periodic noise analysis)")
+        figures = bench(setup, base, corner_network(setup, base))
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise NoiseError(f"{name} is not finite")

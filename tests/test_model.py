@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy import optimize
 
-from dawnotch import model, network
+from dawnotch import model, network, noise
 
 CASES = Path(__file__).parent / "cases"
 
@@ -194,3 +194,123 @@ def test_figures_converge_at_the_default_truncation(gap_s):
         assert abs(first[name] - second[name]) < 0.01
     for name in ("low_mhz", "high_mhz", "deepest_mhz"):
         assert abs(first[name] - second[name]) < 0.05
+
+
+# Noise
+
+BOLTZMANN = model.BOLTZMANN
+T0 = model.T0
+STORAGE = [[f"b{bank}{k}" for k in range(4)] for bank in (1, 2)]
+
+
+def held_on_network(values, rsw):
+    """Network whose switches conduct all the time, each at its own resistance, with a lossy coupling."""
+    bank_spectra = []
+    for bank in rsw:
+        spectra = []
+        for ohms in bank:
+            spectrum = np.zeros(4*model.HARMONICS + 1, dtype=complex)
+            spectrum[2*model.HARMONICS] = 1/ohms
+            spectra.append(spectrum)
+        bank_spectra.append(spectra)
+    c, _ = model.lti_matrices(values["cc1_f"], values["cc_f"], values["cc2_f"], values["cnode_f"],
+                              values["cnode_f"], values["cport_f"])
+    g = np.zeros((4, 4))
+    network.stamp(g, 1, None, 1/2000)
+    network.stamp(g, 2, None, 1/2600)
+    network.stamp(g, 0, 1, 1/9000)
+    return model.Network(lo_hz=values["lo_hz"], c=c, g=g, lp_h=values["lp_h"],
+                         lp_ohm=2*math.pi*values["lo_hz"]*values["lp_h"]/values["q_lp"], cb_f=values["cb_f"],
+                         hold_ohm=12e3, spectra=bank_spectra)
+
+
+def lti_noise(net, f, rsw, kelvin, excess, shunt, coupling_excess):
+    """The same circuit as a linear noise network at one frequency, with the storage nodes kept."""
+    s = 2j*math.pi*f
+    four_kt = 4*BOLTZMANN*kelvin
+    lti = noise.NoiseNetwork((*model.NODES, *STORAGE[0], *STORAGE[1]))
+    lti.resistor("rfin", None, model.R0, T0, "source")
+    lti.resistor("rfout", None, model.R0, T0, "load")
+    lti.block(model.NODES, net.g + s*net.c, kelvin, "coupling", coupling_excess)
+    lp = net.lp_ohm + s*net.lp_h
+    lti.admittance("rfin", "rfout", 1/lp)
+    lti.noise_current("rfin", "rfout", four_kt*net.lp_ohm/abs(lp)**2, "lp")
+    for bank, node in ((0, "n1"), (1, "n2")):
+        for k, store in enumerate(STORAGE[bank]):
+            lti.admittance(node, store, 1/rsw[bank][k])
+            lti.noise_current(node, store, excess[bank][k]*four_kt/rsw[bank][k], "switches")
+            lti.admittance(store, None, s*net.cb_f + 1/net.hold_ohm)
+            lti.noise_current(store, None, four_kt/net.hold_ohm, "hold")
+            lti.noise_current(store, None, shunt[bank][k], "shunt")
+    return lti
+
+
+@pytest.mark.parametrize("offset", [-7e6, 1e6, 45e6])
+def test_switches_held_on_give_the_linear_noise_network(offset):
+    values = network.load(CASES / "network_good.toml", "hi")
+    rsw = [[3.0, 3.3, 2.8, 3.6], [2.9, 4.1, 3.1, 3.4]]
+    excess = [[1.1, 1.4, 1.0, 1.2], [1.3, 1.0, 1.6, 1.1]]
+    shunt = [[1e-24, 3e-24, 0.0, 2e-24], [4e-24, 1e-24, 2e-24, 0.0]]
+    net = held_on_network(values, rsw)
+    found = model.output_noise(net, offset, 330.0, excess, shunt, 1.25)
+    lti = lti_noise(net, values["lo_hz"] + offset, rsw, 330.0, excess, shunt, 1.25)
+    expected = lti.output_noise("rfout")
+    print(f"offset {offset/1e6:+.0f} MHz:", ", ".join(f"{group} {value:.4e}" for group, value in found.items()))
+    for group, value in expected.items():
+        assert found[group] == pytest.approx(value, rel=1e-9, abs=0)
+    assert found["harmonics"] < 1e-12*found["source"]
+    assert model.noise_factor(found) == pytest.approx(noise.noise_factor(lti, "rfout"), rel=1e-9)
+
+
+def slow_bank_noise_factor(offset, kelvin, cb_f, rsw=RSW_OHM, source_ohm=25.0):
+    """Noise factor of one bank of ideal switches across the line, in the limit (Rs + Rsw) C_B >> T.
+
+    The baseband capacitors then hold their voltage over each on-window, so each follows the window's
+    average of its path current, V_k = H [s_k (Rs I - E_k)] with H = 1/(1/4 + j w C_B (Rs + Rsw)).
+    The line sees Rs I at the input frequency directly through Rsw and, through the capacitors, the
+    line's noise at every frequency (4l + 1) LO + offset with the weights |s_p|^2 of the window's
+    Fourier series, and each switch's noise through both. Source and load are alike, so the load's
+    share is half of the line's part.
+    """
+    gamma = 2/math.pi**2
+    ratio = source_ohm/(source_ohm + rsw)
+    h = 1/(0.25 + 2j*math.pi*offset*cb_f*(source_ohm + rsw))
+    line = 4*BOLTZMANN*T0/source_ohm
+    direct = abs(ratio*(rsw + gamma*source_ohm*h))**2*line
+    folded = (ratio*source_ohm*abs(h))**2*gamma/4*(1 - 4*gamma)*line
+    switches = ratio**2*4*BOLTZMANN*kelvin*rsw*(1 + gamma*abs(h)**2/4 - 2*gamma*h.real)
+    return (direct/2 + folded/2 + switches)/(direct/2)
+
+
+def test_slow_bank_limit_at_rsw_zero_is_four_phase_folding():
+    # with no switch resistance, a 4-phase bank folds the line's noise from every (4l + 1) LO, F = pi^2/8
+    assert slow_bank_noise_factor(1e4, T0, 100*CB_F, rsw=0.0) == pytest.approx(math.pi**2/8, rel=1e-12)
+
+
+def test_single_bank_noise_matches_the_slow_capacitor_limit():
+    # C_B of 15 nF puts the ripple error of the limit near 0.0003 dB, and the band within 0.1 MHz of the LO
+    cb_f = 100*CB_F
+    offsets = [-3e4, 1e4, 3e4, 1e5]
+    figures = {}
+    for harmonics in (50, 100):
+        net = line_with_one_bank(harmonics, cb_f=cb_f)
+        figures[harmonics] = np.array([model.noise_figure_db(net, offset, T0, harmonics=harmonics)
+                                       for offset in offsets])
+
+    # extrapolate the 1/N truncation error of ideal switches as for the gain
+    found = 2*figures[100] - figures[50]
+    expected = 10*np.log10([slow_bank_noise_factor(offset, T0, cb_f) for offset in offsets])
+    print("NF in dB, model and limit:", *(f"{m:.4f} {e:.4f}" for m, e in zip(found, expected)))
+
+    # The model reaches the limit as 1/N (0.25 dB off at 100 harmonics, 0.066 dB at 400), and the
+    # extrapolation leaves up to 0.007 dB.
+    assert np.max(np.abs(found - expected)) < 0.015
+
+
+def test_network_built_with_more_harmonics_solves_at_fewer():
+    values = network.load(CASES / "network_good.toml", "hi")
+    freqs = values["lo_hz"] + np.array([-20e6, 5e6, 60e6])
+    wide = model.gain_db(model.ideal(values, harmonics=100), freqs, 40)
+    assert wide == pytest.approx(model.gain_db(model.ideal(values, harmonics=40), freqs, 40), abs=1e-9)
+    with pytest.raises(model.ModelError, match="cannot fill"):
+        model.gain_db(model.ideal(values, harmonics=20), freqs, 40)

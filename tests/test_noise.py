@@ -2,12 +2,14 @@
 
 import math
 import shutil
+import sys
+import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from dawnotch import network, noise
+from dawnotch import model, network, noise
 from dawnotch.noise import NoiseError, NoiseNetwork, PathNoise, PortRun
 
 CASES = Path(__file__).parent / "cases"
@@ -149,88 +151,76 @@ def test_active_block_fails():
         net.block(["a", "b"], np.array([[-1e-3, 0], [0, 1e-3]]), T0)
 
 
-# Equivalent network
+# Folding through the model
 
-@pytest.fixture
-def values():
-    return noise.bench_values(network.load(CASES / "network_good.toml", "hi"))
-
-
-@pytest.mark.parametrize("offset", [-20e6, 0.0, 20e6, 60e6])
-def test_equivalent_matches_network_s21(values, offset):
-    f = values["lo_hz"] + offset
-    net = noise.equivalent(values, f, ((values["rsw_ohm"], 0.0), (values["rsw_ohm"], 0.0)), T0)
-    assert noise.s21(net) == near(network.s21_equivalent(values, f), 1e-9)
-
-
-def output_reflection(net):
-    return 2*np.linalg.inv(net.y)[net.index["rfout"], net.index["rfout"]]/R0 - 1
-
-
-def test_equivalent_at_t0_gives_inverse_available_gain(values):
-    # every resistor at T0 and the banks' noise that of rsw make the equivalent a passive network at T0
-    rsw = values["rsw_ohm"]
-    net = noise.equivalent(values, values["lo_hz"], ((rsw, 0.0), (rsw, 0.0)), T0)
-    gain = abs(network.s21_equivalent(values, values["lo_hz"]))**2/(1 - abs(output_reflection(net))**2)
-    assert noise.noise_figure_db(values, ((rsw, 0.0), (rsw, 0.0)), T0) == pytest.approx(-10*math.log10(gain), abs=0.01)
-
-
-def test_equivalent_noise_groups_scale_exactly(values):
-    f = values["lo_hz"]
-    one = noise.equivalent(values, f, ((3.0, 1e-24), (5.0, 2e-24)), ROOM).output_noise("rfout")
-    double = noise.equivalent(values, f, ((6.0, 2e-24), (10.0, 4e-24)), ROOM).output_noise("rfout")
-    hot = noise.equivalent(values, f, ((3.0, 1e-24), (5.0, 2e-24)), 2*ROOM).output_noise("rfout")
-    assert double["paths"] == near(2*one["paths"], 1e-12)
-    assert double["source"] == near(one["source"], 1e-12)
-    assert hot["lp"] == near(2*one["lp"], 1e-12)
-
-    # the harmonic shunt and the ports stay at T0 whatever the corner
-    assert hot["harmonics"] == near(one["harmonics"], 1e-12)
-    assert hot["source"] == near(one["source"], 1e-12)
-
-
-def test_banks_are_not_swapped(values):
-    f = values["lo_hz"]
-    only_first = noise.equivalent(values, f, ((4.0, 0.0), (0.0, 0.0)), ROOM).output_noise("rfout")["paths"]
-    only_second = noise.equivalent(values, f, ((0.0, 0.0), (4.0, 0.0)), ROOM).output_noise("rfout")["paths"]
-    net = noise.equivalent(values, f, ((0.0, 0.0), (0.0, 0.0)), ROOM)
-    z = net.transfer("rfout")
-    rsw = values["rsw_ohm"]
-    for node, tank, density in (("n1", "tank1", only_first), ("n2", "tank2", only_second)):
-        transfer = z[net.index[node]] - z[net.index[tank]]
-        assert density == near(noise.thermal(ROOM)*4.0/rsw**2*abs(transfer)**2, 1e-12)
-
-
-def test_baseband_current_is_scaled_up_across_the_tank(values):
-    f = values["lo_hz"]
-    density = noise.equivalent(values, f, ((0.0, 1e-24), (0.0, 0.0)), ROOM).output_noise("rfout")["paths"]
-    net = noise.equivalent(values, f, ((0.0, 0.0), (0.0, 0.0)), ROOM)
-    transfer = net.transfer("rfout")[net.index["tank1"]]
-    assert density == near(1e-24*math.pi**2/2*abs(transfer)**2, 1e-12)
-
-
-def test_sideband_factor_is_the_tanks():
-    # the tank near the LO against one baseband capacitor at the same offset
+@pytest.fixture(scope="module")
+def folding_network():
     values = network.load(CASES / "network_good.toml", "hi")
-    cp, lt = network.tank(values)
-    offset = 1e5
-    omega = 2*math.pi*(values["lo_hz"] + offset)
-    tank = 1/abs(1j*omega*cp + 1/(1j*omega*lt))
-    baseband = 1/(2*math.pi*offset*values["cb_f"])
-    assert tank/baseband == near(noise.SIDEBAND, 1e-3)
+    return model.ideal(values, overlap_s=-20e-12, harmonics=model.HARMONICS, hold_ohm=12e3)
 
 
-def test_coupling_loss_adds_noise(values):
-    f = values["lo_hz"]
-    bias = np.zeros((4, 4))
-    bias[1, 1] = bias[2, 2] = 1/2000
-    without = noise.noise_figure_db(values, ((3.0, 0.0), (3.0, 0.0)), ROOM)
-    with_bias = noise.noise_figure_db(values, ((3.0, 0.0), (3.0, 0.0)), ROOM, bias)
-    assert with_bias > without + 0.05
+def bank_of(white, series=3.0, shunt=0.0):
+    return [path_with(ohms, density, series) for ohms, density in zip(white, np.broadcast_to(shunt, 4))]
 
-    # only the real part of the coupling run enters
-    reactive = bias + 1j*np.eye(4)*2*math.pi*f*1e-12
-    assert noise.noise_figure_db(values, ((3.0, 0.0), (3.0, 0.0)), ROOM, reactive) == pytest.approx(with_bias, abs=1e-12)
+
+def test_thermal_paths_fold_to_the_models_figure(folding_network):
+    banks = [bank_of([3.0]*4), bank_of([3.0]*4)]
+    nf, offset, shares = noise.fold(folding_network, banks, T0)
+    expected = [model.noise_figure_db(folding_network, sign*noise.NF_OFFSET, T0) for sign in (-1, 1)]
+    assert nf == near(max(expected), 1e-12)
+    assert offset == (-1 if expected[0] > expected[1] else 1)*noise.NF_OFFSET
+    assert "load" not in shares and sum(shares.values()) == near(1.0, 1e-12)
+
+
+@pytest.mark.parametrize("bank", [0, 1])
+def test_each_path_keeps_its_own_excess_and_bank(folding_network, bank):
+    # one path of one bank at twice its series resistance, the network's two banks unlike
+    banks = [bank_of([3.0]*4), bank_of([3.0]*4)]
+    banks[bank][2] = path_with(6.0, 2e-24, 3.0)
+    excess = np.ones((2, 4))
+    shunt = np.zeros((2, 4))
+    excess[bank, 2], shunt[bank, 2] = 2.0, 2e-24
+    nf, offset, _ = noise.fold(folding_network, banks, ROOM, offsets=(noise.NF_OFFSET,))
+    assert nf == near(model.noise_figure_db(folding_network, offset, ROOM, excess, shunt), 1e-12)
+    other = excess[::-1], shunt[::-1]
+    assert abs(nf - model.noise_figure_db(folding_network, offset, ROOM, *other)) > 0.001
+
+
+def test_excess_is_over_the_paths_own_series_resistance(folding_network):
+    plain, _, _ = noise.fold(folding_network, [bank_of([3.0]*4), bank_of([3.0]*4)], ROOM)
+    scaled, _, _ = noise.fold(folding_network, [bank_of([6.0]*4, series=6.0), bank_of([6.0]*4, series=6.0)], ROOM)
+    assert scaled == near(plain, 1e-12)
+
+
+def test_coupling_excess_raises_only_the_coupling_noise(folding_network):
+    banks = [bank_of([3.0]*4), bank_of([3.0]*4)]
+    lossy = model.Network(**{**folding_network.__dict__, "g": np.diag([0.0, 1/2000, 1/2000, 0.0])})
+    _, _, plain = noise.fold(lossy, banks, ROOM, offsets=(noise.NF_OFFSET,))
+    _, _, scaled = noise.fold(lossy, banks, ROOM, 1.25, offsets=(noise.NF_OFFSET,))
+    ratio = {group: scaled[group]/plain[group] for group in plain if plain[group] > 0}
+    share = plain["coupling"]
+    assert ratio["coupling"] == near(1.25/(1 + 0.25*share), 1e-9)
+    assert ratio["source"] == near(1/(1 + 0.25*share), 1e-9)
+
+
+def test_fold_needs_two_banks_of_four_paths(folding_network):
+    with pytest.raises(NoiseError, match="two banks of 4 paths"):
+        noise.fold(folding_network, [bank_of([3.0]*4), bank_of([3.0]*4)[:3]], ROOM)
+    with pytest.raises(NoiseError, match="two banks of 4 paths"):
+        noise.fold(folding_network, [bank_of([3.0]*4)], ROOM)
+
+
+def test_fold_at_the_lo_itself_fails(folding_network):
+    with pytest.raises(NoiseError, match="harmonic at DC"):
+        noise.fold(folding_network, [bank_of([3.0]*4), bank_of([3.0]*4)], ROOM, offsets=(0.0,))
+
+
+def test_bench_refuses_a_network_at_another_lo(folding_network, tmp_path):
+    net = model.Network(**{**folding_network.__dict__, "lo_hz": 0.6e9})
+    setup = noise.Setup(header=(), includes=(), temperature=27.0, network_path=tmp_path / "network.toml")
+    with pytest.raises(NoiseError, match="0.6 GHz LO"):
+        noise.bench(setup, tmp_path, net)
+    assert not any(tmp_path.iterdir())
 
 
 # Path extraction from stored ngspice output
@@ -318,9 +308,10 @@ def test_empty_noise_output_fails(tmp_path):
         noise.read_noise(tmp_path / "header.txt")
 
 
-def path_with(white, shunt=1e-24):
+def path_with(white, shunt=1e-24, series=None):
     frequency = np.array([1e6, 2e6])
-    return PathNoise(frequency, np.full(2, white), np.full(2, white), np.full(2, 150e-12), white, shunt, 0.0)
+    series = white if series is None else series
+    return PathNoise(frequency, np.full(2, white), np.full(2, series), np.full(2, 150e-12), white, shunt, 0.0)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
@@ -328,14 +319,6 @@ def test_worst_path_in_both_orders(order):
     values = {"a": path_with(3.1), "b": path_with(3.4)}
     paths = {name: values[name] for name in order}
     assert noise.worst_path(paths) == ("b", 3.4)
-
-
-def test_fold_is_the_mean_of_four_paths():
-    white, shunt = noise.folded([path_with(3.0, 1e-24), path_with(3.0, 1e-24), path_with(3.0, 3e-24), path_with(5.0, 2e-24)])
-    assert white == near(3.5, 1e-12)
-    assert shunt == near(1.75e-24, 1e-12)
-    with pytest.raises(NoiseError, match="needs 4 paths"):
-        noise.folded([path_with(3.0)]*3)
 
 
 # Coupling and kit resistors
@@ -555,6 +538,28 @@ def test_bench_without_network_file_fails(project, signoff, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "no such network file" in captured.err
+
+
+def test_bench_without_block_simulations_fails(project, signoff, monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "dawnotch.blocks", None)
+    assert noise.main(["--bench", "--root", str(project)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "dawnotch.blocks" in captured.err
+
+
+def test_corner_network_comes_from_the_block_simulations(project, signoff, monkeypatch, folding_network):
+    calls = []
+    blocks = types.ModuleType("dawnotch.blocks")
+    blocks.network = lambda setup, folder, lo_hz: calls.append((setup, folder, lo_hz)) or given
+    monkeypatch.setitem(sys.modules, "dawnotch.blocks", blocks)
+    setup, base = noise.signoff_setup(project, project / "design" / "network.toml")
+    given = folding_network
+    assert noise.corner_network(setup, base) is folding_network
+    assert calls == [(setup, base / "blocks", noise.LO_BENCH)]
+    given = "network"
+    with pytest.raises(NoiseError, match="not a model network"):
+        noise.corner_network(setup, base)
 
 
 def test_bench_without_coupling_fails(project, signoff, capsys):
