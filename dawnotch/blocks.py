@@ -114,6 +114,25 @@ def environment(root):
     return env, Path(base)
 
 
+def network(setup, folder, lo_hz, root=ROOT, vdd=None):
+    """Model network at one LO for a bench with its own header and includes, as the noise bench has.
+
+    The includes start with the netlist, or with project files when the bench runs outside signoff,
+    and vdd comes from SIGNOFF_VDD unless given."""
+    if vdd is None:
+        try:
+            vdd = float(os.environ.get("SIGNOFF_VDD", ""))
+        except ValueError:
+            raise BlockError("SIGNOFF_VDD is not set to a supply voltage") from None
+    netlist = Path(setup.includes[0])
+    env = Environment(header=tuple(setup.header), includes=(*setup.includes, tb.stimulus_file(root)),
+                      switch=switch_device(root), storage=storage_node(netlist),
+                      corner=os.environ.get("SIGNOFF_CORNER", "?"), vdd=vdd)
+    setting = settings(root, [lo_hz])[0]
+    found, _ = measure(root, env, folder, [setting])
+    return found[setting.name][0]
+
+
 # Decks
 
 def gates_deck(env, setting):

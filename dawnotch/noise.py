@@ -1,7 +1,6 @@
 # Noise figure estimate
 
 import argparse
-import importlib
 import math
 import os
 import re
@@ -15,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
-from dawnotch import model, network, tb
+from dawnotch import blocks, model, network, tb
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -551,6 +550,7 @@ class Setup:
     temperature: float
     network_path: Path
     band: int = 0
+    vdd: float = 1.2
 
 
 def needed_includes(root, netlist=None):
@@ -571,7 +571,7 @@ def needed_includes(root, netlist=None):
 
 def signoff_setup(root, network_path):
     environment = {}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
         value = os.environ.get(name)
         if not value:
             raise NoiseError(f"{name} is not set")
@@ -581,8 +581,9 @@ def signoff_setup(root, network_path):
             raise NoiseError(f"{name} names {environment[name]}, which is missing")
     try:
         temperature = float(environment["SIGNOFF_TEMP"])
+        vdd = float(environment["SIGNOFF_VDD"])
     except ValueError:
-        raise NoiseError(f"SIGNOFF_TEMP is {environment['SIGNOFF_TEMP']!r}, not a temperature") from None
+        raise NoiseError("SIGNOFF_TEMP or SIGNOFF_VDD is not a number") from None
     progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {os.environ.get('SIGNOFF_VDD', '?')} V, "
              f"temperature {temperature:g} C")
     setup = Setup(
@@ -591,6 +592,7 @@ def signoff_setup(root, network_path):
         temperature=temperature,
         network_path=Path(network_path),
         band=choose_band(root),
+        vdd=vdd,
     )
     return setup, Path(environment["SIGNOFF_DIR"]).resolve()
 
@@ -619,23 +621,15 @@ def load_values(path):
 
 
 def corner_network(setup, base):
-    """Harmonic-transfer network of the filter at the bench's corner, 1.0 GHz LO and band code.
+    """Harmonic-transfer network of the filter at the bench's corner and a 1.0 GHz LO.
 
-    Lp and the port capacitance are bench elements from the network file, and everything else comes
-    from the block simulations at the corner.
+    Lp comes from the network file, and everything else from the block simulations at the corner.
     """
     load_values(setup.network_path)
     try:
-        blocks = importlib.import_module("dawnotch.blocks")
-    except ModuleNotFoundError as error:
-        if error.name != "dawnotch.blocks":
-            raise
-        raise NoiseError("the model network comes from the block simulations of dawnotch.blocks, "
-                         "which is not built") from None
-    net = blocks.network(setup, Path(base) / "blocks", LO_BENCH)
-    if not isinstance(net, model.Network):
-        raise NoiseError(f"dawnotch.blocks gave a {type(net).__name__}, not a model network")
-    return net
+        return blocks.network(setup, Path(base) / "blocks", LO_BENCH, vdd=setup.vdd)
+    except (blocks.BlockError, model.ModelError, tb.BenchError) as error:
+        raise NoiseError(str(error)) from None
 
 
 @dataclass(frozen=True)

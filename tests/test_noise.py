@@ -2,13 +2,12 @@
 
 import math
 import shutil
-import sys
-import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from dawnotch import blocks as blocks_module
 from dawnotch import model, network, noise
 from dawnotch.noise import NoiseError, NoiseNetwork, PathNoise, PortRun
 
@@ -523,7 +522,7 @@ def test_signoff_setup_takes_bank_from_the_netlist(project, signoff):
     assert setup.temperature == 27.0
 
 
-@pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_TEMP"])
+@pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"])
 def test_bench_without_signoff_variable_fails(project, signoff, monkeypatch, capsys, missing):
     monkeypatch.delenv(missing)
     assert noise.main(["--bench", "--root", str(project)]) == 1
@@ -540,26 +539,24 @@ def test_bench_without_network_file_fails(project, signoff, capsys):
     assert "no such network file" in captured.err
 
 
-def test_bench_without_block_simulations_fails(project, signoff, monkeypatch, capsys):
-    monkeypatch.setitem(sys.modules, "dawnotch.blocks", None)
+def test_bench_with_failed_block_simulations_fails(project, signoff, monkeypatch, capsys):
+    def failed(setup, folder, lo_hz, vdd):
+        raise blocks_module.BlockError("ngspice exited with code 1 in gates_1000")
+
+    monkeypatch.setattr(noise.blocks, "network", failed)
     assert noise.main(["--bench", "--root", str(project)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "dawnotch.blocks" in captured.err
+    assert "gates_1000" in captured.err
 
 
 def test_corner_network_comes_from_the_block_simulations(project, signoff, monkeypatch, folding_network):
     calls = []
-    blocks = types.ModuleType("dawnotch.blocks")
-    blocks.network = lambda setup, folder, lo_hz: calls.append((setup, folder, lo_hz)) or given
-    monkeypatch.setitem(sys.modules, "dawnotch.blocks", blocks)
+    monkeypatch.setattr(noise.blocks, "network",
+                        lambda setup, folder, lo_hz, vdd: calls.append((setup, folder, lo_hz, vdd)) or folding_network)
     setup, base = noise.signoff_setup(project, project / "design" / "network.toml")
-    given = folding_network
     assert noise.corner_network(setup, base) is folding_network
-    assert calls == [(setup, base / "blocks", noise.LO_BENCH)]
-    given = "network"
-    with pytest.raises(NoiseError, match="not a model network"):
-        noise.corner_network(setup, base)
+    assert calls == [(setup, base / "blocks", noise.LO_BENCH, 1.2)]
 
 
 def test_bench_without_coupling_fails(project, signoff, capsys):
