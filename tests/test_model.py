@@ -314,3 +314,31 @@ def test_network_built_with_more_harmonics_solves_at_fewer():
     assert wide == pytest.approx(model.gain_db(model.ideal(values, harmonics=40), freqs, 40), abs=1e-9)
     with pytest.raises(model.ModelError, match="cannot fill"):
         model.gain_db(model.ideal(values, harmonics=20), freqs, 40)
+
+
+def available_gain(net, f, harmonics=model.HARMONICS):
+    """Available power gain from a 50 ohm source to RFOUT, from two solves of the model's own system."""
+    size = 2*harmonics + 1
+    omegas = 2*math.pi*model.harmonic_grid(f, net.lo_hz, harmonics)
+    matrix = model.system(net, omegas, harmonics)
+    out = 3*size + harmonics
+    drive = np.zeros(4*size, dtype=complex)
+    drive[harmonics] = 1/model.R0
+    v_loaded = np.linalg.solve(matrix, drive)[out]
+    probe = np.zeros(4*size, dtype=complex)
+    probe[out] = 1.0
+    z_loaded = np.linalg.solve(matrix, probe)[out]
+
+    # take the 50 ohm load off to find the output's Thevenin source
+    z_out = 1/(1/z_loaded - 1/model.R0)
+    v_open = v_loaded*(model.R0 + z_out)/model.R0
+    return model.R0*abs(v_open)**2/z_out.real
+
+
+@pytest.mark.parametrize("offset", [-7e6, 1e6, 45e6])
+def test_unclocked_passive_network_at_t0_has_inverse_available_gain(offset):
+    values = network.load(CASES / "network_good.toml", "hi")
+    net = held_on_network(values, [[3.0, 3.3, 2.8, 3.6], [2.9, 4.1, 3.1, 3.4]])
+    factor = model.noise_factor(model.output_noise(net, offset, model.T0))
+    assert factor == pytest.approx(1/available_gain(net, values["lo_hz"] + offset), rel=1e-6)
+
