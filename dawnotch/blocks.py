@@ -143,21 +143,8 @@ def gates_deck(env, setting):
     lines = [f"* model bench: switch gates at a {setting.lo_hz/1e9:.3f} GHz LO", *env.header,
              *(f".include {path}" for path in env.includes), ""]
 
-    # filter as in the whole-circuit benches, ports terminated
-    lines += [
-        f"* EN tied high, RANGE {setting.range_name}, BAND code {setting.band}",
-        f"Xdut rfin rfout ckp ckn {tb.RANGE_NODES[setting.range_name]} {' '.join(tb.band_nodes(setting.band))} "
-        "vdd vdd 0 dawnotch",
-        "* VDD starts charged and the run skips the operating point, as in the whole-circuit benches,",
-        "* so the divider settles into the same phase against the clock source.",
-        "Vsupply supply 0 {vdd}",
-        "Rsupply supply vdd 0.1",
-        ".ic v(vdd)={vdd}",
-        f"Xclock ckp ckn 0 benchclock fclk={2*setting.lo_hz:.12g} amp={tb.CLOCK_AMPLITUDE:g}",
-        "Rsource rfin 0 50",
-        "Rload rfout 0 50",
-        "",
-    ]
+    # filter as in the whole-circuit benches, so the divider settles into the same phase, ports terminated
+    lines += [*tb.dut_lines(setting.range_name, setting.band, setting.lo_hz), "Rsource rfin 0 50", "Rload rfout 0 50", ""]
 
     # record
     lines += [

@@ -247,20 +247,27 @@ def dut_pins(setup):
     return " ".join([RANGE_NODES[setup.range_name], *band_nodes(setup.band)])
 
 
-def deck(title, setup, tones, sign):
-    lines = [f"* {title}", *setup.header, *(f".include {path}" for path in setup.includes), ""]
-
-    # filter under test
-    lines += [
-        f"* EN tied high, RANGE to the supply for hi and to ground for lo, BAND code {setup.band}",
-        f"Xdut rfin rfout ckp ckn {dut_pins(setup)} vdd vdd 0 dawnotch",
+def dut_lines(range_name, band, lo):
+    """The filter with its supply and clock source, as every whole-circuit run has them."""
+    return [
+        f"* EN tied high, RANGE to the supply for hi and to ground for lo, BAND code {band}",
+        f"Xdut rfin rfout ckp ckn {RANGE_NODES[range_name]} {' '.join(band_nodes(band))} vdd vdd 0 dawnotch",
         "* The run skips the operating point (uic), which can fail to converge with the latches, the",
         "* self-biased buffer and the pMOS capacitors. VDD starts charged, because a ramp would couple",
         "* through the pMOS capacitors and leave every storage node near VDD for microseconds.",
         "Vsupply supply 0 {vdd}",
         "Rsupply supply vdd 0.1",
         ".ic v(vdd)={vdd}",
-        f"Xclock ckp ckn 0 benchclock fclk={2 * setup.lo:.12g} amp={CLOCK_AMPLITUDE:g}",
+        f"Xclock ckp ckn 0 benchclock fclk={2 * lo:.12g} amp={CLOCK_AMPLITUDE:g}",
+    ]
+
+
+def deck(title, setup, tones, sign):
+    lines = [f"* {title}", *setup.header, *(f".include {path}" for path in setup.includes), ""]
+
+    # filter under test
+    lines += [
+        *dut_lines(setup.range_name, setup.band, setup.lo),
         f".option trtol={setup.trtol:g} reltol={setup.reltol:g}",
         "",
     ]

@@ -4,10 +4,9 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-from . import bands, network, tb
+from . import bands, blocks, network, tb
 
 ROOT = Path(__file__).resolve().parents[1]
 RANGE_LEVELS = {"lo": 0, "hi": 1}
@@ -91,11 +90,6 @@ def show_band(path, bands_path, range_name, code):
 
 
 # Bench decks
-
-@dataclass(frozen=True)
-class Run:
-    folder: Path
-
 
 def bank_deck(header, netlist, bank_file=None):
     return "\n".join([
@@ -251,23 +245,10 @@ def offsets(table, bank, points, lp):
 # Bench
 
 def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder/"run.log").unlink(missing_ok=True)
-    (folder/"deck.sp").write_text(text)
     try:
-        tb.write_spiceinit(folder)
-        code, cpu = tb.simulate(Run(folder))
-    except tb.BenchError as error:
+        return blocks.simulate(folder, text)
+    except blocks.BlockError as error:
         raise ZerosError(str(error)) from None
-    log = folder/"run.log"
-    output = log.read_text(errors="replace") if log.is_file() else ""
-    found = tb.LOG_ERROR.search(output)
-    if found:
-        line = output[output.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
-        raise ZerosError(f"ngspice reported '{line.strip()}' in {log}")
-    if code != 0:
-        raise ZerosError(f"ngspice exited with code {code} in {folder}")
-    return output, cpu
 
 
 def environment():
