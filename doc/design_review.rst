@@ -38,13 +38,13 @@ The table keeps each failing case, its severity, the fix, and the test or run of
    * - R5
      - A plain .noise deck of the clocked filter cannot give a noise figure at 1.0 GHz.
      - Blocks nf
-     - The noise bench runs .noise of the core with each path held on and folds the path noise over four paths through the equivalent network. The figure is an estimate.
-     - ``tests/test_noise.py``: an unclocked passive network gives NF = 1/G_available.
+     - The noise bench runs .noise of the core with each path held on and folds the path noise through the harmonic-transfer model of its own block simulations, at LO - 1 and LO + 1 MHz. The figure is an estimate.
+     - ``tests/test_noise.py`` and ``tests/test_model.py``: an unclocked passive network gives NF = 1/G_available, in the linear noise network and in the model with its switches held on.
    * - R6
      - The tank was taken as 2 C_B instead of (pi^2/4) C_B, which moves the zero by 13 to 15 MHz.
      - Margin on rejection and function
      - C_p = (pi^2/4) C_B in the sizing and the zero calculator.
-     - ``tests/test_zeros.py``. The model's node admittance check comes with the harmonic-transfer model.
+     - ``tests/test_zeros.py``. The model carries no tank: its single-bank known-answer test against the textbook 4-path result, whose baseband term is the tank with C_p = (pi^2/4) C_B, stands in for the node admittance check.
    * - R7
      - A 5 ps gap at half supply still lets adjacent switches conduct together at ff_hot.
      - Margin on il and model_gap
@@ -94,9 +94,9 @@ The table keeps each failing case, its severity, the fix, and the test or run of
      - The zeros bench and the model took C_B and the coupling from nominal values, so the corners were invisible to the zero window.
      - Margin on the zero window and bandwidth rows
      - The zeros bench takes C_B (small-signal at a storage node, pMOS included) and the coupling of every RANGE and BAND setting from short simulations at each corner.
-     - The zeros bench at every corner and every sub-band edge. The model's part comes with the harmonic-transfer model.
+     - The zeros bench at every corner and every sub-band edge. The model bench and the filter bench take C_B, its hold conductance, the node loads and the coupling at the LO from their own block simulations at each corner.
    * - R14
      - A quarter-value slip in one MIM line would move C_B by 16 % at most.
      - Fault coverage
-     - The C_B fault writes the whole of C_B at a quarter. C_B is now pMOS capacitors alone, so the fault is one line a path.
-     - Comes with the model bench and bw_1000 (listed in signoff/pending).
+     - The C_B fault writes the whole of C_B at a quarter. C_B is now pMOS capacitors alone, so the fault draws and writes them a quarter as long.
+     - ``tests/faults/cb_quarter.patch``, caught by bw_1000 of the model bench (52 MHz at tt in ``signoff sim``).
