@@ -7,7 +7,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: tb zeros sizing bands test install-python layout core-netlist extract logic flow
+.PHONY: tb iip3 zeros sizing bands test install-python layout core-netlist extract logic flow
 
 # Python packages of the benches, model and tests
 install-python:
@@ -15,6 +15,10 @@ install-python:
 
 tb: install-python
 	$(PYTHON) -m dawnotch.tb --lo $(LO) --range $(RANGE) --tones "$(TONES)"
+
+# Two-tone run at every corner and three input powers, recorded in runs/iip3.md (needs make core-netlist)
+iip3: install-python
+	$(PYTHON) -m dawnotch.iip3
 
 zeros: install-python
 	$(PYTHON) -m dawnotch.zeros --range $(RANGE) $(if $(BAND),--band $(BAND))

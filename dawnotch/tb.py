@@ -1,6 +1,7 @@
 # Transistor testbench runner
 
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -39,10 +40,14 @@ OFFSET = 60e6
 BLOCKER_DBM = -5.0
 IM3_OFFSETS = (40e6, 80e6)
 
-# Two-tone inputs of -10 dBm each. On the first whole-circuit runs the IM3 product at the LO
-# rose 2.95 dB per dB from -10 to -4 dBm, and both gave the same IIP3 within 0.2 dB. At -16 dBm
-# the product (about 0.1 uV) comes close to the numerical floor of the transient.
+# Two-tone inputs of -10 dBm each, ramped up over 125 ns with the integral of a 4-term
+# Blackman-Harris window. Tones that start abruptly ring in the passband with a time constant of
+# about 27 ns, and in the window that ends at 200 ns this ringing at the LO stood 30 dB above the
+# IM3 product. The window's low sidelobes keep the ramp's spectrum 40 and 80 MHz from the LO small
+# enough that the product has settled within 1 dB by the fit window (runs/iip3.md).
 IIP3_INPUT_DBM = -10.0
+IIP3_RAMP = 125e-9
+BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 
 LOG_ERROR = re.compile(
     r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such command|"
@@ -82,6 +87,7 @@ class Setup:
     stop: float = STOP
     trtol: float = TRTOL
     reltol: float = RELTOL
+    ramp: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -233,6 +239,16 @@ def typical_header(vdd=1.2, temp=27):
 
 # Deck
 
+def ramp_expression(length):
+    """Envelope rising from 0 to 1 over length seconds, the integral of a Blackman-Harris window."""
+    x = f"time/{length:.6g}"
+    terms = [f"{BLACKMAN_HARRIS[0]}*{x}"]
+    for order, weight in enumerate(BLACKMAN_HARRIS[1:], 1):
+        sign = "-" if order % 2 else "+"
+        terms.append(f"{sign} {weight / (2 * math.pi * order):.10g}*sin({2 * math.pi * order:.12g}*{x})")
+    return f"(time < {length:.6g} ? ({' '.join(terms)})/{BLACKMAN_HARRIS[0]} : 1)"
+
+
 def band_nodes(code):
     """Supply or ground for BAND0 to BAND3, least significant bit first."""
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2**BAND_BITS:
@@ -269,6 +285,9 @@ def deck(title, setup, tones, sign):
     for index, tone in enumerate(tones, 1):
         lines.append(f"Vtone{index} src{index} {node} dc 0 sin(0 {sign * tone.amplitude:.12g} {tone.frequency:.12g} 0 0 90)")
         node = f"src{index}"
+    if setup.ramp > 0:
+        lines += [f"* Tones ramped up over {setup.ramp * 1e9:g} ns", f"Bramp ramped 0 v=v({node})*{ramp_expression(setup.ramp)}"]
+        node = "ramped"
     lines += [f"Rsource {node} rfin 50", "Rload rfout 0 50", ""]
 
     # Lp with its Q at the LO
@@ -394,6 +413,8 @@ def measure(setup, base, plan, title):
     start = setup.stop - (tonefit.PERIODS + MARGIN_PERIODS) / setup.lo
     if start <= 0:
         raise BenchError(f"{tonefit.PERIODS} periods of a {setup.lo:.4g} Hz LO do not fit in {setup.stop:.3g} s")
+    if setup.ramp > start:
+        raise BenchError(f"the tone ramp of {setup.ramp:.3g} s runs into the fit window, which starts at {start:.3g} s")
     for measurement, (_, frequencies) in plan.items():
         try:
             tonefit.check_plan(frequencies, setup.lo)
@@ -462,26 +483,58 @@ def bench_tb(setup, base):
     }
 
 
-def bench_iip3(setup, base):
-    wanted = Tone(setup.lo, WANTED_DBM)
-    offset = Tone(setup.lo + OFFSET, WANTED_DBM)
-    first, second = (Tone(setup.lo + shift, IIP3_INPUT_DBM) for shift in IM3_OFFSETS)
+def small_plan(lo):
+    wanted = Tone(lo, WANTED_DBM)
+    offset = Tone(lo + OFFSET, WANTED_DBM)
+    return wanted, ([wanted, offset], [wanted.frequency, offset.frequency])
+
+
+def two_tone_plan(lo, input_dbm):
+    """Two tones 40 and 80 MHz above the LO, fitted with their IM3 products, the one at the LO first."""
+    first, second = (Tone(lo + shift, input_dbm) for shift in IM3_OFFSETS)
     im3_low = 2 * first.frequency - second.frequency
     im3_high = 2 * second.frequency - first.frequency
-    plan = {
-        "small": ([wanted, offset], [wanted.frequency, offset.frequency]),
-        "twotone": ([first, second], [im3_low, first.frequency, second.frequency, im3_high]),
-    }
-    fits, cpu = measure(setup, base, plan, "dawnotch iip3")
+    return [first, second], [im3_low, first.frequency, second.frequency, im3_high]
+
+
+def im3_drift_db(folder, name, frequencies, lo):
+    """Change of the IM3 product at the LO from the first to the second half of the fit window."""
+    plus, minus = (read_record(Path(folder) / f"{name}_{side}") for side in ("plus", "minus"))
+    try:
+        return tonefit.drift_db(plus, minus, frequencies, lo, frequencies[0])
+    except tonefit.FitError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def read_record(folder):
+    try:
+        return tonefit.read_wrdata(folder / OUTPUT)
+    except tonefit.FitError as error:
+        raise BenchError(str(error)) from None
+
+
+def bench_iip3(setup, base):
+    base = Path(base)
+    wanted, small = small_plan(setup.lo)
+    two_tone = two_tone_plan(setup.lo, IIP3_INPUT_DBM)
+
+    # run the small pair as bench tb does and the ramped two-tone pair beside it
+    ramped = dataclasses.replace(setup, ramp=IIP3_RAMP)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        small_run = pool.submit(measure, setup, base / "small", {"small": small}, "dawnotch iip3")
+        two_tone_run = pool.submit(measure, ramped, base / "twotone", {"twotone": two_tone}, "dawnotch iip3")
+        (small_fits, small_cpu), (two_tone_fits, two_tone_cpu) = small_run.result(), two_tone_run.result()
 
     # refer IM3 at the LO to the input, IIP3 = Pin + (Pin + G_LO - P_IM3,out) / 2
-    gain = gain_db(fits["small"], wanted)
-    im3_dbm = tonefit.load_dbm(fits["twotone"].phasor(im3_low))
+    im3_low = two_tone[1][0]
+    gain = gain_db(small_fits["small"], wanted)
+    im3_dbm = tonefit.load_dbm(two_tone_fits["twotone"].phasor(im3_low))
     return {
         "iip3_dbm": tonefit.iip3_dbm(IIP3_INPUT_DBM, gain, im3_dbm),
         "gain_lo_db": gain,
         "im3_out_dbm": im3_dbm,
-        "cpu_s": max(cpu.values()),
+        "im3_drift_db": im3_drift_db(base / "twotone", "twotone", two_tone[1], setup.lo),
+        "cpu_s": max(*small_cpu.values(), *two_tone_cpu.values()),
     }
 
 

@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 PERIODS = 50
-SPACING = 1 / 50
 MAX_HARMONIC = 8
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
@@ -75,26 +74,26 @@ def _is_number(text):
     return True
 
 
-def check_plan(tones, lo, harmonics=None, max_harmonic=MAX_HARMONIC, nyquist=math.inf):
+def check_plan(tones, lo, harmonics=None, max_harmonic=MAX_HARMONIC, nyquist=math.inf, periods=PERIODS):
     if not (math.isfinite(lo) and lo > 0):
         raise FitError(f"LO must be a positive frequency, got {lo!r}")
     tones = tuple(float(tone) for tone in tones)
     if not tones:
         raise FitError("no tone to fit")
-    gap = SPACING * lo * (1 - SLACK)
+    gap = lo / periods * (1 - SLACK)
 
     # check the tones
     for tone in tones:
         if not (math.isfinite(tone) and tone > 0):
             raise FitError(f"tone frequencies must be positive, got {tone!r}")
         if tone < gap:
-            raise FitError(f"tone at {tone:g} Hz is closer than LO/50 to DC")
+            raise FitError(f"tone at {tone:g} Hz is closer than LO/{periods} to DC")
         if tone >= nyquist:
             raise FitError(f"tone at {tone:g} Hz is above the Nyquist rate {nyquist:g} Hz of the record")
     ordered = sorted(tones)
     for low, high in zip(ordered, ordered[1:]):
         if high - low < gap:
-            raise FitError(f"tones at {low:g} and {high:g} Hz are closer than LO/50 ({SPACING * lo:g} Hz)")
+            raise FitError(f"tones at {low:g} and {high:g} Hz are closer than LO/{periods} ({lo / periods:g} Hz)")
 
     # pick the LO harmonics
     def clear(k):
@@ -107,7 +106,7 @@ def check_plan(tones, lo, harmonics=None, max_harmonic=MAX_HARMONIC, nyquist=mat
         if k < 1:
             raise FitError(f"harmonic number must be 1 or more, got {k}")
         if not clear(k):
-            raise FitError(f"harmonic {k} x LO lies within LO/50 of a fitted tone and cannot be separated from it")
+            raise FitError(f"harmonic {k} x LO lies within LO/{periods} of a fitted tone and cannot be separated from it")
         if k * lo >= nyquist:
             raise FitError(f"harmonic {k} x LO is above the Nyquist rate {nyquist:g} Hz of the record")
     if len(set(harmonics)) != len(harmonics):
@@ -151,8 +150,8 @@ def _resample(time, value, grid):
     return np.interp(grid, time, value)
 
 
-def _solve(grid, step, samples, tones, lo, harmonics, max_harmonic):
-    harmonics = check_plan(tones, lo, harmonics, max_harmonic, nyquist=0.5 / step)
+def _solve(grid, step, samples, tones, lo, harmonics, max_harmonic, periods=PERIODS):
+    harmonics = check_plan(tones, lo, harmonics, max_harmonic, nyquist=0.5 / step, periods=periods)
     frequencies = [*map(float, tones), *(k * lo for k in harmonics)]
 
     # build the basis
@@ -190,21 +189,22 @@ def fit_tones(time, value, tones, lo, harmonics=None, max_harmonic=MAX_HARMONIC)
     return _solve(grid, step, samples, tones, lo, harmonics, max_harmonic)
 
 
-def fit_pair(plus, minus, tones, lo, harmonics=None, max_harmonic=MAX_HARMONIC):
+def fit_pair(plus, minus, tones, lo, harmonics=None, max_harmonic=MAX_HARMONIC, periods=PERIODS):
     """Fit half the difference of two runs whose input tones have opposite signs.
 
     Whatever does not follow the sign of the stimulus, such as clock feedthrough at the LO, cancels,
-    so a tone or an odd-order product at the LO can be fitted without the LO in the basis."""
-    check_plan(tones, lo, harmonics, max_harmonic)
+    so a tone or an odd-order product at the LO can be fitted without the LO in the basis. The window
+    is the last periods of the LO, and the tones must lie at least LO/periods apart."""
+    check_plan(tones, lo, harmonics, max_harmonic, periods=periods)
     plus_time, plus_value = _check_record(*plus)
     minus_time, minus_value = _check_record(*minus)
 
     # share one grid
-    grid, step = window(plus_time, lo)
+    grid, step = window(plus_time, lo, periods)
     if abs(plus_time[-1] - minus_time[-1]) > 0.5 * step:
         raise FitError(f"pair records end at {plus_time[-1]:.6g} s and {minus_time[-1]:.6g} s")
     difference = 0.5 * (_resample(plus_time, plus_value, grid) - _resample(minus_time, minus_value, grid))
-    return _solve(grid, step, difference, tones, lo, harmonics, max_harmonic)
+    return _solve(grid, step, difference, tones, lo, harmonics, max_harmonic, periods)
 
 
 # Power and gain for a 50 ohm source and load
@@ -249,3 +249,18 @@ def iip3_dbm(input_dbm, gain_lo_db, im3_output_dbm):
     slope-3 extrapolation gives IIP3 = Pin + (Pin - (P_IM3,out - G_LO)) / 2."""
     im3_input_dbm = im3_output_dbm - gain_lo_db
     return input_dbm + (input_dbm - im3_input_dbm) / 2
+
+
+def drift_db(plus, minus, tones, lo, frequency, periods=PERIODS):
+    """Level change of one tone of a pair from the first to the second half of the fit window.
+
+    A product that has settled keeps its level, while ringing from the start of the stimulus decays.
+    Each half spans periods / 2 LO periods, so the tones must lie at least 2 LO / periods apart."""
+    half = periods // 2
+    plus_time, plus_value = _check_record(*plus)
+    minus_time, minus_value = _check_record(*minus)
+    end = plus_time[-1] - half / lo
+    early = fit_pair((plus_time[plus_time <= end], plus_value[plus_time <= end]),
+                     (minus_time[minus_time <= end], minus_value[minus_time <= end]), tones, lo, periods=half)
+    late = fit_pair((plus_time, plus_value), (minus_time, minus_value), tones, lo, periods=half)
+    return load_dbm(late.phasor(frequency)) - load_dbm(early.phasor(frequency))
