@@ -40,12 +40,14 @@ OFFSET = 60e6
 BLOCKER_DBM = -5.0
 IM3_OFFSETS = (40e6, 80e6)
 
-# Two-tone inputs of -10 dBm each, ramped up over 125 ns with the integral of a 4-term
+# Two-tone inputs of -4 dBm each, ramped up over 125 ns with the integral of a 4-term
 # Blackman-Harris window. Tones that start abruptly ring in the passband with a time constant of
 # about 27 ns, and in the window that ends at 200 ns this ringing at the LO stood 30 dB above the
 # IM3 product. The window's low sidelobes keep the ramp's spectrum 40 and 80 MHz from the LO small
-# enough that the product has settled within 1 dB by the fit window (runs/iip3.md).
-IIP3_INPUT_DBM = -10.0
+# enough that the product has settled within 1 dB by the fit window. At tt and ff_hot the product
+# at -10 dBm lies within 8 dB of the level that -16 dBm gives (about -123 dBm at the load), so the
+# bench takes -4 dBm, where the product stands more than 25 dB clear of it (runs/iip3.md).
+IIP3_INPUT_DBM = -4.0
 IIP3_RAMP = 125e-9
 BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 

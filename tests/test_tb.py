@@ -309,6 +309,7 @@ def test_iip3_bench_known_answer(project, signoff, fake, capsys):
     intercept = 4 * 0.4 / (3 * 0.5)
     assert result["iip3_dbm"] == pytest.approx(tonefit.available_dbm(math.sqrt(intercept)), abs=0.05)
     assert result["gain_lo_db"] == pytest.approx(20 * math.log10(0.8), abs=0.02)
+    assert result["im3_drift_db"] == pytest.approx(0, abs=0.01)
 
 
 @pytest.mark.parametrize("mode", ["fail", "crash", "short"])
