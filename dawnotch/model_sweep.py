@@ -4,16 +4,14 @@ import math
 import os
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from dawnotch import bands, blocks, model, tb
+from dawnotch import bands, blocks, iip3, model, tb
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT/"signoff"/"dawnotch.limits.toml"
 WORKERS = 4
 RESPONSE_SPAN_HZ = 100e6
 RESPONSE_STEP_HZ = 0.5e6
@@ -37,49 +35,23 @@ def progress(message):
 
 # Corners and their model headers
 
-def corners(path=LIMITS):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SweepError(f"{path}: {error}") from None
-    found = data.get("corner")
-    if not isinstance(found, list) or not found:
-        raise SweepError(f"{path} lists no [[corner]]")
-    return {corner["name"]: corner for corner in found}
-
-
-def corner_header(corner):
-    """Kit corner libraries, temperature and supply of one [[corner]] table, as signoff writes them."""
+def corners(root):
+    """Corner tables of the limits and the model header of each, as signoff writes them."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SweepError("PDK_ROOT is not set")
-    models = Path(pdk_root)/tb.KIT/"libs.tech"/"ngspice"/"models"
-    process = corner["process"]
-    return "\n".join([
-        f"* {corner['name']}",
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}",
-        f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
-        f".lib {models}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
-        f".lib {models}/cornerDIO.lib dio_{process}",
-        f".include {models}/sg13g2_bondpad.lib",
-        ".option seed=1 reltol=1e-4 method=gear",
-        f".temp {corner['temp']:g}",
-        f".param vdd={corner['vdd']:g}",
-    ]) + "\n"
+    options = iip3.spice_options(Path(root)/iip3.CONFIGURATION)
+    return {corner["name"]: (corner, iip3.corner_header(corner, options, pdk_root))
+            for corner in iip3.read_corners(Path(root)/iip3.LIMITS)}
 
 
-def environment(root, corner, folder):
-    netlist = Path(root)/"build"/"layout"/"core_merged.spice"
+def environment(root, corner, header):
+    netlist = Path(root)/iip3.NETLIST
     if not netlist.is_file():
         raise SweepError(f"{netlist} is missing; run make core-netlist first")
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder/"header.spice"
-    header.write_text(corner_header(corner))
     given = tb.netlist_names(netlist)
     includes = (netlist.resolve(), *tb.project_includes(Path(root)/"spice", given), tb.stimulus_file(root))
-    return blocks.Environment(header=(f".include {header}",), includes=includes, switch=blocks.switch_device(root),
+    return blocks.Environment(header=header, includes=includes, switch=blocks.switch_device(root),
                               storage=blocks.storage_node(netlist), corner=corner["name"], vdd=float(corner["vdd"]))
 
 
@@ -142,9 +114,9 @@ def misses(name, figures):
 
 # Sweep of one corner
 
-def sweep_corner(root, corner, base):
+def sweep_corner(root, corner, header, base):
     folder = base/corner["name"]
-    env = environment(root, corner, folder)
+    env = environment(root, corner, header)
     settings, clocks = plan(root)
     progress(f"{corner['name']}: block simulations of {len(settings)} settings, "
              f"{len({clock.name for clock in clocks.values()})} gate runs")
@@ -240,7 +212,7 @@ def main(argv=None):
     root = Path(arguments.root).resolve()
     made_at = commit(root)
     try:
-        table = corners()
+        table = corners(root)
         chosen = arguments.corner or list(table)
         unknown = [name for name in chosen if name not in table]
         if unknown:
@@ -248,7 +220,7 @@ def main(argv=None):
         base = root/"build"/"model-sweep"
         results, cpu = {}, {}
         for name in chosen:
-            figures, responses, cpu[name] = sweep_corner(root, table[name], base)
+            figures, responses, cpu[name] = sweep_corner(root, *table[name], base)
             results[name] = (figures, responses, cpu[name])
         write_record(root, results, cpu, made_at)
         write_plots(root, results)
