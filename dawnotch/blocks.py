@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 PATHS = model.PATHS
 PORTS = model.NODES
 
-# gate transient: the clock path reaches four correct phases within 4 ns at every corner
+# Gate transient. The clock path reaches four correct phases within 4 ns at every corner, but its
+# bias still drifts for longer: after 6 ns the gates at ss_cold moved by 64 mV from one period to the next.
 SETTLE_S = 10e-9
 SAMPLES = 512
 MAX_STEP = 5e-12

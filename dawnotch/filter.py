@@ -11,6 +11,11 @@ from dawnotch import blocks, model, tb, tonefit
 LO_HZ = {"lo": 0.6e9, "hi": 1.0e9}
 WANTED_DBM = -30.0
 
+# The 0.6 GHz pair fits its one tone over 25 LO periods, so the baseband settles about as long
+# before the window as at 1.0 GHz within the same stop time. 50 periods read the loss 0.16 dB high
+# at tt, and 25 periods came within 0.03 dB of a 200 ns run (runs/cpu-time.md).
+FIT_PERIODS = {"lo": 25, "hi": tonefit.PERIODS}
+
 
 def plans(notch_hz):
     """Tones of each range: the wanted tone at the LO, and in the high range the model's deepest point."""
@@ -40,7 +45,7 @@ def run(root):
 
     # run both ranges at once, two ngspice runs each
     setups = {band: dataclasses.replace(setup, lo=lo, range_name=band, lp=tb.choose_lp(root, band, None),
-                                        band=tb.choose_band(root, band, lo))
+                                        band=tb.choose_band(root, band, lo), periods=FIT_PERIODS[band])
               for band, lo in LO_HZ.items()}
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {band: pool.submit(tb.measure, setups[band], Path(base)/band, plan[band], f"dawnotch filter {band}")

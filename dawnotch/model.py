@@ -389,10 +389,10 @@ def crossing(freqs, gains, level, index, direction):
     raise ModelError(f"the response stays within 3 dB of its peak up to {freqs[i]/1e6:.2f} MHz")
 
 
-def passband(net, harmonics=HARMONICS):
+def passband(net, harmonics=HARMONICS, step=STEP_HZ):
     """Peak, 3-dB edges and bandwidth of the passband around the LO."""
     lo = net.lo_hz
-    freqs, gains = sweep(net, lo - PASSBAND_SPAN_HZ, lo + PASSBAND_SPAN_HZ, harmonics=harmonics)
+    freqs, gains = sweep(net, lo - PASSBAND_SPAN_HZ, lo + PASSBAND_SPAN_HZ, step, harmonics)
     near = np.abs(freqs - lo) <= PASSBAND_SPAN_HZ/2
     peak = int(np.flatnonzero(near)[np.argmax(gains[near])])
     level = gains[peak] - 3.0103
@@ -402,10 +402,10 @@ def passband(net, harmonics=HARMONICS):
             "bw_hz": high - low}
 
 
-def channel(net, half_width_hz=5e6, harmonics=HARMONICS):
+def channel(net, half_width_hz=5e6, harmonics=HARMONICS, step=STEP_HZ):
     """Worst loss over LO +- half_width, and the worst drop below the passband peak there."""
     lo = net.lo_hz
-    band = passband(net, harmonics)
+    band = passband(net, harmonics, step)
     freqs = lo + np.linspace(-half_width_hz, half_width_hz, 21)
     freqs = freqs[freqs != lo]
     gains = np.append(gain_db(net, freqs, harmonics), -loss_at_lo(net, harmonics))

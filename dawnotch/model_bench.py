@@ -9,6 +9,9 @@ from dawnotch import blocks, model, tb
 LOS = (0.6e9, 1.0e9)
 CHANNEL_HALF_WIDTH_HZ = 5e6
 
+# The 3-dB edges are interpolated between points, so a 0.5 MHz grid places them within 0.01 MHz.
+PASSBAND_STEP_HZ = 0.5e6
+
 # The lower zero is broad and lies 150 to 300 MHz below the LO over the corners, so a coarse grid finds it.
 LOWER_SPAN_HZ = (-400e6, -15e6)
 LOWER_STEP_HZ = 1e6
@@ -16,7 +19,7 @@ LOWER_STEP_HZ = 1e6
 
 def figures(net, name, harmonics=model.HARMONICS):
     """Bandwidth and channel figures of one LO."""
-    band = model.channel(net, CHANNEL_HALF_WIDTH_HZ, harmonics)
+    band = model.channel(net, CHANNEL_HALF_WIDTH_HZ, harmonics, PASSBAND_STEP_HZ)
     lo = net.lo_hz
     result = {
         f"bw_{name}_mhz": band["bw_hz"]/1e6,

@@ -93,6 +93,7 @@ class Setup:
     trtol: float = TRTOL
     reltol: float = RELTOL
     ramp: float = 0.0
+    periods: int = tonefit.PERIODS
 
 
 @dataclass(frozen=True)
@@ -310,7 +311,7 @@ def deck(title, setup, tones, sign):
     ]
 
     # transient and record
-    start = setup.stop - (tonefit.PERIODS + MARGIN_PERIODS) / setup.lo
+    start = setup.stop - (setup.periods + MARGIN_PERIODS) / setup.lo
     lines += [
         ".control",
         "set num_threads=1",
@@ -422,14 +423,14 @@ def measure(setup, base, plan, title):
 
     plan maps a measurement name to (source tones, fitted frequencies)."""
     base = Path(base)
-    start = setup.stop - (tonefit.PERIODS + MARGIN_PERIODS) / setup.lo
+    start = setup.stop - (setup.periods + MARGIN_PERIODS) / setup.lo
     if start <= 0:
-        raise BenchError(f"{tonefit.PERIODS} periods of a {setup.lo:.4g} Hz LO do not fit in {setup.stop:.3g} s")
+        raise BenchError(f"{setup.periods} periods of a {setup.lo:.4g} Hz LO do not fit in {setup.stop:.3g} s")
     if setup.ramp > start:
         raise BenchError(f"the tone ramp of {setup.ramp:.3g} s runs into the fit window, which starts at {start:.3g} s")
     for measurement, (_, frequencies) in plan.items():
         try:
-            tonefit.check_plan(frequencies, setup.lo)
+            tonefit.check_plan(frequencies, setup.lo, periods=setup.periods)
         except tonefit.FitError as error:
             raise BenchError(f"{measurement}: {error}") from None
 
@@ -447,7 +448,7 @@ def measure(setup, base, plan, title):
     for measurement, (tones, frequencies) in plan.items():
         try:
             fits[measurement] = tonefit.fit_pair(records[f"{measurement}_plus"], records[f"{measurement}_minus"],
-                                                 frequencies, setup.lo)
+                                                 frequencies, setup.lo, periods=setup.periods)
         except tonefit.FitError as error:
             raise BenchError(f"{measurement}: {error}") from None
         write_fit_log(base / f"{measurement}_fit.log", tones, fits[measurement])

@@ -1,5 +1,6 @@
 # Testbench runner tests
 
+import dataclasses
 import math
 import os
 import re
@@ -341,3 +342,11 @@ def test_signoff_mode_without_environment_fails(project, monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert tb.main(["--bench", "tb", "--root", str(project)]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_shorter_fit_window_records_fewer_periods():
+    setup = dataclasses.replace(simple_setup(0.6e9, "lo"), periods=25)
+    fields = element(tb.deck("window", setup, [Tone(0.6e9, -30)], 1), "tran")
+    stop, start = float(fields[2]), float(fields[3])
+    assert stop - start == pytest.approx(27 / 0.6e9, rel=1e-9)
+

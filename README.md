@@ -18,16 +18,22 @@ RANGE selects an LO of 0.4 to 0.8 GHz (low) or 0.8 to 1.2 GHz (high), and the 4-
 
 ## Results
 
-Figures from the CI run of commit ec75abe in a clean clone (`.ci/run`). No circuit or bench of the whole filter has changed since, and the CI run of commit 8ee9a25 gave the same worst figures for il_600, il_1000 and rejection. The core (two banks and the eight final inverters) is drawn, and the whole-filter benches simulate its extracted netlist; the clock path and the coupling are schematics with junction areas and estimated wire loads. The noise figure comes from `signoff run signoff/core.toml` at commit 8ee9a25 (SIGNOFF PASS, with DRC clean, LVS matched and the core's area at 157,931 um2), and counts the coupling's excess noise. The datasheet (doc/datasheet.md) gives every row with its source and run.
+Figures from the CI run of commit 3595107 in a clean clone (`.ci/run`). The core (two banks and the eight final inverters) is drawn, and the whole-filter benches simulate its extracted netlist; the clock path and the coupling are schematics with junction areas and estimated wire loads. The model rows come from the harmonic-transfer model with its elements from block simulations at each corner. The datasheet (doc/datasheet.md) gives every row with its source and run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| il_600, loss at a 0.6 GHz LO (dB) | 6.5 at most | 5.47 | 5.28 | 4.95 | 6.06 | filter |
-| il_1000, loss at a 1.0 GHz LO (dB) | 6.5 at most | 6.74 | 6.17 | 5.81 | 7.45 | filter, unmet at tt and ff_hot |
-| rejection at LO + 64.5 MHz (dB) | 22 at least | 21.10 | 17.75 | 16.84 | 21.81 | filter, unmet |
-| function, LO over LO + 60 MHz (dB) | 15 at least | 21.10 | 17.73 | 16.81 | 21.89 | tb |
-| gain_drop, -5 dBm blocker at LO + 60 MHz (dB) | 1 at most | -0.03 | -0.02 | -0.02 | -0.03 | tb |
-| nf at a 1.0 GHz LO (dB), an estimate | 8 at most | 3.14 | | | | noise (core), commit 8ee9a25 |
+| il_600, loss at a 0.6 GHz LO (dB) | 6.5 at most | 5.63 | 5.43 | 5.15 | 6.21 | filter, about 0.16 dB high (see below) |
+| il_1000, loss at a 1.0 GHz LO (dB) | 6.5 at most | 6.73 | 6.18 | 5.84 | 7.43 | filter, unmet at tt and ff_hot |
+| rejection at the model's deepest point (dB) | 22 at least | 21.11 | 17.80 | 16.81 | 22.14 | filter, unmet at tt, ss_hot and ss_cold |
+| model_gap_600 (dB) | 0.7 at most | 0.03 | 0.06 | 0.10 | 0.08 | filter |
+| model_gap_1000 (dB) | 0.7 at most | 0.13 | 0.04 | 0.05 | 0.18 | filter |
+| bw_600, 3-dB bandwidth at 0.6 GHz (MHz) | 10 to 25 | 12.22 | 12.10 | 11.60 | 12.65 | model |
+| bw_1000, 3-dB bandwidth at 1.0 GHz (MHz) | 10 to 25 | 13.80 | 13.60 | 12.77 | 14.30 | model |
+| channel at 0.6 GHz, worst loss over LO +- 5 MHz (dB) | 6.5 at most | 10.22 | 9.62 | 9.49 | 11.14 | model, unmet |
+| channel at 1.0 GHz, worst loss over LO +- 5 MHz (dB) | 6.5 at most | 11.72 | 10.82 | 10.73 | 12.73 | model, unmet |
+| function, LO over LO + 60 MHz (dB) | 15 at least | 21.00 | 17.64 | 16.71 | 21.80 | tb |
+| gain_drop, -5 dBm blocker at LO + 60 MHz (dB) | 1 at most | -0.12 | -0.04 | -0.02 | -0.14 | tb |
+| nf at a 1.0 GHz LO (dB), an estimate | 8 at most | 6.79 | | | | noise (core) |
 | power at a 1.2 GHz LO (mW) | 16 at most | 11.39 | | | | power, and `make power-sweep` at commit ab7a5a0 |
 | startup (ns) | 20 at most | 2 | 3 | 4 | 2 | phases |
 | phase_order, failing power-up states | 0 | 0 | 0 | 0 | 0 | phases |
@@ -36,11 +42,16 @@ Figures from the CI run of commit ec75abe in a clean clone (`.ci/run`). No circu
 | phase_gap_mismatch, half supply, least of 8 samples (ps) | 0 at least | 17.41 | | | | phases |
 | upper zero over every sub-band, least and greatest (MHz from the LO) | 40 to 80 | 47.6 to 62.0 | 58.6 to 77.9 | 59.5 to 77.1 | 33.5 to 47.3 | zeros, unmet at ff_hot |
 | clkbuf_stability, phase margin of the bias loop (deg) | 45 at least | 79.2 to 87.9 over the four corners | | | | clkbuf_loop |
-| iip3, stretch (dBm) | 15 at least | 23.9 | | | | iip3 |
+| logic_bench failures, logic_reset unknown outputs | 0 | 0, 0 | | | | logic |
+| flow violations, slow and fast slack (ns) | 0, 0 at least | 0, 0.316, 0.133 | | | | flow |
+| iip3, stretch, -4 dBm tones (dBm) | 15 at least | 38.24 | 32.33 | 31.08 | 38.10 | iip3 at tt; other corners from `make iip3` at commit b5d481e (runs/iip3.md) |
+| lower_zero, stretch (dB) | 15 at least | 19.13 | | | | model |
 
 A negative gain drop is a gain rise of the wanted tone under the blocker.
+The channel rows are the design's own: LO - 5 to LO + 5 MHz inside the 3-dB band with 6.5 dB of loss or less. The passband peaks about 3 MHz below the LO, so both rows are missed.
 The zero window is missed by the low range at ff_hot, at a 0.4 GHz LO.
-bw_600, bw_1000, model_gap, the channel rows and lower_zero wait for the harmonic-transfer model. Every unmet row and every part not built yet stands in `signoff/pending` with its reason.
+In that run the 0.6 GHz tone was fitted over the last 50 LO periods of a 150 ns run, which read il_600 0.16 dB higher at tt than a 200 ns run; the filter bench now fits 25 periods at 0.6 GHz.
+All four planted faults were caught. Every unmet row and budget stands in `signoff/pending` with its reason.
 
 The supply power grows almost in proportion to the LO: 3.86, 5.75 and 7.64 mW at 0.4, 0.6 and 0.8 GHz in the low range, and 7.64, 9.52 and 11.39 mW at 0.8, 1.0 and 1.2 GHz in the high range (`make power-sweep` at tt, commit ab7a5a0, runs/power-lo.md).
 
@@ -155,10 +166,12 @@ The flow bench took 108 CPU s in that run. With the planted fault (tests/faults/
 | `make core-netlist` | extracts the core with signoff and merges its parallel fingers (build/layout/core_merged.spice) |
 | `make extract` | the extracted core's one-bank loss at tt |
 | `make power-sweep` | whole filter at tt with the extracted core at six LOs, writing runs/power-lo.md and doc/power-lo.png |
+| `make model-sweep [CORNER=tt]` | the model at both ends of every sub-band at every corner (or the named ones), writing runs/model-sweep.md and the datasheet's responses and notch map (about 70 CPU minutes of block simulations, after `make core-netlist`) |
+| `make iip3` | the ramped two-tone pair at every corner and three input powers, writing runs/iip3.md (about 143 CPU minutes, after `make core-netlist`) |
 | `make test` | unit and known-answer tests |
 | `make logic` | the control logic's testbench and reset test in Icarus (build/logic) |
 | `make flow` | the control logic through the stock OpenROAD flow, timed at the slow and fast corners (build/flow) |
 | `signoff run signoff/dawnotch.toml` | every row at the corners tt, ss_hot, ss_cold and ff_hot |
 | `signoff run signoff/core.toml` | DRC, LVS and the noise figure of the drawn core |
 
-The harmonic-transfer model has only its solve (dawnotch/model.py), without its bench, so the datasheet (doc/datasheet.md) leaves its rows open. `signoff/pending` lists them with every row that is not met.
+The harmonic-transfer model (dawnotch/model.py) solves the whole filter over 40 harmonics of the LO. The model bench and the filter bench give it its elements from their own block simulations at each corner (dawnotch/blocks.py), and the noise bench folds the measured path noise through it. `signoff/pending` lists every row that is not met.

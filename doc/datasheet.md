@@ -78,11 +78,12 @@ After a change of RANGE, BAND or EN, wait for ready from the control logic (see 
 Every figure names its source and the run that made it.
 "Extracted" means the whole filter as transistors with the drawn core simulated from its extracted netlist (capacitance only) and the clock path and the coupling as schematics with junction areas and estimated wire loads.
 "Schematic" means the clock path as schematic, loaded by the extracted core.
-"Model bench" marks the rows of the harmonic-transfer model, which is not built yet.
+"Model" means the harmonic-transfer model with its elements from block simulations at the corner (see Responses).
 
 | Run | Command | Corners | Commit |
 |---|---|---|---|
 | CI ec75abe | `bash .ci/run` in a clean clone, which runs `signoff run` on every configuration | tt, ss_hot, ss_cold, ff_hot | ec75abe |
+| CI 3595107 | the same, with the model bench, the model gaps and the noise folding through the model | the same | 3595107 |
 | CI 8ee9a25 | the same | the same | 8ee9a25 |
 | core 8ee9a25 | `signoff run signoff/core.toml`, outside CI | tt for the noise figure | 8ee9a25 |
 | power sweep | `make power-sweep`, outside CI | tt | ab7a5a0 |
@@ -93,20 +94,22 @@ No circuit, layout or bench of the whole filter changed between ec75abe and 8ee9
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| il_600, loss at a 0.6 GHz LO, RANGE low (dB) | 6.5 at most | 5.47 | 5.28 | 4.95 | 6.06 | extracted | CI ec75abe, CI 8ee9a25 | met |
-| il_1000, loss at a 1.0 GHz LO, RANGE high (dB) | 6.5 at most | 6.74 | 6.17 | 5.81 | 7.45 | extracted | CI ec75abe, CI 8ee9a25 | unmet at tt and ff_hot |
-| rejection, at the deepest point 40 to 80 MHz above a 1.0 GHz LO (dB) | 22 at least | 21.10 | 17.75 | 16.84 | 21.81 | extracted | CI ec75abe, CI 8ee9a25 | unmet at every corner |
-| model_gap_600, model loss against the transistors at 0.6 GHz (dB) | 0.7 at most | | | | | model bench against extracted | | waits for the model bench (signoff/pending) |
-| model_gap_1000, model loss against the transistors at 1.0 GHz (dB) | 0.7 at most | | | | | model bench against extracted | | waits for the model bench (signoff/pending) |
-| bw_600, 3-dB bandwidth at a 0.6 GHz LO (MHz) | 10 to 25 | | | | | model bench | | waits for the model bench (signoff/pending) |
-| bw_1000, 3-dB bandwidth at a 1.0 GHz LO (MHz) | 10 to 25 | | | | | model bench | | waits for the model bench (signoff/pending) |
-| channel at a 0.6 GHz LO, LO - 5 to LO + 5 MHz inside the 3-dB band | loss 6.5 dB at most throughout | | | | | model bench | | waits for the model bench (signoff/pending) |
-| channel at a 1.0 GHz LO, LO - 5 to LO + 5 MHz inside the 3-dB band | loss 6.5 dB at most throughout | | | | | model bench | | waits for the model bench (signoff/pending) |
-| nf at a 1.0 GHz LO (dB), an estimate | 8 at most, tt | 3.14 | | | | extracted core, .noise with each path held on, folded over four paths | core 8ee9a25 | met |
-| gain_drop, -5 dBm blocker at LO + 60 MHz, 1.0 GHz LO (dB) | 1 at most | -0.03 | -0.02 | -0.02 | -0.03 | extracted | CI ec75abe | met |
-| power at a 1.2 GHz LO, clock buffer included (mW) | 16 at most, tt | 11.39 | | | | extracted | CI ec75abe, power sweep | met |
-| function_tt, gain at the LO over LO + 60 MHz, 1.0 GHz LO (dB) | 15 at least, tt | 21.10 | | | | extracted | CI ec75abe | met |
-| function, the same at every corner (dB) | 15 at least | 21.10 | 17.73 | 16.81 | 21.89 | extracted | CI ec75abe | met |
+| il_600, loss at a 0.6 GHz LO, RANGE low (dB) | 6.5 at most | 5.63 | 5.43 | 5.15 | 6.21 | extracted | CI 3595107 | met (these read about 0.16 dB high, see below) |
+| il_1000, loss at a 1.0 GHz LO, RANGE high (dB) | 6.5 at most | 6.73 | 6.18 | 5.84 | 7.43 | extracted | CI 3595107 | unmet at tt and ff_hot |
+| rejection, at the model's deepest point 40 to 80 MHz above a 1.0 GHz LO (dB) | 22 at least | 21.11 | 17.80 | 16.81 | 22.14 | extracted, tone placed by the model (+48.1, +55.9, +54.9 and +40.1 MHz) | CI 3595107 | unmet at tt, ss_hot and ss_cold |
+| model_gap_600, model loss against the transistors at 0.6 GHz (dB) | 0.7 at most | 0.03 | 0.06 | 0.10 | 0.08 | model against extracted | CI 3595107 | met |
+| model_gap_1000, model loss against the transistors at 1.0 GHz (dB) | 0.7 at most | 0.13 | 0.04 | 0.05 | 0.18 | model against extracted | CI 3595107 | met |
+| bw_600, 3-dB bandwidth at a 0.6 GHz LO (MHz) | 10 to 25 | 12.22 | 12.10 | 11.60 | 12.65 | model | CI 3595107 | met |
+| bw_1000, 3-dB bandwidth at a 1.0 GHz LO (MHz) | 10 to 25 | 13.80 | 13.60 | 12.77 | 14.30 | model | CI 3595107 | met |
+| channel_loss_600, worst loss from LO - 5 to LO + 5 MHz at 0.6 GHz (dB) | 6.5 at most | 10.22 | 9.62 | 9.49 | 11.14 | model | CI 3595107 | unmet |
+| channel_band_600, worst drop below the peak over the same span (dB) | 3 at most | 5.24 | 4.80 | 4.97 | 5.70 | model | CI 3595107 | unmet |
+| channel_loss_1000, worst loss from LO - 5 to LO + 5 MHz at 1.0 GHz (dB) | 6.5 at most | 11.72 | 10.82 | 10.73 | 12.73 | model | CI 3595107 | unmet |
+| channel_band_1000, worst drop below the peak over the same span (dB) | 3 at most | 6.03 | 5.56 | 5.74 | 6.52 | model | CI 3595107 | unmet |
+| nf at a 1.0 GHz LO (dB), an estimate | 8 at most, tt | 6.79 | | | | extracted core, .noise with each path held on, folded through the model | CI 3595107 (core) | met |
+| gain_drop, -5 dBm blocker at LO + 60 MHz, 1.0 GHz LO (dB) | 1 at most | -0.12 | -0.04 | -0.02 | -0.14 | extracted | CI 3595107 | met |
+| power at a 1.2 GHz LO, clock buffer included (mW) | 16 at most, tt | 11.39 | | | | extracted | CI 3595107, power sweep | met |
+| function_tt, gain at the LO over LO + 60 MHz, 1.0 GHz LO (dB) | 15 at least, tt | 21.00 | | | | extracted | CI 3595107 | met |
+| function, the same at every corner (dB) | 15 at least | 21.00 | 17.64 | 16.71 | 21.80 | extracted | CI 3595107 | met |
 | startup, supply ramp to four correct phases (ns) | 20 at most | 2 | 3 | 4 | 2 | schematic | CI ec75abe | met |
 | phase_order, failing power-up states of the divider | 0 | 0 | 0 | 0 | 0 | schematic | CI ec75abe | met |
 | clkbuf_stability, phase margin of the bias loop (deg) | 45 at least | 79.2 to 87.9 over the four corners | | | | schematic | CI ec75abe | met |
@@ -116,13 +119,16 @@ No circuit, layout or bench of the whole filter changed between ec75abe and 8ee9
 | flow_violations, detailed-route DRC and antenna | 0 | 0 | | | | routed control logic | CI 8ee9a25 | met |
 | slack_slow, slow corner with 5 % derate (ns) | 0 at least | 0.316 | | | | routed control logic with its SPEF | CI 8ee9a25 | met |
 | slack_fast, fast corner with 5 % derate (ns) | 0 at least | 0.133 | | | | routed control logic with its SPEF | CI 8ee9a25 | met |
-| iip3, stretch, tones at LO + 40 and LO + 80 MHz, 1.0 GHz LO (dBm) | 15 at least, tt | 23.9 | | | | extracted | CI ec75abe | printed, in doubt (see Open items) |
-| lower_zero, stretch, rejection at the lower zero, 1.0 GHz LO (dB) | 15 at least, tt | | | | | model bench | | waits for the model bench (signoff/pending) |
+| iip3, stretch, tones of -4 dBm at LO + 40 and LO + 80 MHz, 1.0 GHz LO (dBm) | 15 at least, tt | 38.24 | 32.33 | 31.08 | 38.10 | extracted; tt from CI, the other corners from `make iip3` | CI 3595107, iip3 run of b5d481e | met, with about 1.5 dB of numerical uncertainty |
+| lower_zero, stretch, rejection at the lower zero, 1.0 GHz LO (dB) | 15 at least, tt | 19.13 | | | | model (least gain 173.5 MHz below the LO) | CI 3595107 | met |
 
 The corner columns hold the figure at each corner, and a row set at tt alone has only its tt figure.
+The channel rows are the design's own: LO - 5 to LO + 5 MHz must lie inside the 3-dB band with 6.5 dB of loss or less throughout.
+CI 3595107 fitted the 0.6 GHz tone over the last 50 LO periods of a 150 ns run, which left the baseband 63 ns to settle, and read il_600 0.16 dB higher at tt than a 200 ns run of the same netlist (5.47 dB, `signoff sim signoff/dawnotch.toml filter --corner tt` at commit 83edd69). The bench now fits 25 periods at 0.6 GHz.
 A negative gain drop is a rise of the wanted tone under the blocker.
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.
-It folds the path noise through the equivalent network, whose loss at a 1.0 GHz LO is about 1.2 dB below that of the transistors, so the estimate reads low by about that much.
+The bench measures each path's noise with the path held on and the coupling's excess noise with .noise, and folds them through the harmonic-transfer model at LO - 1 and LO + 1 MHz, taking the worse.
+The switches bring about 60 % of the output noise.
 
 ### Rows of the zero window and the clock phases
 
@@ -142,34 +148,34 @@ These rows hold the design's own budgets at every corner.
 | DRC (the kit's rules) | no violation | no violation | drawn layout | core 8ee9a25 |
 | LVS against spice/core.sp and spice/bank.sp | match | 40 devices and 8 ports match | drawn layout | core 8ee9a25 |
 | core.area_um2 | none | 157,931 um2 | drawn layout | core 8ee9a25 |
-| nf (as above) | 8 dB at most, tt | 3.14 dB | extracted core | core 8ee9a25 |
+| nf (as above) | 8 dB at most, tt | 6.79 dB | extracted core, folded through the model | CI 3595107 |
 
-That run ended in SIGNOFF PASS, as did the core configuration in CI 8ee9a25.
+That run ended in SIGNOFF PASS, as did the core configuration in CI 8ee9a25 and CI 3595107.
 As signoff notes, its DRC ran no antenna rules and no density rules, which run only on cells marked for them.
 
 ### Planted faults
 
 | Fault | Caught by | Run |
 |---|---|---|
-| phasegen with one AND input swapped (tests/faults/phasegen_swap.patch) | phase_order | CI 8ee9a25 |
-| RANGE synchroniser output inverted in ctrl (tests/faults/ctrl_range.patch) | logic_bench | CI 8ee9a25 |
-| a via left out between a final inverter and its switch gate (tests/faults/core_via.patch) | LVS of the core | core 8ee9a25 |
-| the whole of C_B at a quarter of its value | bw_1000 | waits for the model bench (signoff/pending) |
+| phasegen with one AND input swapped (tests/faults/phasegen_swap.patch) | phase_order | CI 8ee9a25, CI 3595107 |
+| RANGE synchroniser output inverted in ctrl (tests/faults/ctrl_range.patch) | logic_bench | CI 8ee9a25, CI 3595107 |
+| a via left out between a final inverter and its switch gate (tests/faults/core_via.patch) | LVS of the core | core 8ee9a25, CI 3595107 |
+| the whole of C_B at a quarter of its value, pMOS capacitors a quarter as long (tests/faults/cb_quarter.patch) | bw_1000 (about 52 MHz at tt) | CI 3595107 |
 
 ## Open items
 
 The following rows and budgets are not met, and each stands in signoff/pending with its reason.
 
-- il_1000 is missed at tt (6.74 dB) and ff_hot (7.45 dB). The section switches of the sub-band coupling add 0.5 to 0.9 pF at N1 and N2 and the extracted core 0.3 pF more, which the banks recharge at every phase change. The fix is a sizing that counts this node capacitance, with section switches of less off capacitance.
-- rejection is missed at every corner after three recorded attempts (see Rejection trade below). Its best figures are those in the table.
+- il_1000 is missed at tt (6.73 dB) and ff_hot (7.43 dB). The section switches of the sub-band coupling add 0.5 to 0.9 pF at N1 and N2 and the extracted core 0.3 pF more, which the banks recharge at every phase change, and the passband peaks 3.1 MHz below the LO, which costs 1.2 dB at the LO (runs/il-1000-model.md). The fix is a sizing that counts this node capacitance, with section switches of less off capacitance, and centres the passband on the LO.
+- rejection is missed at tt, ss_hot and ss_cold after three recorded attempts (see Rejection trade below). Its best figures are those in the table.
 - zero_window_low is missed at ff_hot in the low range (33.5 MHz at a 0.4 GHz LO). The MIM corners alone spread the upper zero there by a factor of about 2.2, wider than the window, so no code can hold it without trimming. The high range holds the window at every corner.
-- model_gap_600, model_gap_1000, bw_600, bw_1000, the channel rows, lower_zero and the C_B fault wait for the model bench, and `make model-sweep` is not built.
-- The iip3 figure is in doubt. A two-tone run outside CI suggests that the fit reads passband ringing from the start of the tones, so 23.9 dBm is at best a lower bound. `make iip3`, the long two-tone run, is not built.
+- The channel rule is missed at both LOs and every corner: the passband peaks about 3 MHz below the LO, so LO + 5 MHz lies 4.8 to 6.5 dB below the peak. The sizing keeps the upper zero in its window, and with the channel rule held no search of this network put the upper 3-dB edge above LO + 4.5 MHz.
+- The two tones of the iip3 bench are now ramped up over 125 ns, so the IM3 product has settled within 1 dB by the fit window. `make iip3` (runs/iip3.md) shows an IM3 slope of 2.66 to 3.51 dB per dB from -10 to -4 dBm over the corners, but at tt and ff_hot the product at -16 dBm lies on a numerical floor, and a tighter relative tolerance moves the tt figure from 38.2 to 39.8 dBm.
 - The gap between switch gates at half supply is 21.8 to 31.3 ps over the corners against a budget of 5 to 12 ps, because the threshold gap must stay at 0 ps or more at ff_hot.
 - At the crossing of ss devices with bcs passives (1.08 V, 85 C) the gap at the switch threshold is -8.5 ps.
 - The predriver, final inverters and switch gates take 10.4 mW at a 1.2 GHz LO against a budget of 9.0 mW. The power row itself is met.
 - The worst switch path has 0.105 ohm of wiring and via resistance against a budget of 0.1 ohm.
-- The clean-clone CI run took 267 CPU minutes against a budget of 200.
+- The clean-clone CI run of commit 3595107 took 201.5 CPU minutes against a budget of 200.
 
 ## Power against the LO
 
@@ -193,13 +199,50 @@ The specification limits the power only at 1.2 GHz (16 mW at most, tt).
 
 ## Responses
 
-The responses at a 0.6 and a 1.0 GHz LO and the map of the upper zero over the sub-bands come from the harmonic-transfer model, which waits for its bench. The loss at the LO against C_B and the offsets and losses of the model sweep wait for it too.
+The responses and the notch map come from the harmonic-transfer model (dawnotch/model.py).
+It solves the whole filter over 40 harmonics of the LO, with each switch a conductance that varies over the period, each storage node its C_B and hold conductance, the coupling and the node loads as a linear network, and Lp with its Q.
+The model bench and the filter bench take these elements from their own short simulations at each corner: the eight switch gates from a transient of the whole filter, the switch conductance against its gate from a DC sweep, C_B and its hold conductance at a storage node of the extracted core, the core's load at N1 and N2, and the coupling's admittance at the LO for the RANGE and BAND in use.
+Its loss at the LO stays within 0.25 dB of the transistors' at every corner (model_gap_600 and model_gap_1000).
 
 ![Response at a 0.6 GHz LO](response-600.png)
 
 ![Response at a 1.0 GHz LO](response-1000.png)
 
-![Upper zero over the sub-bands](notch-map.png)
+The passband peaks about 3 MHz below the LO.
+At a 1.0 GHz LO its 3-dB band runs from about LO - 12 to LO + 2 MHz, and at 0.6 GHz from LO - 9 to LO + 3 MHz, so the LO lies 1.2 dB below the peak and the upper half of a 10 MHz channel falls on the skirt.
+Above the LO, S21 stays near -28 dB from LO + 40 to LO + 100 MHz at tt and 1.0 GHz, so the transmission zero is broad and shallow, and the deepest point of the 40 to 80 MHz window lies 40 to 73 MHz above the LO, depending on the corner and the sub-band.
+
+`make model-sweep` solves both ends of every sub-band of both ranges at every corner, and runs/model-sweep.md lists every setting with its misses.
+The figures below come from its run at commit f9de674.
+
+| Corner | RANGE | Loss at the LO (dB) | 3-dB bandwidth (MHz) | Deepest point (MHz above the LO) | Rejection there (dB) |
+|---|---|---|---|---|---|
+| tt | low | 5.60 to 5.94 | 12.2 to 12.4 | +42.4 to +55.4 | 22.2 to 26.2 |
+| tt | high | 6.77 to 6.92 | 13.5 to 14.1 | +44.6 to +53.9 | 19.7 to 23.5 |
+| ss_hot | low | 5.25 to 5.64 | 12.0 to 12.4 | +50.6 to +59.4 | 18.9 to 22.3 |
+| ss_hot | high | 6.04 to 6.28 | 13.5 to 13.6 | +46.6 to +65.1 | 15.0 to 20.1 |
+| ss_cold | low | 4.99 to 5.29 | 11.5 to 11.8 | +48.1 to +57.6 | 18.7 to 22.7 |
+| ss_cold | high | 5.70 to 6.00 | 12.6 to 12.9 | +41.4 to +72.9 | 14.0 to 19.6 |
+| ff_hot | low | 6.23 to 6.63 | 12.5 to 12.8 | +40.1 to +45.9 | 23.4 to 28.2 |
+| ff_hot | high | 7.56 to 7.78 | 13.8 to 14.7 | +40.1 to +40.6 | 21.1 to 25.0 |
+
+The bandwidth holds 10 to 25 MHz in every setting.
+The channel rule (LO - 5 to LO + 5 MHz within 3 dB of the peak and 6.5 dB of loss) is missed in every setting.
+The loss at the LO is above 6.5 dB in every setting of the high range at tt and in 37 of the 64 settings at ff_hot.
+At ff_hot the deepest point sits on the window's lower edge (LO + 40 MHz) in 52 of the 64 settings, because the notch lies below the window there (zero_window_low).
+
+![Deepest point over the sub-bands](notch-map.png)
+
+The loss at the LO hardly depends on C_B, while the bandwidth goes as its inverse.
+Scaling C_B alone in the model at tt and a 1.0 GHz LO, with the parameters of the same run, gives:
+
+| C_B a path (pF) | Loss at the LO (dB) | 3-dB bandwidth (MHz) | Peak (MHz from the LO) |
+|---|---|---|---|
+| 77.2 | 6.83 | 27.0 | -6.1 |
+| 115.7 | 6.85 | 18.3 | -4.1 |
+| 154.3 | 6.86 | 13.8 | -3.1 |
+| 192.9 | 6.86 | 11.1 | -2.6 |
+| 231.5 | 6.87 | 9.3 | -2.1 |
 
 ## Rejection trade
 

@@ -31,6 +31,16 @@ The design of commit 83edd69 (200 um switches, schematic core) was run at tt wit
 
 The loss moves by 0.004 dB and the gain at the deepest point by 0.031 dB, which no row's margin feels, so the whole-circuit benches stop at 150 ns and take 0.71 times the CPU.
 
+At a 0.6 GHz LO the 50-period fit window is 83 ns long, so a 150 ns run leaves the baseband only 63 ns to settle. The filter bench at tt (`signoff sim signoff/dawnotch.toml filter --corner tt`, extracted core) gave these losses at 0.6 GHz:
+
+| stop (ns) | fit window (LO periods) | il_600 (dB) | run |
+|---|---|---|---|
+| 200 | 50 | 5.473 | commit 83edd69 |
+| 150 | 50 | 5.631 | CI run of commit 3595107 |
+| 150 | 25 | 5.498 | after commit 3595107, with the 25-period window |
+
+The 0.6 GHz pair therefore fits its single tone over 25 periods, which resolve the LO harmonics as well, and stays at 150 ns.
+
 ## Whole circuit with the extracted core
 
 The same transient with the merged extracted core in place of the schematic core took the same CPU over its first 20 ns (47 s against 49 s), so the extraction adds nothing noticeable once the fingers are merged.
