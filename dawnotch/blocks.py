@@ -365,10 +365,10 @@ def parameters(setting, samples, sweep_v, sweep_s, values, where, corner):
     g = y.real
     for i, copy in ((1, "a"), (2, "b")):
         for j, node in ((1, "n1"), (2, "n2")):
-            c[j, i] += (-need(values, f"core_{copy}_{node}", where)).imag/w_core
-    for node in (1, 2):
-        if not NODE_LIMITS_F[0] <= c[node, node] <= NODE_LIMITS_F[1] + 100e-12:
-            raise BlockError(f"{where}: {PORTS[node]} carries an implausible {c[node, node]*1e12:.4g} pF")
+            load = (-need(values, f"core_{copy}_{node}", where)).imag/w_core
+            if i == j and not NODE_LIMITS_F[0] <= load <= NODE_LIMITS_F[1]:
+                raise BlockError(f"{where}: the core loads {PORTS[i]} with an implausible {load*1e12:.4g} pF")
+            c[j, i] += load
 
     store = -need(values, "store", where)
     cb = store.imag/w_store

@@ -134,3 +134,14 @@ def test_implausible_storage_capacitance_fails():
     sweep_v = np.linspace(-0.3, 1.5, 10)
     with pytest.raises(blocks.BlockError, match="C_B of"):
         blocks.parameters(setting, square_gates(), sweep_v, np.ones(10), readings, "log", "tt")
+
+
+def test_implausible_core_node_load_fails():
+    setting = blocks.Setting("1000", LO, "hi", 10, 27e-9)
+    readings = {f"y_1000_{p}_{d}": 0j for p in blocks.PORTS for d in blocks.PORTS}
+    readings.update({f"core_{c}_{n}": 0j for c in "ab" for n in ("n1", "n2")})
+    readings["core_a_n1"] = -1j*2*math.pi*blocks.CORE_HZ*50e-12
+    readings["store"] = -(1e-4 + 1j*2*math.pi*blocks.STORAGE_HZ*150e-12)
+    sweep_v = np.linspace(-0.3, 1.5, 10)
+    with pytest.raises(blocks.BlockError, match="the core loads n1"):
+        blocks.parameters(setting, square_gates(), sweep_v, np.ones(10), readings, "log", "tt")

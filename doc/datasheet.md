@@ -128,7 +128,6 @@ CI 3595107 fitted the 0.6 GHz tone over the last 50 LO periods of a 150 ns run, 
 A negative gain drop is a rise of the wanted tone under the blocker.
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 The bench measures each path's noise with the path held on and the coupling's excess noise with .noise, and folds them through the harmonic-transfer model at LO - 1 and LO + 1 MHz, taking the worse.
-The switches bring about 60 % of the output noise.
 
 ### Rows of the zero window and the clock phases
 
