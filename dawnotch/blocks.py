@@ -26,13 +26,22 @@ PERIODIC_SLACK = 0.05
 STORAGE_HZ = 10e6
 CORE_HZ = 1.0e9
 
+# The hold resistor shows alone well below the channel, and C_B's series resistance near the
+# baseband offsets of the stopband, where its channel (non-quasi-static model) matters.
+HOLD_HZ = 100e3
+SERIES_HZ = 100e6
+
 # switch sweep: drain at a few millivolts, as the switch sees across it in the passband
 SWEEP_DRAIN_V = 1e-3
 SWEEP_STEP_V = 2e-3
 SWEEP_MARGIN_V = 0.3
 
+# Spectra reach twice the model's harmonics, so the benches can check truncation
+GUARD_HARMONICS = 2*model.HARMONICS
+
 # plausible values, to catch a probe that ngspice quietly made into a new node
 CB_LIMITS_F = (10e-12, 1e-9)
+CB_SERIES_LIMITS_OHM = (-0.05, 100.0)
 NODE_LIMITS_F = (0.0, 20e-12)
 
 DEVICE = re.compile(r"^XM0\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_nmos\s+.*)$", re.IGNORECASE | re.MULTILINE)
@@ -221,7 +230,8 @@ def small_deck(env, settings_list):
     for copy in ("a", "b"):
         for node in ("n1", "n2"):
             lines += echo_value(f"core_{copy}_{node}", f"i(v{copy}{node})")
-    lines += [f"ac lin 1 {STORAGE_HZ:.9g} {STORAGE_HZ:.9g}", *echo_value("store", "i(vstore)")]
+    for name, frequency in (("store_hold", HOLD_HZ), ("store", STORAGE_HZ), ("store_series", SERIES_HZ)):
+        lines += [f"ac lin 1 {frequency:.9g} {frequency:.9g}", *echo_value(name, "i(vstore)")]
     lines += control_coupling + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -345,6 +355,33 @@ def threshold(sweep_v, sweep_s, switch):
 
 # Parameters
 
+def storage(current_hold, current_store, current_series, where):
+    """C_B, its series resistance and the hold resistance from the probe currents at three frequencies.
+
+    Each probe current is minus the node's admittance. The hold conductance is the real part at
+    HOLD_HZ less what the capacitor branch adds there, so two passes settle it.
+    """
+    w_hold, w_store, w_series = (2*math.pi*f for f in (HOLD_HZ, STORAGE_HZ, SERIES_HZ))
+    y_hold, y_store, y_series = -current_hold, -current_store, -current_series
+    if y_hold.real <= 0:
+        raise BlockError(f"{where}: the storage node shows no conductance to ground")
+    conductance = y_hold.real
+    for _ in range(2):
+        z_store = 1/(y_store - conductance)
+        z_series = 1/(y_series - conductance)
+        cb = -1/(w_store*z_store.imag) if z_store.imag < 0 else math.nan
+        cb_ohm = z_series.real
+        branch = 1j*w_hold*cb/(1 + 1j*w_hold*cb*cb_ohm)
+        conductance = y_hold.real - branch.real
+    if not CB_LIMITS_F[0] <= cb <= CB_LIMITS_F[1]:
+        raise BlockError(f"{where}: C_B of {cb*1e12:.4g} pF is implausible, so the storage probe may have missed")
+    if not CB_SERIES_LIMITS_OHM[0] <= cb_ohm <= CB_SERIES_LIMITS_OHM[1]:
+        raise BlockError(f"{where}: C_B shows an implausible {cb_ohm:.4g} ohm in series")
+    if conductance <= 0:
+        raise BlockError(f"{where}: the storage node shows no conductance to ground")
+    return cb, max(cb_ohm, 0.0), 1/conductance
+
+
 def admittance(values, setting, where):
     y = np.empty((4, 4), dtype=complex)
     for i, port in enumerate(PORTS):
@@ -357,7 +394,6 @@ def parameters(setting, samples, sweep_v, sweep_s, values, where, corner):
     """Model parameters of one setting, as the TOML tables that model.load reads."""
     w_lo = 2*math.pi*setting.lo_hz
     w_core = 2*math.pi*CORE_HZ
-    w_store = 2*math.pi*STORAGE_HZ
 
     # coupling at the LO, the core's node loads added at N1 and N2
     y = admittance(values, setting, where)
@@ -370,18 +406,14 @@ def parameters(setting, samples, sweep_v, sweep_s, values, where, corner):
                 raise BlockError(f"{where}: the core loads {PORTS[i]} with an implausible {load*1e12:.4g} pF")
             c[j, i] += load
 
-    store = -need(values, "store", where)
-    cb = store.imag/w_store
-    if not CB_LIMITS_F[0] <= cb <= CB_LIMITS_F[1]:
-        raise BlockError(f"{where}: C_B of {cb*1e12:.4g} pF is implausible, so the storage probe may have missed")
-    if store.real <= 0:
-        raise BlockError(f"{where}: the storage node shows no conductance to ground")
+    cb, cb_ohm, hold = storage(need(values, "store_hold", where), need(values, "store", where),
+                               need(values, "store_series", where), where)
 
     shapes = [conductance(samples[:, k], sweep_v, sweep_s) for k in range(2*PATHS)]
     return {
         "about": {"corner": corner, "made_by": "python3 -m dawnotch.model_bench (block simulations), generated"},
         "clock": {"lo_hz": setting.lo_hz},
-        "bank": {"cb_f": cb, "hold_ohm": 1/store.real},
+        "bank": {"cb_f": cb, "cb_ohm": cb_ohm, "hold_ohm": hold},
         "lp": {"lp_h": setting.lp_h, "q": float(tb.LP_Q)},
         "coupling": {"c_f": c.tolist(), "g_s": g.tolist()},
         "switch": {"bank1": [shape.tolist() for shape in shapes[:PATHS]],
@@ -448,7 +480,7 @@ def measure(root, env, base, settings_list, clocks=None, parallel=tb.PARALLEL):
         path = base/f"parameters_{setting.name}.toml"
         write_parameters(path, tables)
         try:
-            net = model.load(path)
+            net = model.load(path, GUARD_HARMONICS)
         except model.ModelError as error:
             raise BlockError(str(error)) from None
         g_on = max(max(shape) for shape in tables["switch"]["bank1"] + tables["switch"]["bank2"])
@@ -456,10 +488,11 @@ def measure(root, env, base, settings_list, clocks=None, parallel=tb.PARALLEL):
             "switch_ohm": 1/g_on,
             "gap_vt_ps": threshold_gap(samples, vt, clock.lo_hz)*1e12,
             "cb_pf": tables["bank"]["cb_f"]*1e12,
+            "cb_ohm": tables["bank"]["cb_ohm"],
             "drift_mv": drift*1e3,
         })
         progress(f"{setting.name}: switch {1/g_on:.2f} ohm at its peak, gap at the threshold "
                  f"{result[setting.name][1]['gap_vt_ps']:.1f} ps, C_B {tables['bank']['cb_f']*1e12:.1f} pF, "
-                 f"hold {tables['bank']['hold_ohm']/1e3:.1f} kohm, gates periodic within {drift*1e3:.1f} mV")
+                 f"{tables['bank']['cb_ohm']:.3f} ohm in series, hold {tables['bank']['hold_ohm']/1e3:.1f} kohm, gates periodic within {drift*1e3:.1f} mV")
     cpu = sum(outcome[1] for outcome in outcomes.values())
     return result, cpu

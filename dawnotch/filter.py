@@ -33,6 +33,9 @@ def model_figures(root, base):
     found, cpu = blocks.measure(root, env, Path(base)/"model", blocks.settings(root, LO_HZ.values()))
     losses = {band: model.loss_at_lo(found[f"{lo/1e6:.0f}"][0]) for band, lo in LO_HZ.items()}
     notch_hz, _ = model.deepest(found[f"{LO_HZ['hi']/1e6:.0f}"][0])
+    for band, lo in LO_HZ.items():
+        model.truncation(found[f"{lo/1e6:.0f}"][0], [("loss at the LO", None, model.TRUNCATION_PASSBAND_DB)])
+    model.truncation(found[f"{LO_HZ['hi']/1e6:.0f}"][0], [("deepest point", notch_hz, model.TRUNCATION_STOPBAND_DB)])
     tb.progress(f"model: loss {losses['lo']:.2f} dB at 0.6 GHz and {losses['hi']:.2f} dB at 1.0 GHz, deepest point "
                 f"{(notch_hz - LO_HZ['hi'])/1e6:+.3f} MHz from the LO ({cpu:.1f} CPU s of block simulations)")
     return losses, notch_hz

@@ -24,6 +24,11 @@ HARMONICS = 40
 # of 3 ohm switches alone across a 50 ohm line reads about 24/N dB low near the LO.
 IDEAL_HARMONICS = 100
 
+# Truncation guard: every figure is solved again at twice the harmonics and must move by no more
+# than this. The passband figures get the tighter bound, since they are read against 6.5 dB rows.
+TRUNCATION_PASSBAND_DB = 0.05
+TRUNCATION_STOPBAND_DB = 0.2
+
 # Search spans around the LO
 PASSBAND_SPAN_HZ = 60e6
 WINDOW_HZ = (40e6, 80e6)
@@ -40,7 +45,8 @@ class Network:
 
     c and g are the 4 x 4 nodal capacitance and conductance matrices of everything linear between
     RFIN, N1, N2 and RFOUT (coupling, node parasitics, port loads). spectra[b][k] holds the Fourier
-    coefficients g_m, m = -M..M, of switch k of bank b over one LO period.
+    coefficients g_m, m = -M..M, of switch k of bank b over one LO period. C_B has cb_ohm in series
+    (the channel of its pMOS capacitors) and hold_ohm across.
     """
     lo_hz: float
     c: np.ndarray
@@ -50,6 +56,7 @@ class Network:
     cb_f: float
     hold_ohm: float
     spectra: list
+    cb_ohm: float = 0.0
 
 
 # Conductance spectra
@@ -90,18 +97,23 @@ def toeplitz(spectrum, harmonics):
 
 # Solve
 
+def storage_admittance(omegas, cb_f, cb_ohm, hold_ohm):
+    """Admittance at a storage node: C_B with its series resistance, and the hold resistor across."""
+    return 1j*omegas*cb_f/(1 + 1j*omegas*cb_f*cb_ohm) + 1/hold_ohm
+
+
 def harmonic_grid(f, lo_hz, harmonics):
     return f + lo_hz*np.arange(-harmonics, harmonics + 1)
 
 
-def bank_admittance(spectra, cb_f, hold_ohm, omegas, harmonics):
+def bank_admittance(spectra, cb_f, hold_ohm, omegas, harmonics, cb_ohm=0.0):
     """Harmonic admittance of one bank at its RF node.
 
     Switch k carries I = G_k (V_N - V_B) into its storage node, where G_k (V_N - V_B) = D V_B with
-    D = diag(j w_n C_B + 1/R_hold). So V_B = (D + G_k)^-1 G_k V_N and the path admits
+    D = diag(Y_B(w_n)), Y_B the storage admittance. So V_B = (D + G_k)^-1 G_k V_N and the path admits
     Y_k = G_k - G_k (D + G_k)^-1 G_k. The bank is the sum over its four paths.
     """
-    d = np.diag(1j*omegas*cb_f + 1/hold_ohm)
+    d = np.diag(storage_admittance(omegas, cb_f, cb_ohm, hold_ohm))
     total = np.zeros((omegas.size, omegas.size), dtype=complex)
     for spectrum in spectra:
         gk = toeplitz(spectrum, harmonics)
@@ -127,7 +139,7 @@ def system(net, omegas, harmonics):
     # banks at N1 and N2
     for node, spectra in ((1, net.spectra[0]), (2, net.spectra[1])):
         matrix[node*size:(node + 1)*size, node*size:(node + 1)*size] += bank_admittance(
-            spectra, net.cb_f, net.hold_ohm, omegas, harmonics)
+            spectra, net.cb_f, net.hold_ohm, omegas, harmonics, net.cb_ohm)
 
     return matrix
 
@@ -205,7 +217,9 @@ def output_noise(net, offset_hz, kelvin, switch_excess=1.0, shunt_density=0.0, c
         a current into the storage node reaches it through                 t_b = z_N - w.
 
     The switch is white noise modulated by its conductance, S = 4kT x G_k with G_k[n, m] = g_(n-m) and x
-    the excess over thermal (switch_excess). The hold resistor, the shunt current at the storage node
+    the excess over thermal (switch_excess). C_B's series resistance is a voltage 4kT x R_s in series
+    with the capacitor, which drives 4kT x R_s |Y_C|^2 into the storage node, with the same excess x
+    as its path's switch, since a measured excess covers the whole path. The hold resistor, the shunt current at the storage node
     (shunt_density, A^2/Hz), Lp's series resistance, the coupling's real part g (times
     coupling_excess) and both ports are stationary, so S is diagonal across harmonics. The ports are at
     T0 and everything else at kelvin. The source's noise at n = 0 is the group "source", at the other
@@ -243,19 +257,24 @@ def output_noise(net, offset_hz, kelvin, switch_excess=1.0, shunt_density=0.0, c
     densities["coupling"] = float(coupling_excess*four_kt*np.einsum("in,ij,jn->", z, conductance, z.conj()).real)
 
     # switches, hold resistors and storage-node currents
-    d = 1j*omegas*net.cb_f + 1/net.hold_ohm
-    switches = hold = shunt = 0.0
+    d = storage_admittance(omegas, net.cb_f, net.cb_ohm, net.hold_ohm)
+    capacitor = 1j*omegas*net.cb_f/(1 + 1j*omegas*net.cb_f*net.cb_ohm)
+    series = four_kt*net.cb_ohm*np.abs(capacitor)**2
+    switches = hold = shunt = channel = 0.0
     for bank, node in ((0, 1), (1, 2)):
         for k, spectrum in enumerate(net.spectra[bank]):
             gk = toeplitz(spectrum, harmonics)
             w = np.linalg.solve((np.diag(d) + gk).T, d*z[node])
-            into_storage = np.sum(np.abs(z[node] - w)**2)
+            reach = np.abs(z[node] - w)**2
+            into_storage = np.sum(reach)
             switches += switch_excess[bank, k]*four_kt*(w @ gk @ w.conj()).real
             hold += four_kt/net.hold_ohm*into_storage
             shunt += shunt_density[bank, k]*into_storage
+            channel += switch_excess[bank, k]*np.sum(series*reach)
     densities["switches"] = float(switches)
     densities["hold"] = float(hold)
     densities["shunt"] = float(shunt)
+    densities["cb_channel"] = float(channel)
     return densities
 
 
@@ -341,6 +360,7 @@ def load(path, harmonics=HARMONICS):
     lo_hz = _number(data["clock"], "lo_hz", f"{where} [clock]", 1e8, 1e10)
     cb_f = _number(data["bank"], "cb_f", f"{where} [bank]", 1e-12, 1e-9)
     hold_ohm = _number(data["bank"], "hold_ohm", f"{where} [bank]", 1.0, 1e15)
+    cb_ohm = _number(data["bank"], "cb_ohm", f"{where} [bank]", 0.0, 100.0)
     lp_h = _number(data["lp"], "lp_h", f"{where} [lp]", 1e-11, 1e-6)
     q = _number(data["lp"], "q", f"{where} [lp]", 1.0, 1e4)
     c = _matrix(data["coupling"], "c_f", f"{where} [coupling]")
@@ -365,7 +385,7 @@ def load(path, harmonics=HARMONICS):
             shapes.append(spectrum_of_samples(array, harmonics))
         spectra.append(shapes)
     return Network(lo_hz=lo_hz, c=c, g=g, lp_h=lp_h, lp_ohm=2*math.pi*lo_hz*lp_h/q, cb_f=cb_f,
-                   hold_ohm=hold_ohm, spectra=spectra)
+                   hold_ohm=hold_ohm, spectra=spectra, cb_ohm=cb_ohm)
 
 
 # Figures of a response
@@ -417,6 +437,27 @@ def deepest(net, span=WINDOW_HZ, harmonics=HARMONICS, step=STEP_HZ):
     freqs, gains = sweep(net, net.lo_hz + span[0], net.lo_hz + span[1], step, harmonics)
     index = int(np.argmin(gains))
     return float(freqs[index]), float(gains[index])
+
+
+def truncation(net, points, harmonics=HARMONICS):
+    """Check each figure's gain at harmonics and at twice as many, or raise ModelError.
+
+    points lists (name, frequency, tolerance_db), with frequency None for a tone exactly at the LO.
+    The network's spectra must reach twice the harmonics (model.load with 2 x harmonics).
+    Returns the largest move in dB.
+    """
+    worst = 0.0
+    for name, frequency, tolerance in points:
+        if frequency is None:
+            gains = [-loss_at_lo(net, count) for count in (harmonics, 2*harmonics)]
+        else:
+            gains = [float(gain_db(net, [frequency], count)[0]) for count in (harmonics, 2*harmonics)]
+        move = abs(gains[1] - gains[0])
+        if not math.isfinite(move) or move > tolerance:
+            raise ModelError(f"{name}: {gains[0]:.3f} dB at {harmonics} harmonics and {gains[1]:.3f} dB at "
+                             f"{2*harmonics}, more than {tolerance:g} dB apart, so the solve is not converged")
+        worst = max(worst, move)
+    return worst
 
 
 def loss_at_lo(net, harmonics=HARMONICS):

@@ -29,6 +29,13 @@ def figures(net, name, harmonics=model.HARMONICS):
         f"edge_low_{name}_mhz": (band["low_hz"] - lo)/1e6,
         f"edge_high_{name}_mhz": (band["high_hz"] - lo)/1e6,
     }
+    passband = model.TRUNCATION_PASSBAND_DB
+    move = model.truncation(net, [("loss at the LO", None, passband),
+                                  ("lower 3-dB edge", band["low_hz"], passband),
+                                  ("upper 3-dB edge", band["high_hz"], passband),
+                                  ("channel's lower end", lo - CHANNEL_HALF_WIDTH_HZ, passband),
+                                  ("channel's upper end", lo + CHANNEL_HALF_WIDTH_HZ, passband)], harmonics)
+    result[f"truncation_{name}_db"] = move
     blocks.progress(f"{name} MHz: 3-dB band {result[f'edge_low_{name}_mhz']:+.2f} to "
                     f"{result[f'edge_high_{name}_mhz']:+.2f} MHz, loss at the LO {result[f'il_{name}_db']:.2f} dB, "
                     f"worst over LO +- 5 MHz {band['loss_db']:.2f} dB")
@@ -42,10 +49,13 @@ def notch(net, harmonics=model.HARMONICS):
     if not LOWER_SPAN_HZ[0] + LOWER_STEP_HZ < low_hz - net.lo_hz < LOWER_SPAN_HZ[1] - LOWER_STEP_HZ:
         raise blocks.BlockError(f"the least gain below the LO lies at {(low_hz - net.lo_hz)/1e6:+.1f} MHz, the edge of "
                                 "the searched span, so no lower zero was found")
+    stopband = model.TRUNCATION_STOPBAND_DB
+    move = model.truncation(net, [("deepest point", deep_hz, stopband), ("lower zero", low_hz, stopband)], harmonics)
     blocks.progress(f"deepest point {(deep_hz - net.lo_hz)/1e6:+.2f} MHz ({rejection:.2f} dB below the LO), "
                     f"lower zero {(low_hz - net.lo_hz)/1e6:+.2f} MHz ({lower:.2f} dB)")
     return {"deepest_offset_mhz": (deep_hz - net.lo_hz)/1e6, "rejection_db": rejection,
-            "lower_zero_offset_mhz": (low_hz - net.lo_hz)/1e6, "lower_zero_rejection_db": lower}
+            "lower_zero_offset_mhz": (low_hz - net.lo_hz)/1e6, "lower_zero_rejection_db": lower,
+            "truncation_notch_db": move}
 
 
 def run(root):
@@ -60,6 +70,7 @@ def run(root):
         if setting.name == "1000":
             result.update(notch(net))
             result["cb_pf"] = readings["cb_pf"]
+            result["cb_ohm"] = readings["cb_ohm"]
     result["cpu_s"] = cpu
     return result
 

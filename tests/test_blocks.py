@@ -21,6 +21,31 @@ def square_gates(lo=LO, gap_s=20e-12, high=1.2):
     return np.column_stack(columns + columns)
 
 
+def storage_readings(cb_f, cb_ohm, hold_ohm):
+    """Probe currents at the storage node for C_B with a series resistance and a hold resistor."""
+    readings = {}
+    for name, frequency in (("store_hold", blocks.HOLD_HZ), ("store", blocks.STORAGE_HZ),
+                            ("store_series", blocks.SERIES_HZ)):
+        w = 2*math.pi*frequency
+        readings[name] = -(1j*w*cb_f/(1 + 1j*w*cb_f*cb_ohm) + 1/hold_ohm)
+    return readings
+
+
+@pytest.mark.parametrize("cb_f, cb_ohm, hold_ohm", [(151e-12, 0.3, 12e3), (40e-12, 2.5, 3e3), (151e-12, 0.0, 12e3)])
+def test_storage_recovers_capacitance_series_and_hold(cb_f, cb_ohm, hold_ohm):
+    readings = storage_readings(cb_f, cb_ohm, hold_ohm)
+    cb, series, hold = blocks.storage(readings["store_hold"], readings["store"], readings["store_series"], "log")
+    assert cb == pytest.approx(cb_f, rel=1e-4)
+    assert series == pytest.approx(cb_ohm, abs=1e-4)
+    assert hold == pytest.approx(hold_ohm, rel=1e-3)
+
+
+def test_storage_with_a_negative_series_resistance_fails():
+    readings = storage_readings(151e-12, -1.0, 12e3)
+    with pytest.raises(blocks.BlockError, match="in series"):
+        blocks.storage(readings["store_hold"], readings["store"], readings["store_series"], "log")
+
+
 def test_period_samples_take_the_last_period_on_the_clock_zero():
     period = 1/LO
     time = np.linspace(8*period, 10*period, 2001)
@@ -112,7 +137,7 @@ def test_parameters_round_trip_through_the_model(tmp_path):
     for copy, index in (("a", 1), ("b", 2)):
         for node, row in (("n1", 1), ("n2", 2)):
             readings[f"core_{copy}_{node}"] = -1j*2*math.pi*blocks.CORE_HZ*(values["cnode_f"] if row == index else 0.0)
-    readings["store"] = -(1/12e3 + 1j*2*math.pi*blocks.STORAGE_HZ*values["cb_f"])
+    readings.update(storage_readings(values["cb_f"], 0.3, 12e3))
     sweep_v = np.linspace(-0.3, 1.5, 901)
     sweep_s = np.clip(sweep_v - 0.4, 0, None)/0.8/values["rsw_ohm"]
     tables = blocks.parameters(setting, square_gates(), sweep_v, sweep_s, readings, "log", "tt")
@@ -121,6 +146,7 @@ def test_parameters_round_trip_through_the_model(tmp_path):
     net = model.load(path)
     assert net.cb_f == pytest.approx(values["cb_f"])
     assert net.hold_ohm == pytest.approx(12e3)
+    assert net.cb_ohm == pytest.approx(0.3)
     assert net.c[1, 1] == pytest.approx(values["cc1_f"] + values["cc_f"] + values["cnode_f"])
     assert net.c[0, 3] == pytest.approx(0.0, abs=1e-18)
     assert abs(net.spectra[0][0][2*model.HARMONICS]) == pytest.approx((0.25 - 20e-12*LO)/values["rsw_ohm"], rel=0.02)
@@ -130,7 +156,7 @@ def test_implausible_storage_capacitance_fails():
     setting = blocks.Setting("1000", LO, "hi", 10, 27e-9)
     readings = {f"y_1000_{p}_{d}": 0j for p in blocks.PORTS for d in blocks.PORTS}
     readings.update({f"core_{c}_{n}": 0j for c in "ab" for n in ("n1", "n2")})
-    readings["store"] = -(1e-4 + 1j*2*math.pi*blocks.STORAGE_HZ*1e-15)
+    readings.update(storage_readings(1e-15, 0.0, 1e4))
     sweep_v = np.linspace(-0.3, 1.5, 10)
     with pytest.raises(blocks.BlockError, match="C_B of"):
         blocks.parameters(setting, square_gates(), sweep_v, np.ones(10), readings, "log", "tt")
@@ -141,7 +167,7 @@ def test_implausible_core_node_load_fails():
     readings = {f"y_1000_{p}_{d}": 0j for p in blocks.PORTS for d in blocks.PORTS}
     readings.update({f"core_{c}_{n}": 0j for c in "ab" for n in ("n1", "n2")})
     readings["core_a_n1"] = -1j*2*math.pi*blocks.CORE_HZ*50e-12
-    readings["store"] = -(1e-4 + 1j*2*math.pi*blocks.STORAGE_HZ*150e-12)
+    readings.update(storage_readings(150e-12, 0.0, 1e4))
     sweep_v = np.linspace(-0.3, 1.5, 10)
     with pytest.raises(blocks.BlockError, match="the core loads n1"):
         blocks.parameters(setting, square_gates(), sweep_v, np.ones(10), readings, "log", "tt")

@@ -342,3 +342,91 @@ def test_unclocked_passive_network_at_t0_has_inverse_available_gain(offset):
     factor = model.noise_factor(model.output_noise(net, offset, model.T0))
     assert factor == pytest.approx(1/available_gain(net, values["lo_hz"] + offset), rel=1e-6)
 
+
+
+# Closed-form periodic solve of one bank
+
+def closed_form_gain_db(offsets, gap_s, cb_f=CB_F, rsw=RSW_OHM, source_ohm=25.0, lo_hz=LO_HZ):
+    """One bank of ideal switches across a matched line, solved in closed form.
+
+    With no capacitance at the RF node, the capacitor of the conducting path is an RC of
+    tau = (Rs + Rsw) C_B driven by the line's Thevenin source (half the input, 25 ohm), and it holds
+    its charge for the rest of the period. In the gaps no path conducts and the node follows the source.
+    For an input exp(j w t) each capacitor starts its window at x_k with x_k exp(j w T) equal to its
+    value at the window's end, and the output at w is the node voltage averaged against exp(-j w t).
+    """
+    period = 1/lo_hz
+    window = period/model.PATHS - gap_s
+    tau = (source_ohm + rsw)*cb_f
+    share = source_ohm/(source_ohm + rsw)
+    decay = math.exp(-window/tau)
+    gains = []
+    for offset in np.atleast_1d(offsets):
+        w = 2*math.pi*(lo_hz + offset)
+        thevenin = 0.5
+        lag = 1 + 1j*w*tau
+        drop = model.PATHS*thevenin*window*1j*w*tau/lag
+        for k in range(model.PATHS):
+            start = k*period/model.PATHS + gap_s/2
+            x = thevenin*np.exp(1j*w*start)*(np.exp(1j*w*window) - decay)/lag/(np.exp(1j*w*period) - decay)
+            amplitude = x - thevenin*np.exp(1j*w*start)/lag
+            rate = 1/tau + 1j*w
+            drop -= amplitude*np.exp(-1j*w*start)*(1 - np.exp(-window*rate))/rate
+        output = thevenin - share*drop/period
+        gains.append(20*math.log10(abs(2*output)))
+    return np.array(gains)
+
+
+@pytest.mark.parametrize("gap_s", [0.0, 2e-12, 25e-12])
+def test_exact_switched_solve_matches_the_closed_form_bank(gap_s):
+    offsets = np.array([-100e6, -3e6, -0.3e6, 1e6, 10e6, 40e6, 64e6])
+    values = {"cb_f": CB_F, "cnode_f": 1e-18, "cport_f": 1e-18, "lp_h": 1e-15, "q_lp": 1e3, "rsw_ohm": RSW_OHM,
+              "lo_hz": LO_HZ, "cc1_f": 1e-6, "cc_f": 1e-21, "cc2_f": 1e-21}
+    exact = 20*np.log10(np.abs(network.s21_switched(values, LO_HZ + offsets, overlap_s=-gap_s)))
+    expected = closed_form_gain_db(offsets, gap_s)
+    print("offset MHz, exact and closed form dB:", *(f"{d/1e6:+.1f} {e:.4f} {c:.4f}" for d, e, c in
+                                                     zip(offsets, exact, expected)))
+    assert np.max(np.abs(exact - expected)) < 0.002
+
+
+def test_closed_form_bank_tells_the_gap_and_the_switch_apart():
+    offsets = np.array([0.3e6, 60e6])
+    base = closed_form_gain_db(offsets, 0.0)
+    assert np.all(np.abs(closed_form_gain_db(offsets, 25e-12) - base) > 0.01)
+    assert np.all(np.abs(closed_form_gain_db(offsets, 0.0, rsw=2*RSW_OHM) - base) > 0.05)
+
+
+# Truncation guard
+
+def test_truncation_guard_passes_a_converged_network():
+    values = network.load("design/network.toml", "hi")
+    net = shaped_network(values, switch_shapes(values["lo_hz"], 20e-12), 2*model.HARMONICS)
+    move = model.truncation(net, [("loss at the LO", None, model.TRUNCATION_PASSBAND_DB),
+                                  ("LO + 60 MHz", values["lo_hz"] + 60e6, model.TRUNCATION_STOPBAND_DB)])
+    assert 0 <= move < model.TRUNCATION_PASSBAND_DB
+
+
+def test_truncation_guard_fails_the_ideal_bank_with_no_node_capacitance():
+    # Ideal switches with 2 ps gaps and nothing at the RF node converge only at hundreds of harmonics,
+    # and 40 harmonics read the loss near the LO about 0.24 dB high against the closed form.
+    period = 1/LO_HZ
+    quarter = period/model.PATHS
+    harmonics = 2*model.HARMONICS
+    bank = [model.spectrum_of_window(k*quarter + 1e-12, (k + 1)*quarter - 1e-12, period, 1/RSW_OHM, harmonics)
+            for k in range(model.PATHS)]
+    net = line_with_one_bank(harmonics)
+    net.spectra = [bank, net.spectra[1]]
+    closed = closed_form_gain_db([0.3e6], 2e-12)[0]
+    coarse = model.gain_db(net, [LO_HZ + 0.3e6], model.HARMONICS)[0]
+    assert closed - coarse > 0.1
+    with pytest.raises(model.ModelError, match="not converged"):
+        model.truncation(net, [("LO + 0.3 MHz", LO_HZ + 0.3e6, model.TRUNCATION_PASSBAND_DB)])
+
+
+def test_storage_series_resistance_fills_the_stopband():
+    values = network.load("design/network.toml", "hi")
+    net = shaped_network(values, switch_shapes(values["lo_hz"], 20e-12), model.HARMONICS)
+    lossless = model.gain_db(net, [values["lo_hz"] + 60e6])[0]
+    net.cb_ohm = 1.0
+    lossy = model.gain_db(net, [values["lo_hz"] + 60e6])[0]
+    assert lossy - lossless > 0.5
