@@ -7,7 +7,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: tb iip3 zeros sizing bands test install-python layout core-netlist extract logic flow model-sweep power-sweep
+.PHONY: tb iip3 zeros sizing search bands test install-python layout layout-picture core-netlist extract logic flow model-sweep power-sweep
 
 # Python packages of the benches, model and tests
 install-python:
@@ -23,8 +23,13 @@ iip3: install-python
 zeros: install-python
 	$(PYTHON) -m dawnotch.zeros --range $(RANGE) $(if $(BAND),--band $(BAND))
 
+# Ideal-switch sizing of the third rejection attempt, written under build/ unless OUT names a file
 sizing: install-python
-	$(PYTHON) -m dawnotch.sizing
+	$(PYTHON) -m dawnotch.sizing $(if $(OUT),--out $(OUT))
+
+# Sizing search on the model, from model bench runs at every corner (FOLDERS), printed only
+search: install-python
+	$(PYTHON) -m dawnotch.search $(FOLDERS)
 
 bands: install-python
 	$(PYTHON) -m dawnotch.bands
@@ -46,8 +51,14 @@ core-netlist: layout install-python
 	signoff extract layout/extract.toml core
 	$(PYTHON) -m dawnotch.extracted build/extracted/core.spice build/layout/core_merged.spice
 
+# DRC and LVS of the drawn core, then its extracted netlist at tt
 extract: core-netlist
+	signoff run signoff/core.toml --only drc,lvs
 	signoff sim signoff/core.toml core_loss --corner tt
+
+# Picture of the drawn core for the README
+layout-picture: layout
+	$(PYTHON) layout/picture.py build/layout/core.gds doc/layout-core.png
 
 # Control logic: Icarus testbenches, then the stock flow with STA at both corners
 logic:

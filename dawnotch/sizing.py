@@ -174,7 +174,8 @@ def main(argv=None):
     parser.add_argument("--generations", type=int, default=40)
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--start", help="network file whose values seed the search")
-    parser.add_argument("--out", default="design/network.toml")
+    parser.add_argument("--out", default="build/sizing/network.toml",
+                        help="network file to write; the benches read design/network.toml")
     args = parser.parse_args(argv)
     command = "python3 -m dawnotch.sizing " + " ".join(argv if argv is not None else sys.argv[1:])
 

@@ -1,0 +1,246 @@
+# Sizing search on the harmonic-transfer model
+import argparse
+import copy
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from dawnotch import model, network, zeros
+
+ROOT = Path(__file__).resolve().parents[1]
+RANGES = {"lo": "600", "hi": "1000"}
+
+# Held by the search, each inside its row with margin for the transistors
+LOSS_MAX_DB = 6.0
+BW_MHZ = (10.5, 24.5)
+CHANNEL_HALF_HZ = 5e6
+CHANNEL_LOSS_MAX_DB = 6.3
+CHANNEL_DROP_MAX_DB = 2.8
+ZERO_WINDOW_MHZ = (45.0, 75.0)
+WINDOW_HZ = (40e6, 80e6)
+
+# A coarse grid keeps one candidate near a second on one core. The chosen point is solved again on
+# the model bench's own grid and harmonics.
+HARMONICS = 32
+PASSBAND_HZ = np.arange(-20.25e6, 20.3e6, 1.5e6)
+NOTCH_HZ = np.arange(40e6, 80.1e6, 2.5e6)
+
+# Drain of one switch at N1 or N2, per um (bank schematic's junction and overlap at 0 V, tt)
+DRAIN_F_PER_UM = 0.64e-15
+
+SWITCH = re.compile(r"^XM0\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+.*\bw=([\d.]+)u", re.IGNORECASE | re.MULTILINE)
+
+# bounds: switch width (um), C_B scale, log10 Lp (nH), Cc1, Cc2, Cc of each range (pF)
+NAMES = ("width_um", "cb_scale", "log_lp_nh", "hi_cc1_pf", "hi_cc2_pf", "hi_cc_pf", "lo_cc1_pf", "lo_cc2_pf", "lo_cc_pf")
+BOUNDS = [(150, 450), (0.4, 1.3), (math.log10(3), math.log10(40))] + [(2, 45)]*6
+
+
+class SearchError(ValueError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    nets: dict
+
+
+def reference_width(root=ROOT):
+    found = SWITCH.search((Path(root)/"spice"/"bank.sp").read_text())
+    if not found:
+        raise SearchError("spice/bank.sp has no switch XM0 with its width in um")
+    return float(found.group(1))
+
+
+def load_corners(folders):
+    """Model networks of each corner from the parameter files that the model bench wrote."""
+    corners = []
+    for folder in folders:
+        folder = Path(folder)
+        nets = {}
+        for band, name in RANGES.items():
+            path = folder/f"parameters_{name}.toml"
+            try:
+                nets[band] = model.load(path, 2*model.HARMONICS)
+            except model.ModelError as error:
+                raise SearchError(str(error)) from None
+        corner = model_corner(folder/"parameters_1000.toml")
+        corners.append(Corner(corner, nets))
+    if not corners:
+        raise SearchError("no corner to search over")
+    return corners
+
+
+def model_corner(path):
+    found = re.search(r'^corner\s*=\s*"([^"]+)"', Path(path).read_text(), re.MULTILINE)
+    if not found:
+        raise SearchError(f"{path}: names no corner")
+    return found.group(1)
+
+
+# Candidate networks
+
+def coupling(net):
+    """Series coupling Cc1, Cc and Cc2 of a measured network, from its off-diagonal capacitances."""
+    return -net.c[0, 1], -net.c[1, 2], -net.c[2, 3]
+
+
+def candidate(net, x, band, width0_um):
+    """The measured network with its switches, C_B, Lp and coupling moved to the candidate x."""
+    values = dict(zip(NAMES, x))
+    scale = values["width_um"]/width0_um
+    moved = copy.copy(net)
+    moved.spectra = [[spectrum*scale for spectrum in bank] for bank in net.spectra]
+    moved.cb_f = net.cb_f*values["cb_scale"]
+    moved.cb_ohm = net.cb_ohm/values["cb_scale"]
+    moved.lp_h = 10**values["log_lp_nh"]*1e-9
+    moved.lp_ohm = net.lp_ohm*moved.lp_h/net.lp_h
+    c = net.c.copy()
+    drains = 4*DRAIN_F_PER_UM*(values["width_um"] - width0_um)
+    c[1, 1] += drains
+    c[2, 2] += drains
+    for (i, j), now, wanted in zip(((0, 1), (1, 2), (2, 3)), coupling(net),
+                                   (values[f"{band}_cc1_pf"], values[f"{band}_cc_pf"], values[f"{band}_cc2_pf"])):
+        network.stamp(c, i, j, wanted*1e-12 - now)
+    moved.c = c
+    return moved
+
+
+def upper_zero_mhz(net):
+    """Upper zero of the lossless network with the same C_B, node shunts, coupling and Lp."""
+    shunt = net.c.sum(axis=1)
+    cc1, cc, cc2 = coupling(net)
+    elements = zeros.retuned(net.cb_f, shunt[1], shunt[2], cc1, cc, cc2, net.lp_h, net.lo_hz)
+    try:
+        return zeros.upper_offset(elements, net.lo_hz)/1e6
+    except zeros.ZerosError:
+        return math.inf
+
+
+def edge(offsets, gains, level, peak, step):
+    i = peak
+    while 0 <= i + step < offsets.size:
+        if gains[i + step] < level <= gains[i]:
+            share = (gains[i] - level)/(gains[i] - gains[i + step])
+            return offsets[i] + share*(offsets[i + step] - offsets[i])
+        i += step
+    return offsets[i]
+
+
+def figures(net, harmonics=HARMONICS, notch=True):
+    """Loss at the LO, 3-dB band, channel figures and rejection of one network."""
+    lo = net.lo_hz
+    at_lo = -model.loss_at_lo(net, harmonics)
+    gains = model.gain_db(net, lo + PASSBAND_HZ, harmonics)
+    peak = int(np.argmax(gains))
+    level = max(gains[peak], at_lo) - 3.0103
+    low, high = edge(PASSBAND_HZ, gains, level, peak, -1), edge(PASSBAND_HZ, gains, level, peak, +1)
+    inside = np.abs(PASSBAND_HZ) <= CHANNEL_HALF_HZ + 1
+    ends = np.interp([-CHANNEL_HALF_HZ, CHANNEL_HALF_HZ], PASSBAND_HZ, gains)
+    worst = min(ends.min(), gains[inside].min(), at_lo)
+    result = {"il_db": -at_lo, "low_mhz": low/1e6, "high_mhz": high/1e6, "bw_mhz": (high - low)/1e6,
+              "channel_db": -worst, "drop_db": max(gains[peak], at_lo) - worst, "zero_mhz": upper_zero_mhz(net)}
+    if notch:
+        window = model.gain_db(net, lo + NOTCH_HZ, harmonics)
+        deepest = int(np.argmin(window))
+        result["rejection_db"] = at_lo - window[deepest]
+        result["deepest_mhz"] = NOTCH_HZ[deepest]/1e6
+    return result
+
+
+def evaluate(x, corners, width0_um, harmonics=HARMONICS):
+    return {corner.name: {band: figures(candidate(net, x, band, width0_um), harmonics, band == "hi")
+                          for band, net in corner.nets.items()} for corner in corners}
+
+
+def penalty(m, channel):
+    cost = 3*max(0.0, m["il_db"] - LOSS_MAX_DB)
+    cost += 2*max(0.0, BW_MHZ[0] - m["bw_mhz"]) + 2*max(0.0, m["bw_mhz"] - BW_MHZ[1])
+    zero = min(m["zero_mhz"], 1e3)
+    cost += 0.5*max(0.0, ZERO_WINDOW_MHZ[0] - zero) + 0.5*max(0.0, zero - ZERO_WINDOW_MHZ[1])
+    if channel:
+        cost += 3*max(0.0, m["channel_db"] - CHANNEL_LOSS_MAX_DB) + 3*max(0.0, m["drop_db"] - CHANNEL_DROP_MAX_DB)
+    return cost
+
+
+def cost(x, corners, width0_um, channel):
+    try:
+        result = evaluate(x, corners, width0_um)
+    except (np.linalg.LinAlgError, model.ModelError):
+        return 1e3
+    total = sum(penalty(m, channel) for corner in result.values() for m in corner.values())
+    return -min(corner["hi"]["rejection_db"] for corner in result.values()) + total
+
+
+# Report
+
+def table(result):
+    lines = ["| corner | range | loss at LO (dB) | 3-dB band (MHz) | BW (MHz) | channel loss (dB) | channel drop (dB) | "
+             "upper zero (MHz) | rejection (dB) | deepest point (MHz) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, corner in result.items():
+        for band, m in corner.items():
+            rejection = f"{m['rejection_db']:.2f} | {m['deepest_mhz']:+.1f}" if "rejection_db" in m else " | "
+            lines.append(f"| {name} | {band} | {m['il_db']:.2f} | {m['low_mhz']:+.1f} to {m['high_mhz']:+.1f} | "
+                         f"{m['bw_mhz']:.1f} | {m['channel_db']:.2f} | {m['drop_db']:.2f} | {m['zero_mhz']:+.1f} | "
+                         f"{rejection} |")
+    return "\n".join(lines)
+
+
+def describe(x):
+    values = dict(zip(NAMES, x))
+    return (f"switch {values['width_um']:.0f} um, C_B x {values['cb_scale']:.3f}, Lp {10**values['log_lp_nh']:.2f} nH, "
+            f"high range Cc1/Cc2/Cc {values['hi_cc1_pf']:.2f}/{values['hi_cc2_pf']:.2f}/{values['hi_cc_pf']:.2f} pF, "
+            f"low range {values['lo_cc1_pf']:.2f}/{values['lo_cc2_pf']:.2f}/{values['lo_cc_pf']:.2f} pF")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dawnotch.search")
+    parser.add_argument("folders", nargs="+", help="model bench run folders, one per corner, with parameters_*.toml")
+    parser.add_argument("--no-channel", action="store_true", help="drop the channel rule from the search")
+    parser.add_argument("--width-um", type=float, help="hold the switch width")
+    parser.add_argument("--lp-nh", type=float, nargs=2, metavar=("LOW", "HIGH"), help="bounds of Lp")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--generations", type=int, default=30)
+    parser.add_argument("--population", type=int, default=8)
+    parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--point", type=float, nargs=len(NAMES), metavar="X", help="evaluate one point, no search")
+    args = parser.parse_args(argv)
+
+    try:
+        corners = load_corners(args.folders)
+        width0 = reference_width()
+    except SearchError as error:
+        print(f"search: {error}", file=sys.stderr)
+        return 2
+    print(f"search: corners {', '.join(c.name for c in corners)} at a {width0:g} um reference switch, "
+          f"channel rule {'off' if args.no_channel else 'held'}", file=sys.stderr, flush=True)
+
+    # search or take the given point
+    bounds = list(BOUNDS)
+    if args.width_um:
+        bounds[0] = (args.width_um, args.width_um)
+    if args.lp_nh:
+        bounds[2] = (math.log10(args.lp_nh[0]), math.log10(args.lp_nh[1]))
+    if args.point:
+        x = np.array(args.point)
+    else:
+        found = differential_evolution(cost, bounds, args=(corners, width0, not args.no_channel), seed=args.seed,
+                                       maxiter=args.generations, popsize=args.population, tol=1e-8, polish=False,
+                                       workers=args.workers, updating="deferred" if args.workers > 1 else "immediate")
+        x = found.x
+        print(f"search: cost {found.fun:.3f} after {found.nfev} candidates", file=sys.stderr)
+
+    # report the point on the model bench's harmonics
+    print(describe(x))
+    print("point: " + " ".join(f"{value:.6g}" for value in x))
+    print(table(evaluate(x, corners, width0, model.HARMONICS)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

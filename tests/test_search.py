@@ -1,0 +1,111 @@
+# Sizing search tests
+import math
+
+import numpy as np
+import pytest
+
+from dawnotch import blocks, model, network, search, zeros
+
+SAMPLES = 512
+
+
+def write_corner(folder, corner="tt", rsw=3.0, cb_f=150e-12, cb_ohm=0.2):
+    """Parameter files of both ranges, as the model bench writes them, from the design's network file."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for band, name in search.RANGES.items():
+        values = network.load("design/network.toml", band)
+        c = np.zeros((4, 4))
+        for i, j, value in ((0, 1, values["cc1_f"]), (1, 2, values["cc_f"]), (2, 3, values["cc2_f"])):
+            network.stamp(c, i, j, value)
+        for node in (1, 2):
+            network.stamp(c, node, None, values["cnode_f"])
+        t = np.arange(SAMPLES)/SAMPLES
+        shapes = [np.where((t >= k/4 + 0.01) & (t < (k + 1)/4 - 0.01), 1/rsw, 0.0).tolist() for k in range(4)]
+        tables = {"about": {"corner": corner, "made_by": "tests/test_search.py"}, "clock": {"lo_hz": values["lo_hz"]},
+                  "bank": {"cb_f": cb_f, "cb_ohm": cb_ohm, "hold_ohm": 12e3},
+                  "lp": {"lp_h": values["lp_h"], "q": 20.0},
+                  "coupling": {"c_f": c.tolist(), "g_s": np.zeros((4, 4)).tolist()},
+                  "switch": {"bank1": shapes, "bank2": shapes}}
+        blocks.write_parameters(folder/f"parameters_{name}.toml", tables)
+    return folder
+
+
+def same_point(corner):
+    """Candidate that leaves every element of the measured networks where it is."""
+    hi = search.coupling(corner.nets["hi"])
+    lo = search.coupling(corner.nets["lo"])
+    return [200.0, 1.0, math.log10(corner.nets["hi"].lp_h*1e9), hi[0]*1e12, hi[2]*1e12, hi[1]*1e12,
+            lo[0]*1e12, lo[2]*1e12, lo[1]*1e12]
+
+
+def test_corners_are_read_with_their_names(tmp_path):
+    corners = search.load_corners([write_corner(tmp_path/"a", "tt"), write_corner(tmp_path/"b", "ss_cold")])
+    assert [corner.name for corner in corners] == ["tt", "ss_cold"]
+    assert corners[1].nets["lo"].lo_hz == pytest.approx(0.6e9)
+    assert corners[1].nets["hi"].cb_ohm == pytest.approx(0.2)
+
+
+def test_missing_or_garbled_parameters_fail(tmp_path):
+    with pytest.raises(search.SearchError, match="no such parameter file"):
+        search.load_corners([tmp_path/"absent"])
+    folder = write_corner(tmp_path/"garbled")
+    (folder/"parameters_600.toml").write_text("[clock]\nlo_hz = 'fast'\n")
+    with pytest.raises(search.SearchError):
+        search.load_corners([folder])
+
+
+def test_unchanged_candidate_keeps_the_measured_network(tmp_path):
+    corner = search.load_corners([write_corner(tmp_path/"tt")])[0]
+    net = corner.nets["hi"]
+    moved = search.candidate(net, same_point(corner), "hi", 200.0)
+    assert np.allclose(moved.c, net.c, rtol=0, atol=1e-20)
+    assert model.loss_at_lo(moved) == pytest.approx(model.loss_at_lo(net), abs=1e-9)
+
+
+def test_candidate_moves_width_capacitor_coupling_and_lp(tmp_path):
+    corner = search.load_corners([write_corner(tmp_path/"tt")])[0]
+    net = corner.nets["hi"]
+    x = same_point(corner)
+    x[0], x[1], x[2], x[3], x[4], x[5] = 300.0, 0.5, math.log10(5.0), 20.0, 15.0, 9.0
+    moved = search.candidate(net, x, "hi", 200.0)
+    assert moved.spectra[0][1] == pytest.approx(1.5*net.spectra[0][1])
+    assert moved.cb_f == pytest.approx(0.5*net.cb_f)
+    assert moved.cb_ohm == pytest.approx(2*net.cb_ohm)
+    assert moved.lp_h == pytest.approx(5e-9)
+    assert moved.lp_ohm/moved.lp_h == pytest.approx(net.lp_ohm/net.lp_h)
+    assert np.array(search.coupling(moved))*1e12 == pytest.approx([20.0, 9.0, 15.0])
+    shunt = moved.c.sum(axis=1) - net.c.sum(axis=1)
+    assert shunt == pytest.approx([0, 4*100*search.DRAIN_F_PER_UM, 4*100*search.DRAIN_F_PER_UM, 0], abs=1e-18)
+
+
+def test_upper_zero_follows_the_polynomial(tmp_path):
+    corner = search.load_corners([write_corner(tmp_path/"tt", cb_f=154e-12)])[0]
+    net = corner.nets["hi"]
+    values = network.load("design/network.toml", "hi")
+    elements = zeros.retuned(154e-12, values["cnode_f"], values["cnode_f"], values["cc1_f"], values["cc_f"],
+                             values["cc2_f"], values["lp_h"], values["lo_hz"])
+    assert search.upper_zero_mhz(net) == pytest.approx(zeros.upper_offset(elements, values["lo_hz"])/1e6, rel=1e-6)
+
+
+def test_figures_read_loss_band_and_rejection_against_the_lo(tmp_path):
+    corner = search.load_corners([write_corner(tmp_path/"tt")])[0]
+    net = corner.nets["hi"]
+    m = search.figures(net, model.HARMONICS)
+    assert m["il_db"] == pytest.approx(model.loss_at_lo(net), abs=1e-9)
+    assert m["low_mhz"] < 0 < m["high_mhz"]
+    assert m["bw_mhz"] == pytest.approx(m["high_mhz"] - m["low_mhz"])
+    window = model.gain_db(net, net.lo_hz + search.NOTCH_HZ)
+    assert m["rejection_db"] == pytest.approx(-m["il_db"] - window.min(), abs=1e-9)
+    assert m["channel_db"] >= m["il_db"]
+
+
+def test_penalty_counts_each_miss_in_both_directions():
+    good = {"il_db": 5.0, "bw_mhz": 18.0, "zero_mhz": 60.0, "channel_db": 6.0, "drop_db": 2.0}
+    assert search.penalty(good, True) == 0
+    assert search.penalty({**good, "il_db": 7.0}, True) == pytest.approx(3.0)
+    assert search.penalty({**good, "bw_mhz": 9.5}, True) == pytest.approx(2.0)
+    assert search.penalty({**good, "bw_mhz": 25.5}, True) == pytest.approx(2.0)
+    assert search.penalty({**good, "zero_mhz": 35.0}, True) == pytest.approx(5.0)
+    assert search.penalty({**good, "zero_mhz": 85.0}, True) == pytest.approx(5.0)
+    assert search.penalty({**good, "channel_db": 7.3}, True) == pytest.approx(3.0)
+    assert search.penalty({**good, "channel_db": 7.3}, False) == 0
