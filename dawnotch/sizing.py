@@ -47,7 +47,7 @@ class Corner:
 
 
 def load_corners(path):
-    """Switch resistance (ohm um) and conduction gap of each corner, from the switch bench record."""
+    """Switch resistance (ohm um) and conduction gap of each corner, from a corner file such as design/switch.toml."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"{path}: no such corner file")

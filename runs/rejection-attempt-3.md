@@ -70,4 +70,4 @@ No point of this attempt meets the loss rows and 22 dB of rejection at every cor
 The width trade shows that 22 dB at ss_cold needs switches above 450 um with gaps of 30 ps or less, and the 350 um point built here missed the loss rows before it reached the rejection.
 The design therefore keeps the sizing of attempt 1 (200 um switches, its drive chain and its network), with C_B now built of pMOS capacitors alone (2502 um by 5 um a path, 151 pF at tt) so that the sub-band coupling fits in the MIM budget.
 Rejection stays in signoff/pending with the best figure that the filter bench measures on that design.
-A further attempt would need the switch figures of each corner from the switch bench and the node capacitance of the extracted core and the coupling in the search, and a drive chain that shortens the gap at ss_cold, which the candidate here lengthened.
+A further attempt would need the switch figures of each corner from block simulations and the node capacitance of the extracted core and the coupling in the search, and a drive chain that shortens the gap at ss_cold, which the candidate here lengthened.

@@ -20,4 +20,4 @@ The noise bench now folds the measured noise through the harmonic-transfer model
 
 The model's noise has two known-answer tests in tests/test_model.py. With the switches held on it matches the linear noise network of the same circuit to 1e-9. For one bank of ideal switches across a 50 ohm line it matches the closed form of the limit (R_s + R_sw) C_B >> T within 0.015 dB, which reduces to pi^2/8 with no switch resistance.
 
-The bench takes its network from the block simulations at the corner, so nf has no figure until they run. Until then the row noise_estimate stays on the pending list.
+The bench takes its network from the block simulations at the corner, so nf has no figure until they run.

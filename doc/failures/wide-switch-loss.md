@@ -10,4 +10,4 @@ The search took planning figures for the switch (800 ohm um at tt, gaps of 20 to
 
 ## Fix
 
-The design keeps the 200 um switches and network of attempt 1 (runs/rejection-attempt-3.md). A new width is to be sized from the switch bench's own figures at each corner and the node capacitance of the extracted core and the coupling, with the transistor filter bench run on the candidate before it replaces the design.
+The design keeps the 200 um switches and network of attempt 1 (runs/rejection-attempt-3.md). A new width is sized by the search on the harmonic-transfer model (`python3 -m dawnotch.search`), which takes the switch conductance, gap, C_B and node loads of each corner from the model bench's block simulations, and the filter bench runs on the candidate before it replaces the design.
