@@ -3,6 +3,7 @@ PYTHON ?= python3
 LO ?= 1.0e9
 RANGE ?= hi
 TONES ?= 1.0e9:-30,1.06e9:-30
+CORE ?= extracted
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
@@ -13,8 +14,9 @@ export OMP_NUM_THREADS = 1
 install-python:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-tb: install-python
-	$(PYTHON) -m dawnotch.tb --lo $(LO) --range $(RANGE) --tones "$(TONES)"
+# Whole filter at tt, with the drawn core extracted (CORE=schematic for the schematic core)
+tb: install-python $(if $(filter extracted,$(CORE)),core-netlist)
+	$(PYTHON) -m dawnotch.tb --lo $(LO) --range $(RANGE) --tones "$(TONES)" --core $(CORE)
 
 # Two-tone run at every corner and three input powers, recorded in runs/iip3.md (needs make core-netlist)
 iip3: install-python

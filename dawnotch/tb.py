@@ -24,6 +24,7 @@ PARALLEL = 4
 RANGE_NODES = {"hi": "vdd", "lo": "0"}
 BAND_BITS = 4
 KIT = "ihp-sg13g2"
+EXTRACTED = Path("build/layout/core_merged.spice")
 OUTPUT = "rfout.txt"
 
 # A 5 ps step limit with a truncation error factor of 14 and a relative tolerance of 1e-3, stopping
@@ -589,20 +590,37 @@ def stimulus_file(root):
     return path
 
 
-def tones_mode(root, lo, range_name, tones, lp_override, step=STEP, stop=STOP, trtol=TRTOL, reltol=RELTOL):
+def extracted_includes(root):
+    """Extracted core, then the project's schematics of every other block."""
+    netlist = (Path(root) / EXTRACTED).resolve()
+    if not netlist.is_file():
+        raise BenchError(f"{netlist} is missing (make core-netlist builds it)")
+    given = netlist_names(netlist)
+    if "core" not in given:
+        raise BenchError(f"{netlist} defines no subcircuit core")
+    return (netlist, *project_includes(Path(root) / "spice", given), stimulus_file(root))
+
+
+def tones_mode(root, lo, range_name, tones, lp_override, step=STEP, stop=STOP, trtol=TRTOL, reltol=RELTOL,
+               core="extracted"):
+    if core == "extracted":
+        includes = extracted_includes(root)
+    else:
+        includes = (*project_includes(Path(root) / "spice"), stimulus_file(root))
+    progress(f"{core} core, {includes[0]}")
     setup = Setup(
         lo=lo,
         range_name=range_name,
         lp=choose_lp(root, range_name, lp_override),
         header=typical_header(),
-        includes=(*project_includes(Path(root) / "spice"), stimulus_file(root)),
+        includes=includes,
         band=choose_band(root, range_name, lo),
         step=step,
         stop=stop,
         trtol=trtol,
         reltol=reltol,
     )
-    base = Path(root) / "build" / "tb" / (f"{range_name}_{lo / 1e6:.0f}mhz_{step * 1e12:g}ps_{stop * 1e9:g}ns_"
+    base = Path(root) / "build" / "tb" / (f"{core}_{range_name}_{lo / 1e6:.0f}mhz_{step * 1e12:g}ps_{stop * 1e9:g}ns_"
                                           f"trtol{trtol:g}_reltol{reltol:g}")
     fits, cpu = measure(setup, base, {"tones": (tones, [tone.frequency for tone in tones])}, "dawnotch tb")
 
@@ -627,6 +645,8 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, default=STOP, help="transient stop time in s (default %(default)g)")
     parser.add_argument("--trtol", type=float, default=TRTOL, help="truncation error factor (default %(default)g)")
     parser.add_argument("--reltol", type=float, default=RELTOL, help="relative tolerance (default %(default)g)")
+    parser.add_argument("--core", choices=("extracted", "schematic"), default="extracted",
+                        help="core netlist of the tones mode (default %(default)s, after make core-netlist)")
     parser.add_argument("--root", default=".", help="project folder (default: the working folder)")
     arguments = parser.parse_args(argv)
     root = Path(arguments.root).resolve()
@@ -651,7 +671,7 @@ def main(argv=None):
                     and 1e-6 <= arguments.reltol <= 1e-2):
                 raise BenchError("--step, --stop, --trtol or --reltol is out of range")
             tones_mode(root, arguments.lo, arguments.range_name, parse_tones(arguments.tones), arguments.lp,
-                       arguments.step, arguments.stop, arguments.trtol, arguments.reltol)
+                       arguments.step, arguments.stop, arguments.trtol, arguments.reltol, arguments.core)
     except (BenchError, tonefit.FitError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1

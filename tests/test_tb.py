@@ -324,15 +324,34 @@ def test_failed_simulation_fails_the_bench(project, signoff, fake, capsys, mode)
 
 def test_own_mode_prints_each_tone(project, fake, capsys):
     fake.setenv("FAKE_NGSPICE_MODE", "filter")
-    assert tb.main(["--lo", "1.0e9", "--range", "hi", "--tones", "1.0e9:-30,1.06e9:-30", "--root", str(project)]) == 0
+    assert tb.main(["--lo", "1.0e9", "--range", "hi", "--tones", "1.0e9:-30,1.06e9:-30", "--root", str(project),
+                    "--core", "schematic"]) == 0
     out = capsys.readouterr().out
     assert re.search(r"tone +1000\.000 MHz: source +-30\.00 dBm, S21 +-1\.938 dB at +-30\.00 deg, output +-31\.938 dBm", out)
-    assert (project / "build" / "tb" / "hi_1000mhz_5ps_150ns_trtol14_reltol0.001" / "tones_minus" / "deck.sp").is_file()
-    assert (project / "build" / "tb" / "hi_1000mhz_5ps_150ns_trtol14_reltol0.001" / "tones_plus" / ".spiceinit").read_text().startswith("* kit start-up")
+    folder = project / "build" / "tb" / "schematic_hi_1000mhz_5ps_150ns_trtol14_reltol0.001"
+    assert (folder / "tones_minus" / "deck.sp").is_file()
+    assert (folder / "tones_plus" / ".spiceinit").read_text().startswith("* kit start-up")
+
+
+def test_own_mode_takes_the_extracted_core(project, fake, capsys):
+    fake.setenv("FAKE_NGSPICE_MODE", "filter")
+    netlist = project / "build" / "layout" / "core_merged.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(".subckt core N1 N2 G0 G1 G2 G3 VDD VSS\n.ends core\n")
+    assert tb.main(["--lo", "1.0e9", "--range", "hi", "--tones", "1.0e9:-30", "--root", str(project)]) == 0
+    deck = (project / "build" / "tb" / "extracted_hi_1000mhz_5ps_150ns_trtol14_reltol0.001" / "tones_plus" / "deck.sp").read_text()
+    includes = [Path(path).name for path in re.findall(r"(?m)^\.include (\S+)$", deck)]
+    assert includes == ["core_merged.spice", "bank.sp", "dawnotch.sp", "stimulus.sp"]
+
+
+def test_own_mode_without_the_extracted_core_fails(project, capsys):
+    assert tb.main(["--lo", "1.0e9", "--range", "hi", "--tones", "1.0e9:-30", "--root", str(project)]) == 1
+    assert "make core-netlist" in capsys.readouterr().err
 
 
 def test_own_mode_refuses_close_tones(project, fake, capsys):
-    assert tb.main(["--lo", "1.0e9", "--range", "hi", "--tones", "1.0e9:-30,1.01e9:-30", "--root", str(project)]) == 1
+    assert tb.main(["--lo", "1.0e9", "--range", "hi", "--tones", "1.0e9:-30,1.01e9:-30", "--root", str(project),
+                    "--core", "schematic"]) == 1
     assert "closer than LO/50" in capsys.readouterr().err
     assert not (project / "build").exists()
 
