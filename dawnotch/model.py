@@ -144,6 +144,48 @@ def system(net, omegas, harmonics):
     return matrix
 
 
+def port_solve(net, omegas, harmonics, drive):
+    """Node voltages for a current drive at RFIN, with RFIN and RFOUT eliminated harmonic by harmonic.
+
+    Everything at the ports is linear, so their blocks of the nodal matrix are diagonal across the
+    harmonics. The Schur complement on N1 and N2 is then half the size of system(), and solves about
+    eight times faster. Returns the voltages of RFIN, N1, N2 and RFOUT, one row each.
+    """
+    size = 2*harmonics + 1
+    lp = 1/(net.lp_ohm + 1j*omegas*net.lp_h)
+    y = np.empty((4, 4, size), dtype=complex)
+    for i in range(4):
+        for j in range(4):
+            y[i, j] = net.g[i, j] + 1j*omegas*net.c[i, j]
+    y[0, 0] += 1/R0 + lp
+    y[3, 3] += 1/R0 + lp
+    y[0, 3] -= lp
+    y[3, 0] -= lp
+
+    # ports' 2 x 2 inverse at each harmonic
+    outer, inner = (0, 3), (1, 2)
+    det = y[0, 0]*y[3, 3] - y[0, 3]*y[3, 0]
+    inverse = {(0, 0): y[3, 3]/det, (0, 3): -y[0, 3]/det, (3, 0): -y[3, 0]/det, (3, 3): y[0, 0]/det}
+
+    # complement on N1 and N2, banks included
+    reduced = np.zeros((2*size, 2*size), dtype=complex)
+    for a, i in enumerate(inner):
+        for b, j in enumerate(inner):
+            block = y[i, j] - sum(y[i, o]*inverse[o, q]*y[q, j] for o in outer for q in outer)
+            reduced[a*size:(a + 1)*size, b*size:(b + 1)*size] += np.diag(block)
+    for a, spectra in enumerate(net.spectra):
+        reduced[a*size:(a + 1)*size, a*size:(a + 1)*size] += bank_admittance(
+            spectra, net.cb_f, net.hold_ohm, omegas, harmonics, net.cb_ohm)
+
+    # solve the inner nodes, then the ports
+    inverted = {o: sum(inverse[o, q]*drive[q] for q in outer) for o in outer}
+    right = np.concatenate([drive[i] - sum(y[i, o]*inverted[o] for o in outer) for i in inner])
+    middle = np.linalg.solve(reduced, right).reshape(2, size)
+    rest = {o: drive[o] - sum(y[o, i]*middle[a] for a, i in enumerate(inner)) for o in outer}
+    ports = {o: sum(inverse[o, q]*rest[q] for q in outer) for o in outer}
+    return np.array([ports[0], middle[0], middle[1], ports[3]])
+
+
 def s21(net, freqs, harmonics=HARMONICS):
     """Transducer gain from a 50 ohm source at RFIN to a 50 ohm load at RFOUT.
 
@@ -158,11 +200,9 @@ def s21(net, freqs, harmonics=HARMONICS):
         omegas = 2*math.pi*harmonic_grid(f, net.lo_hz, harmonics)
         if np.any(np.abs(omegas) < 1.0):
             raise ModelError(f"{f/1e6:.3f} MHz puts a harmonic at DC, where the solve is singular")
-        matrix = system(net, omegas, harmonics)
-        drive = np.zeros(4*size, dtype=complex)
-        drive[harmonics] = 1/R0
-        voltages = np.linalg.solve(matrix, drive)
-        result[index] = 2*voltages[3*size + harmonics]
+        drive = np.zeros((4, size), dtype=complex)
+        drive[0, harmonics] = 1/R0
+        result[index] = 2*port_solve(net, omegas, harmonics, drive)[3, harmonics]
     return result
 
 
@@ -178,12 +218,11 @@ def s21_at_lo(net, phase_rad=0.0, harmonics=HARMONICS):
     n = +1 phasor over the source's.
     """
     size = 2*harmonics + 1
-    matrix = system(net, 2*math.pi*net.lo_hz*np.arange(-harmonics, harmonics + 1), harmonics)
-    drive = np.zeros(4*size, dtype=complex)
-    drive[harmonics + 1] = np.exp(1j*phase_rad)/2/R0
-    drive[harmonics - 1] = np.exp(-1j*phase_rad)/2/R0
-    voltages = np.linalg.solve(matrix, drive)
-    return 2*voltages[3*size + harmonics + 1]/(np.exp(1j*phase_rad)/2)
+    drive = np.zeros((4, size), dtype=complex)
+    drive[0, harmonics + 1] = np.exp(1j*phase_rad)/2/R0
+    drive[0, harmonics - 1] = np.exp(-1j*phase_rad)/2/R0
+    voltages = port_solve(net, 2*math.pi*net.lo_hz*np.arange(-harmonics, harmonics + 1), harmonics, drive)
+    return 2*voltages[3, harmonics + 1]/(np.exp(1j*phase_rad)/2)
 
 
 # Noise

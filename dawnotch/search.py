@@ -27,7 +27,7 @@ WINDOW_HZ = (40e6, 80e6)
 # A coarse grid keeps one candidate near a second on one core. The chosen point is solved again on
 # the model bench's own grid and harmonics.
 HARMONICS = 32
-PASSBAND_HZ = np.arange(-20.25e6, 20.3e6, 1.5e6)
+PASSBAND_HZ = np.arange(-31e6, 31.1e6, 2e6)
 NOTCH_HZ = np.arange(40e6, 80.1e6, 2.5e6)
 
 # Drain of one switch at N1 or N2, per um (bank schematic's junction and overlap at 0 V, tt)
@@ -123,6 +123,7 @@ def upper_zero_mhz(net):
 
 
 def edge(offsets, gains, level, peak, step):
+    """Offset where gains falls through level from the peak, or the grid's end if it never does."""
     i = peak
     while 0 <= i + step < offsets.size:
         if gains[i + step] < level <= gains[i]:
