@@ -67,6 +67,8 @@ def show_range(path, range_name):
     print(f"{'zero':>6} {'f (MHz)':>12} {'f - LO (MHz)':>14}")
     for index, f in enumerate(found, 1):
         print(f"{index:>6} {f/1e6:>12.3f} {(f - lo)/1e6:>+14.3f}")
+    upper = upper_offset(network.lossless(values), lo)
+    print(f"upper zero, held 40 to 80 MHz above the LO: {upper/1e6:+.3f} MHz")
 
 
 def show_band(path, bands_path, range_name, code):
@@ -87,6 +89,7 @@ def show_band(path, bands_path, range_name, code):
             raise ZerosError(f"no positive real root at {lo/1e6:.2f} MHz")
         print(f"{end.replace('_', ' '):>9} {lo/1e6:>9.2f} {e['cc1_f']*1e12:>9.3f} {e['cc_f']*1e12:>8.3f} "
               f"{e['cc2_f']*1e12:>9.3f}  " + ", ".join(f"{(f - lo)/1e6:+.2f}" for f in found))
+    print("The upper zero is the lowest one above the LO, which the sub-band holds 40 to 80 MHz above it.")
 
 
 # Bench decks
