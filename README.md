@@ -65,6 +65,13 @@ Simulate the whole filter as transistors at the typical corner, with two tones t
 
     make tb LO=1.0e9 RANGE=hi TONES=1.0e9:-30,1.06e9:-30
 
+The run draws and extracts the core first (`make core-netlist`), so it simulates the same extracted core as the results table. `CORE=schematic` simulates the schematic core in its place.
+It prints one line for each tone, in the form
+
+    tone FREQUENCY MHz: source POWER dBm, S21 GAIN dB at PHASE deg, output POWER dBm
+
+S21 is the transducer gain at the tone's own frequency, fitted over the last 50 LO periods, and the output is the power delivered into the 50 ohm load. The selectivity is the difference of the two S21 figures. The last line gives the CPU time of the longest run and the folder that holds the decks and logs.
+
 Run the tests:
 
     make test
@@ -158,13 +165,15 @@ The flow bench took 108 CPU s in that run. With the planted fault (tests/faults/
 
 | Command | What it does |
 |---|---|
-| `make tb LO=... RANGE=lo\|hi TONES=f:dBm,...` | whole filter as transistors at tt, pairs of 150 ns runs with inverted stimulus, each tone fitted over the last 50 LO periods |
-| `make zeros RANGE=lo\|hi [BAND=n]` | zeros of the sixth-order polynomial, at the reference LO or at both ends of one code's span |
-| `make sizing` | searches C_B, the coupling and Lp at every corner of design/switch.toml |
+| `make tb LO=... RANGE=lo\|hi TONES=f:dBm,... [CORE=schematic]` | whole filter as transistors at tt with the extracted core, pairs of 150 ns runs with inverted stimulus, each tone fitted over the last 50 LO periods |
+| `make zeros RANGE=lo\|hi [BAND=n]` | zeros of the sixth-order polynomial, at the reference LO or at both ends of one code's span; the upper zero, the lowest above the LO, is the one held 40 to 80 MHz above it |
+| `make sizing [OUT=file]` | the third attempt's ideal-switch search of C_B, the coupling and Lp at every corner of design/switch.toml, written to build/sizing/network.toml unless OUT names a file |
+| `make search FOLDERS="..."` | the sizing search on the harmonic-transfer model, from the parameter files of model bench runs (one folder a corner), printed only |
 | `make bands` | designs the sub-band sections and writes design/bands.toml |
 | `make layout` | draws the core in Magic (build/layout/core.gds) and prints its area and wiring resistance |
 | `make core-netlist` | extracts the core with signoff and merges its parallel fingers (build/layout/core_merged.spice) |
-| `make extract` | the extracted core's one-bank loss at tt |
+| `make extract` | DRC and LVS of the drawn core, then the extracted core's one-bank loss at tt |
+| `make layout-picture` | draws the core and writes doc/layout-core.png |
 | `make power-sweep` | whole filter at tt with the extracted core at six LOs, writing runs/power-lo.md and doc/power-lo.png |
 | `make model-sweep [CORNER=tt]` | the model at both ends of every sub-band at every corner (or the named ones), writing runs/model-sweep.md and the datasheet's responses and notch map (about 70 CPU minutes of block simulations, after `make core-netlist`) |
 | `make iip3` | the ramped two-tone pair at every corner and three input powers, writing runs/iip3.md (about 143 CPU minutes, after `make core-netlist`) |
