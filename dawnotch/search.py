@@ -57,6 +57,16 @@ def reference_width(root=ROOT):
     return float(found.group(1))
 
 
+def set_node_shunt(corners, farads):
+    """Replace the shunt capacitance at N1 and N2 of every network, for a study of what the nodes cost."""
+    for corner in corners:
+        for net in corner.nets.values():
+            c = net.c.copy()
+            for node in (1, 2):
+                network.stamp(c, node, None, farads - c[node].sum())
+            net.c = c
+
+
 def load_corners(folders):
     """Model networks of each corner from the parameter files that the model bench wrote."""
     corners = []
@@ -209,6 +219,8 @@ def main(argv=None):
     parser.add_argument("--generations", type=int, default=30)
     parser.add_argument("--population", type=int, default=8)
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--node-pf", type=float, help="study: shunt capacitance at N1 and N2 at the reference width, "
+                        "in place of the measured one")
     parser.add_argument("--point", type=float, nargs=len(NAMES), metavar="X", help="evaluate one point, no search")
     args = parser.parse_args(argv)
 
@@ -218,8 +230,11 @@ def main(argv=None):
     except SearchError as error:
         print(f"search: {error}", file=sys.stderr)
         return 2
+    if args.node_pf is not None:
+        set_node_shunt(corners, args.node_pf*1e-12)
     print(f"search: corners {', '.join(c.name for c in corners)} at a {width0:g} um reference switch, "
-          f"channel rule {'off' if args.no_channel else 'held'}", file=sys.stderr, flush=True)
+          f"channel rule {'off' if args.no_channel else 'held'}"
+          + (f", node shunt set to {args.node_pf:g} pF" if args.node_pf is not None else ""), file=sys.stderr, flush=True)
 
     # search or take the given point
     bounds = list(BOUNDS)

@@ -109,3 +109,11 @@ def test_penalty_counts_each_miss_in_both_directions():
     assert search.penalty({**good, "zero_mhz": 85.0}, True) == pytest.approx(5.0)
     assert search.penalty({**good, "channel_db": 7.3}, True) == pytest.approx(3.0)
     assert search.penalty({**good, "channel_db": 7.3}, False) == 0
+
+
+def test_node_shunt_study_sets_both_nodes(tmp_path):
+    corners = search.load_corners([write_corner(tmp_path/"tt")])
+    search.set_node_shunt(corners, 0.3e-12)
+    for net in corners[0].nets.values():
+        assert net.c.sum(axis=1)[1:3] == pytest.approx([0.3e-12, 0.3e-12], abs=1e-18)
+        assert net.c.sum(axis=1)[[0, 3]] == pytest.approx([0, 0], abs=1e-18)
