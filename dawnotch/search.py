@@ -169,22 +169,26 @@ def evaluate(x, corners, width0_um, harmonics=HARMONICS):
                           for band, net in corner.nets.items()} for corner in corners}
 
 
-def penalty(m, channel):
+def penalty(m, channel, window=ZERO_WINDOW_MHZ):
     cost = 3*max(0.0, m["il_db"] - LOSS_MAX_DB)
     cost += 2*max(0.0, BW_MHZ[0] - m["bw_mhz"]) + 2*max(0.0, m["bw_mhz"] - BW_MHZ[1])
     zero = min(m["zero_mhz"], 1e3)
-    cost += 0.5*max(0.0, ZERO_WINDOW_MHZ[0] - zero) + 0.5*max(0.0, zero - ZERO_WINDOW_MHZ[1])
+    cost += 0.5*max(0.0, window[0] - zero) + 0.5*max(0.0, zero - window[1])
     if channel:
         cost += 3*max(0.0, m["channel_db"] - CHANNEL_LOSS_MAX_DB) + 3*max(0.0, m["drop_db"] - CHANNEL_DROP_MAX_DB)
     return cost
 
 
-def cost(x, corners, width0_um, channel):
+def cost(x, corners, width0_um, channel, objective="rejection", window=ZERO_WINDOW_MHZ):
+    """Least rejection over the corners, or the worst channel loss, with a penalty for every miss."""
     try:
         result = evaluate(x, corners, width0_um)
     except (np.linalg.LinAlgError, model.ModelError):
         return 1e3
-    total = sum(penalty(m, channel) for corner in result.values() for m in corner.values())
+    total = sum(penalty(m, channel and objective == "rejection", window) for corner in result.values()
+                for m in corner.values())
+    if objective == "channel":
+        return max(m["channel_db"] for corner in result.values() for m in corner.values()) + total
     return -min(corner["hi"]["rejection_db"] for corner in result.values()) + total
 
 
@@ -219,6 +223,10 @@ def main(argv=None):
     parser.add_argument("--generations", type=int, default=30)
     parser.add_argument("--population", type=int, default=8)
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--objective", choices=("rejection", "channel"), default="rejection",
+                        help="maximise the least rejection, or minimise the worst loss over LO +- 5 MHz")
+    parser.add_argument("--zero-mhz", type=float, nargs=2, default=ZERO_WINDOW_MHZ, metavar=("LOW", "HIGH"),
+                        help="window that holds the upper zero (default %(default)s)")
     parser.add_argument("--node-pf", type=float, help="study: shunt capacitance at N1 and N2 at the reference width, "
                         "in place of the measured one")
     parser.add_argument("--point", type=float, nargs=len(NAMES), metavar="X", help="evaluate one point, no search")
@@ -233,6 +241,7 @@ def main(argv=None):
     if args.node_pf is not None:
         set_node_shunt(corners, args.node_pf*1e-12)
     print(f"search: corners {', '.join(c.name for c in corners)} at a {width0:g} um reference switch, "
+          f"objective {args.objective}, upper zero held at {args.zero_mhz[0]:g} to {args.zero_mhz[1]:g} MHz, "
           f"channel rule {'off' if args.no_channel else 'held'}"
           + (f", node shunt set to {args.node_pf:g} pF" if args.node_pf is not None else ""), file=sys.stderr, flush=True)
 
@@ -245,7 +254,8 @@ def main(argv=None):
     if args.point:
         x = np.array(args.point)
     else:
-        found = differential_evolution(cost, bounds, args=(corners, width0, not args.no_channel), seed=args.seed,
+        found = differential_evolution(cost, bounds, args=(corners, width0, not args.no_channel, args.objective, tuple(args.zero_mhz)),
+                                       seed=args.seed,
                                        maxiter=args.generations, popsize=args.population, tol=1e-8, polish=False,
                                        workers=args.workers, updating="deferred" if args.workers > 1 else "immediate")
         x = found.x

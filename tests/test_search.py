@@ -117,3 +117,18 @@ def test_node_shunt_study_sets_both_nodes(tmp_path):
     for net in corners[0].nets.values():
         assert net.c.sum(axis=1)[1:3] == pytest.approx([0.3e-12, 0.3e-12], abs=1e-18)
         assert net.c.sum(axis=1)[[0, 3]] == pytest.approx([0, 0], abs=1e-18)
+
+
+def test_penalty_takes_the_zero_window_given():
+    good = {"il_db": 5.0, "bw_mhz": 18.0, "zero_mhz": 30.0, "channel_db": 6.0, "drop_db": 2.0}
+    assert search.penalty(good, True, (20.0, 40.0)) == 0
+    assert search.penalty(good, True) == pytest.approx(7.5)
+
+
+def test_channel_objective_is_the_worst_channel_loss(tmp_path):
+    corners = search.load_corners([write_corner(tmp_path/"tt")])
+    x = same_point(corners[0])
+    result = search.evaluate(x, corners, 200.0)
+    worst = max(m["channel_db"] for m in result["tt"].values())
+    misses = sum(search.penalty(m, False, (0.0, 1e3)) for m in result["tt"].values())
+    assert search.cost(x, corners, 200.0, True, "channel", (0.0, 1e3)) == pytest.approx(worst + misses)
