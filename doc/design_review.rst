@@ -29,12 +29,12 @@ The table keeps each failing case, its severity, the fix, and the test or run of
      - The harmonic loss of the 4-path bank was underestimated, and the switch resistance adds a charge-sharing loss with the node capacitance.
      - Blocks il_600, il_1000
      - The sizing solves the ideal-switch network exactly, with the node capacitance and the switch resistance.
-     - ``runs/il-attempt-1.md``, and the one-bank block simulation at ss_hot in ``runs/bank-ss_hot.md`` (bank_loss bench: 1.56 dB across a 50 ohm line, 0.49 dB more for each pF at N).
+     - ``runs/il-attempt-1.md``, and the one-bank run at ss_hot recorded in ``runs/bank-ss_hot.md`` (deck ``benches/bank_loss.sp``, which no configuration runs any longer: 1.56 dB across a 50 ohm line, 0.49 dB more for each pF at N). The core_loss bench of ``signoff/core.toml`` (``make extract``) makes the same measurement on the extracted core at tt. The harmonic-transfer model now carries both terms, and the filter bench compares it with the transistors (model_gap rows).
    * - R4
      - The MIM limit of the kit (MIM.gR, 174,800 um2) allows about 28 pF per path, which leaves 9.9 dB at the LO.
      - Puts il_600, il_1000 and nf at risk
      - C_B is built from pMOS capacitors alone (case C1), and the MIM of the IP is the coupling's, 111,305 um2 in units within MIM.g.
-     - The sizing record, the report of ``python3 -m dawnotch.bands``, and the DRC of the drawn core in ``signoff/core.toml``.
+     - The report of ``python3 -m dawnotch.bands``, which sums the MIM of the coupling and the clock buffer against MIM.gR. The drawn core holds no MIM, and the coupling is not drawn, so no DRC run checks MIM.gR.
    * - R5
      - A plain .noise deck of the clocked filter cannot give a noise figure at 1.0 GHz.
      - Blocks nf
@@ -63,8 +63,8 @@ The table keeps each failing case, its severity, the fix, and the test or run of
    * - C1
      - The planned C_B cannot meet 6.5 dB at the LO within the MIM limit.
      - Blocks il_600, il_1000, nf
-     - Fixed. C_B is pMOS capacitors (gate on the storage node, channel on VDD), 151 pF a path, and since the sub-band coupling C_B holds no MIM at all. The nMOS capacitor of the suggested fix leaks ten times more through the gate, and that current would lift N1 by tens of millivolts at ff_hot.
-     - ``runs/il-attempt-1.md`` and the filter bench, whose loss at the LO is 3.8 to 5.4 dB over the corners.
+     - C_B is pMOS capacitors (gate on the storage node, channel on VDD), about 151 pF a path, and since the sub-band coupling C_B holds no MIM at all. The nMOS capacitor of the suggested fix leaks ten times more through the gate, and that current would lift N1 by tens of millivolts at ff_hot. The MIM limit is met, but the loss rows depend on what else loads N1 and N2 (R15 to R17).
+     - ``runs/il-attempt-1.md`` and the filter bench at every corner (il_600 and il_1000, see R15).
    * - C2
      - The zero leaves the 40 to 80 MHz window over much of each range, and no row saw it.
      - Degrades the stated function
