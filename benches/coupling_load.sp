@@ -51,7 +51,8 @@ foreach level 0 1
     let low3 = v(band3) + v(range) - v(band3)*v(range)/high
     let d1r = v(range) - v(xdut.p1r)
     let d2r = v(range) - v(xdut.p2r)
-    let d0r = v(range) - v(xdut.p0r)
+    let d0a = v(range) - v(xdut.p0a)
+    let d0b = v(range) - v(xdut.p0b)
     let d1c0 = v(band0) - v(xdut.p1c0)
     let d1c1 = v(band1) - v(xdut.p1c1)
     let d1c2 = v(band2) - v(xdut.p1c2)
@@ -68,7 +69,7 @@ foreach level 0 1
     let d2l1 = low1 - v(xdut.p2l1)
     let d2l2 = low2 - v(xdut.p2l2)
     let d2l3 = low3 - v(xdut.p2l3)
-    echo "bias $range_name $&code $&high $&d1r $&d2r $&d0r $&d1c0 $&d1c1 $&d1c2 $&d1c3 $&d2c0 $&d2c1 $&d2c2 $&d2c3 $&d1l0 $&d1l1 $&d1l2 $&d1l3 $&d2l0 $&d2l1 $&d2l2 $&d2l3" >> loads.txt
+    echo "bias $range_name $&code $&high $&d1r $&d2r $&d0a $&d0b $&d1c0 $&d1c1 $&d1c2 $&d1c3 $&d2c0 $&d2c1 $&d2c2 $&d2c3 $&d1l0 $&d1l1 $&d1l2 $&d1l3 $&d2l0 $&d2l1 $&d2l2 $&d2l3" >> loads.txt
 
     * admittance into N1 and N2 at the range's reference LO
     ac lin 1 $&lo $&lo

@@ -42,9 +42,11 @@ STORAGE_NODES = BANKS*network.PATHS
 PMOS_MOVE = {"wcs": -0.04, "bcs": 0.02}
 
 # sg13_lv_nmos switch at tt from block runs: on resistance times width at 1.2 V gate drive, and
-# the capacitance of one terminal to the grounded gate and bulk while off
+# the capacitance of one terminal to the grounded gate and bulk while off, at 0 V and with the
+# terminal held at 1.2 V (the off section nodes sit at the supply)
 RON_OHM_UM = 600.0
 COFF_F_PER_UM = 0.65e-15
+COFF_BIASED_F_PER_UM = 0.49e-15
 LENGTH_UM = 0.13
 FINGER_MAX_UM = 5.0
 DIFFUSION_INNER_UM = 0.38
@@ -55,10 +57,20 @@ DIFFUSION_END_UM = 0.34
 # wcs corner takes the smaller of the two slow corners.
 RON_MOVE = {"wcs": 1.12, "bcs": 1.04}
 
-# Each switch is a fifth of its section's reactance at the reference LO of the range that uses
-# it. A wider switch lowers the series loss of the on state and adds off capacitance at N1 or
-# N2, and near a fifth the two cost about the same in the equivalent network.
-SWITCH_RATIO = 0.2
+# An on section adds the switch resistance, times the square of its share of the capacitor, in
+# series with Cc1, Cc or Cc2, and an off section puts the switch's off capacitance at N1 or N2.
+# Node capacitance is charged again at every phase change, which the equivalent network leaves
+# out, so its cost is taken from the filter bench: 0.2 dB for each 0.1 pF at both nodes at a
+# 1.0 GHz LO. The series cost comes from the equivalent network at each range's LO.
+NODE_LOSS_DB_PER_F = 1.0e12
+
+# Worst off load of the switches at a node over the codes of both ranges. The low-range sections
+# are on only at 0.6 GHz and off at 1.0 GHz, so this budget sets how much loss moves from the
+# 1.0 GHz LO to the 0.6 GHz LO. Below about 0.35 pF the series loss at 0.6 GHz grows faster than
+# the node loss at 1.0 GHz falls, which is why the wire estimate and the bias resistors come on
+# top of it.
+SWITCH_LOAD_BUDGET_F = 0.35e-12
+SERIES_STEP_OHM = 0.1
 
 CORNERS = ("bcs", "typical", "wcs")
 
@@ -107,6 +119,10 @@ class Switch:
     def coff_f(self):
         return COFF_F_PER_UM*self.width_um
 
+    @property
+    def coff_biased_f(self):
+        return COFF_BIASED_F_PER_UM*self.width_um
+
     def geometry(self):
         """Junction areas and perimeters with the drains inside, in the project's convention."""
         finger = self.finger_um
@@ -120,8 +136,43 @@ class Switch:
                 f"pd={pd:.4g}u ps={ps:.4g}u")
 
 
-def switch_for(capacitance, lo_hz):
-    width = 2*math.pi*lo_hz*RON_OHM_UM*capacitance/SWITCH_RATIO
+def equivalent_loss_db(values, series=None):
+    """Loss at the LO of the equivalent network, with resistances in series with Cc1, Cc and Cc2."""
+    series = series or {}
+    s = 2j*math.pi*values["lo_hz"]
+    rsw = values["rsw_ohm"]
+    cp, lt = network.tank(values)
+    ztank = 1/(1/(network.HARMONIC_SHUNT*(network.R0 + rsw)) + s*cp + 1/(s*lt))
+    ybank = 1/(rsw + ztank)
+    rlp = 2*math.pi*values["lo_hz"]*values["lp_h"]/values["q_lp"]
+    y = np.zeros((4, 4), dtype=complex)
+    for node in (0, 3):
+        network.stamp(y, node, None, 1/network.R0 + s*values["cport_f"])
+    for node in (1, 2):
+        network.stamp(y, node, None, s*values["cnode_f"] + ybank)
+    for capacitor, (i, j) in (("cc1", (0, 1)), ("cc", (1, 2)), ("cc2", (2, 3))):
+        network.stamp(y, i, j, 1/(series.get(capacitor, 0.0) + 1/(s*values[f"{capacitor}_f"])))
+    network.stamp(y, 0, 3, 1/(rlp + s*values["lp_h"]))
+    v = np.linalg.solve(y, np.array([1/network.R0, 0, 0, 0]))
+    return -20*math.log10(abs(2*v[3]))
+
+
+def series_slopes(values):
+    """Loss in dB for each ohm in series with Cc1, Cc and Cc2, at the range's LO."""
+    base = equivalent_loss_db(values)
+    return {capacitor: (equivalent_loss_db(values, {capacitor: SERIES_STEP_OHM}) - base)/SERIES_STEP_OHM
+            for capacitor in ("cc1", "cc", "cc2")}
+
+
+def switch_width_um(capacitance, total, slope, nodes=1):
+    """Width at which the series loss of the on state equals the node loss of the off state.
+
+    The on switch adds RON_OHM_UM/w (C/C_total)^2 in series with the capacitor, and the off switch
+    about COFF_BIASED_F_PER_UM w at each of its nodes, so their sum is least at the width below."""
+    return capacitance/total*math.sqrt(slope*RON_OHM_UM/(NODE_LOSS_DB_PER_F*COFF_BIASED_F_PER_UM*nodes))
+
+
+def switch_of(width):
     fingers = 2*max(1, math.ceil(width/(2*FINGER_MAX_UM)))
     finger = max(0.5, round(width/fingers*2)/2)
     return Switch(round(fingers*finger, 2), fingers)
@@ -136,6 +187,12 @@ class Section:
     units: int = 1
     side_um: float = 0.0
     switch: Switch | None = None
+
+    @property
+    def halves(self):
+        """Capacitor halves in series: the range section of Cc has its switch between two halves,
+        so that no junction sits on N1 or N2 and the switch carries no current while both move together."""
+        return 2 if (self.capacitor, self.kind) == ("cc", "range") else 1
 
     @property
     def name(self):
@@ -160,7 +217,7 @@ class Section:
 
     @property
     def area_um2(self):
-        return self.units*self.side_um**2
+        return self.halves*self.units*self.side_um**2
 
 
 def build_sections(params, values):
@@ -184,23 +241,65 @@ def build_sections(params, values):
             ("cc1", "low", bit, weight*(step["lo"] - step["hi"])),
             ("cc2", "low", bit, weight*(ratio["lo"]*step["lo"] - ratio["hi"]*step["hi"])),
         ]
-    sections = []
+    slopes = {r: series_slopes(values[r]) for r in values}
+    sections, widths = [], []
     for capacitor, kind, bit, capacitance in parts:
         if capacitance <= 0:
             raise BandError(f"the {kind} part of {capacitor} would be {capacitance*1e12:.3f} pF, and spice/coupling.sp "
                             f"has no place for it, because its range and low sections add coupling in the low range")
-        reference = values["hi" if kind == "common" else "lo"]["lo_hz"]
-        switch = None if kind == "fixed" else switch_for(capacitance, reference)
-        sections.append(Section(capacitor, kind, bit, capacitance, switch=switch))
-    return sections
+        sections.append(Section(capacitor, kind, bit, capacitance))
+        if kind == "fixed":
+            widths.append(None)
+            continue
+
+        # size for the range that switches the section on
+        user = "hi" if kind == "common" else "lo"
+        widths.append(switch_width_um(capacitance, values[user][f"{capacitor}_f"], slopes[user][capacitor],
+                                      2 if capacitor == "cc" else 1))
+    return within_budget(sections, widths, values)
+
+
+def with_widths(sections, widths):
+    return [section if width is None else replace(section, switch=switch_of(width))
+            for section, width in zip(sections, widths)]
+
+
+def off_load(sections, values):
+    """Worst switch load of the coupling at N1 and at N2 over the codes of both ranges."""
+    codes = np.arange(CODES)
+    worst = {"n1": 0.0, "n2": 0.0}
+    for r in RANGE_EDGES_HZ:
+        _, _, load = coupling(sections, r, codes, values[r]["lo_hz"])
+        for node in worst:
+            worst[node] = max(worst[node], float(load[node].max()))
+    return worst
+
+
+def within_budget(sections, widths, values):
+    """Narrow the switches of a node together until its worst off load fits SWITCH_LOAD_BUDGET_F.
+
+    A common factor keeps the widths in the proportion that spends a given node load for the
+    least series loss."""
+    nodes = {"cc1": ("n1",), "cc2": ("n2",), "cc": ("n1", "n2")}
+    scale = {"n1": 1.0, "n2": 1.0}
+    for _ in range(6):
+        worst = off_load(with_widths(sections, [None if w is None else w*min(scale[n] for n in nodes[s.capacitor])
+                                                for s, w in zip(sections, widths)]), values)
+        if all(worst[node] <= SWITCH_LOAD_BUDGET_F*1.001 for node in worst):
+            break
+        for node in scale:
+            scale[node] *= min(1.0, SWITCH_LOAD_BUDGET_F/worst[node])
+    return with_widths(sections, [None if w is None else w*min(scale[n] for n in nodes[s.capacitor])
+                                  for s, w in zip(sections, widths)])
 
 
 def drawn(sections):
     """Sections with MIM units of their own and the capacitance that those units give."""
     result = []
     for section in sections:
-        units, side = mim_units(section.capacitance)
-        result.append(replace(section, units=units, side_um=side, capacitance=mim_capacitance(units, side)))
+        halves = section.halves
+        units, side = mim_units(halves*section.capacitance)
+        result.append(replace(section, units=units, side_um=side, capacitance=mim_capacitance(units, side)/halves))
     return result
 
 
@@ -225,11 +324,14 @@ def coupling(sections, range_name, code, f, mim=1.0, ron=1.0):
         on = section.on(range_name, code)
         value[section.capacitor] += np.where(on, c/(1 + (w*ron*section.switch.ron_ohm*c)**2), 0.0)
 
-        # load the node with an off switch through the section's own capacitor
+        # load the node with an off switch through the section's own capacitor, whose node sits at
+        # the supply while off; an on switch of Cc puts one junction at each node, at 0 V
         coff = section.switch.coff_f
-        series = c*coff/(c + coff)
+        biased = section.switch.coff_biased_f
+        half = section.halves*c
+        series = half*biased/(half + biased)
         if section.capacitor == "cc":
-            loads = {"n1": np.where(on, 0.0, series), "n2": np.where(on, 2*coff, coff)}
+            loads = {"n1": np.where(on, coff, series), "n2": np.where(on, coff, series)}
         else:
             loads = {"n1" if section.capacitor == "cc1" else "n2": np.where(on, 0.0, series)}
         for node, load in loads.items():
@@ -440,6 +542,8 @@ def write(path, command, values, sections, designs, edges, budget):
         if section.bit is not None:
             lines.append(f"bit = {section.bit}")
         lines += [f"c_f = {fmt(section.capacitance)}", f"units = {section.units}", f"side_um = {section.side_um:.2f}"]
+        if section.halves > 1:
+            lines.append(f"halves = {section.halves}")
         if section.switch is not None:
             lines += [f"switch_um = {section.switch.width_um:g}", f"fingers = {section.switch.fingers}"]
         lines.append("")
@@ -565,7 +669,8 @@ def report(values, sections, designs, edges, budget):
     for s in sections:
         switch = "-" if s.switch is None else s.switch.geometry()
         ron = "-" if s.switch is None else f"{s.switch.ron_ohm:.2f}"
-        print(f"{s.name:<14} {s.capacitance*1e12:>8.3f} {f'{s.units} x {s.side_um:.2f} um':>14} {ron:>9} {s.gate:>7}  {switch}")
+        units = f"{s.units} x {s.side_um:.2f} um" + ("" if s.halves == 1 else f" x {s.halves}")
+        print(f"{s.name:<14} {s.capacitance*1e12:>8.3f} {units:>14} {ron:>9} {s.gate:>7}  {switch}")
     print()
     print(f"MIM of the coupling {budget['coupling_um2']:,.0f} um2, of C_B {budget['cb_um2']:,.0f} um2, "
           f"of the IP {budget['coupling_um2'] + budget['cb_um2']:,.0f} um2 (MIM.gR {MIM_TOTAL_MAX_UM2:,.0f} um2)")

@@ -5,137 +5,163 @@
 * has every section on and serves the lowest LO of its range. Top plates sit on N1 and N2, and
 * each section switch sits on the port side of its capacitor, so an on switch loads only the port.
 
-* Cc1 fixed part, 15.4 pF, the coupling of code 15 in the high range
-XC1fa N1 RFIN cap_cmim w=71.58u l=71.58u
-XC1fb N1 RFIN cap_cmim w=71.58u l=71.58u
+* Cc1 fixed part, 15.31 pF, the coupling of code 15 in the high range
+XC1fa N1 RFIN cap_cmim w=71.38u l=71.38u
+XC1fb N1 RFIN cap_cmim w=71.38u l=71.38u
 
-* Cc1 low-range section, 7.51 pF, lifts code 15 to the low range's own top
-XC1ra N1 P1R cap_cmim w=70.71u l=70.71u
+* Cc1 low-range section, 5.70 pF, lifts code 15 to the low range's own top
+XC1ra N1 P1R cap_cmim w=61.58u l=61.58u
 
-* Cc1 BAND sections of both ranges, binary from 1.21 pF
-XC1c0a N1 P1C0 cap_cmim w=28.39u l=28.39u
-XC1c1a N1 P1C1 cap_cmim w=40.17u l=40.17u
-XC1c2a N1 P1C2 cap_cmim w=56.84u l=56.84u
-XC1c3a N1 P1C3 cap_cmim w=56.84u l=56.84u
-XC1c3b N1 P1C3 cap_cmim w=56.84u l=56.84u
+* Cc1 BAND sections of both ranges, binary from 1.27 pF
+XC1c0a N1 P1C0 cap_cmim w=29.05u l=29.05u
+XC1c1a N1 P1C1 cap_cmim w=41.10u l=41.10u
+XC1c2a N1 P1C2 cap_cmim w=58.15u l=58.15u
+XC1c3a N1 P1C3 cap_cmim w=58.15u l=58.15u
+XC1c3b N1 P1C3 cap_cmim w=58.15u l=58.15u
 
-* Cc1 BAND sections added in the low range, binary from 2.22 pF
-XC1l0a N1 P1L0 cap_cmim w=38.41u l=38.41u
-XC1l1a N1 P1L1 cap_cmim w=54.34u l=54.34u
-XC1l2a N1 P1L2 cap_cmim w=54.34u l=54.34u
-XC1l2b N1 P1L2 cap_cmim w=54.34u l=54.34u
-XC1l3a N1 P1L3 cap_cmim w=62.76u l=62.76u
-XC1l3b N1 P1L3 cap_cmim w=62.76u l=62.76u
-XC1l3c N1 P1L3 cap_cmim w=62.76u l=62.76u
+* Cc1 BAND sections added in the low range, binary from 2.50 pF
+XC1l0a N1 P1L0 cap_cmim w=40.75u l=40.75u
+XC1l1a N1 P1L1 cap_cmim w=57.66u l=57.66u
+XC1l2a N1 P1L2 cap_cmim w=57.66u l=57.66u
+XC1l2b N1 P1L2 cap_cmim w=57.66u l=57.66u
+XC1l3a N1 P1L3 cap_cmim w=66.59u l=66.59u
+XC1l3b N1 P1L3 cap_cmim w=66.59u l=66.59u
+XC1l3c N1 P1L3 cap_cmim w=66.59u l=66.59u
 
-* Cc fixed part, 11.4 pF for the high range
+* Cc fixed part, 11.36 pF for the high range
 XC0fa N1 N2 cap_cmim w=61.47u l=61.47u
 XC0fb N1 N2 cap_cmim w=61.47u l=61.47u
 
-* Cc low-range section, 19.8 pF. Its switch has to sit at N2, because both ends of Cc are bank nodes.
-XC0ra N1 P0R cap_cmim w=66.21u l=66.21u
-XC0rb N1 P0R cap_cmim w=66.21u l=66.21u
-XC0rc N1 P0R cap_cmim w=66.21u l=66.21u
+* Cc low-range section, 19.76 pF: two halves with the switch between them, so that no
+* junction sits on a bank node and the switch carries no current while N1 and N2 move together
+XC0aa N1 P0A cap_cmim w=72.54u l=72.54u
+XC0ab N1 P0A cap_cmim w=72.54u l=72.54u
+XC0ac N1 P0A cap_cmim w=72.54u l=72.54u
+XC0ad N1 P0A cap_cmim w=72.54u l=72.54u
+XC0ae N1 P0A cap_cmim w=72.54u l=72.54u
+XC0ba N2 P0B cap_cmim w=72.54u l=72.54u
+XC0bb N2 P0B cap_cmim w=72.54u l=72.54u
+XC0bc N2 P0B cap_cmim w=72.54u l=72.54u
+XC0bd N2 P0B cap_cmim w=72.54u l=72.54u
+XC0be N2 P0B cap_cmim w=72.54u l=72.54u
 
-* Cc2 fixed part, 11.9 pF, the coupling of code 15 in the high range
-XC2fa N2 RFOUT cap_cmim w=63.02u l=63.02u
-XC2fb N2 RFOUT cap_cmim w=63.02u l=63.02u
+* Cc2 fixed part, 11.87 pF, the coupling of code 15 in the high range
+XC2fa N2 RFOUT cap_cmim w=62.85u l=62.85u
+XC2fb N2 RFOUT cap_cmim w=62.85u l=62.85u
 
-* Cc2 low-range section, 7.07 pF
-XC2ra N2 P2R cap_cmim w=68.62u l=68.62u
+* Cc2 low-range section, 5.56 pF
+XC2ra N2 P2R cap_cmim w=60.84u l=60.84u
 
-* Cc2 BAND sections of both ranges, binary from 0.94 pF
-XC2c0a N2 P2C0 cap_cmim w=24.99u l=24.99u
-XC2c1a N2 P2C1 cap_cmim w=35.37u l=35.37u
-XC2c2a N2 P2C2 cap_cmim w=50.04u l=50.04u
-XC2c3a N2 P2C3 cap_cmim w=70.79u l=70.79u
+* Cc2 BAND sections of both ranges, binary from 0.98 pF
+XC2c0a N2 P2C0 cap_cmim w=25.57u l=25.57u
+XC2c1a N2 P2C1 cap_cmim w=36.19u l=36.19u
+XC2c2a N2 P2C2 cap_cmim w=51.20u l=51.20u
+XC2c3a N2 P2C3 cap_cmim w=72.43u l=72.43u
 
-* Cc2 BAND sections added in the low range, binary from 1.91 pF
-XC2l0a N2 P2L0 cap_cmim w=35.61u l=35.61u
-XC2l1a N2 P2L1 cap_cmim w=50.38u l=50.38u
-XC2l2a N2 P2L2 cap_cmim w=71.27u l=71.27u
-XC2l3a N2 P2L3 cap_cmim w=71.27u l=71.27u
-XC2l3b N2 P2L3 cap_cmim w=71.27u l=71.27u
+* Cc2 BAND sections added in the low range, binary from 2.14 pF
+XC2l0a N2 P2L0 cap_cmim w=37.74u l=37.74u
+XC2l1a N2 P2L1 cap_cmim w=53.39u l=53.39u
+XC2l2a N2 P2L2 cap_cmim w=53.39u l=53.39u
+XC2l2b N2 P2L2 cap_cmim w=53.39u l=53.39u
+XC2l3a N2 P2L3 cap_cmim w=61.66u l=61.66u
+XC2l3b N2 P2L3 cap_cmim w=61.66u l=61.66u
+XC2l3c N2 P2L3 cap_cmim w=61.66u l=61.66u
 
-* Section switches. Each is a fifth of its section's reactance at the reference LO of the range
-* that uses it (1.0 GHz for the sections of both ranges, 0.6 GHz for the rest). Wider switches
-* would cut the series loss but add off capacitance at N1 and N2 through the section.
-* The drain, with the smaller junction, faces the section.
-XM1r P1R RANGEB RFIN VSS sg13_lv_nmos w=81u l=0.13u ng=18 ad=15.39p as=16.74p pd=87.84u ps=97.44u
-XM1c0 P1C0 BANDB0 RFIN VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
-XM1c1 P1C1 BANDB1 RFIN VSS sg13_lv_nmos w=45u l=0.13u ng=10 ad=8.55p as=9.9p pd=48.8u ps=58.4u
-XM1c2 P1C2 BANDB2 RFIN VSS sg13_lv_nmos w=90u l=0.13u ng=20 ad=17.1p as=18.45p pd=97.6u ps=107.2u
-XM1c3 P1C3 BANDB3 RFIN VSS sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.4u ps=215u
-XM1l0 P1L0 LOW0 RFIN VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
-XM1l1 P1L1 LOW1 RFIN VSS sg13_lv_nmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
-XM1l2 P1L2 LOW2 RFIN VSS sg13_lv_nmos w=99u l=0.13u ng=22 ad=18.81p as=20.16p pd=107.4u ps=117u
-XM1l3 P1L3 LOW3 RFIN VSS sg13_lv_nmos w=210u l=0.13u ng=42 ad=39.9p as=41.4p pd=226u ps=236.6u
-XM0r P0R RANGEB N2 VSS sg13_lv_nmos w=230u l=0.13u ng=46 ad=43.7p as=45.2p pd=247.5u ps=258.1u
-XM2r P2R RANGEB RFOUT VSS sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
-XM2c0 P2C0 BANDB0 RFOUT VSS sg13_lv_nmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
-XM2c1 P2C1 BANDB1 RFOUT VSS sg13_lv_nmos w=36u l=0.13u ng=8 ad=6.84p as=8.19p pd=39.04u ps=48.64u
-XM2c2 P2C2 BANDB2 RFOUT VSS sg13_lv_nmos w=72u l=0.13u ng=16 ad=13.68p as=15.03p pd=78.08u ps=87.68u
-XM2c3 P2C3 BANDB3 RFOUT VSS sg13_lv_nmos w=135u l=0.13u ng=30 ad=25.65p as=27p pd=146.4u ps=156u
-XM2l0 P2L0 LOW0 RFOUT VSS sg13_lv_nmos w=21u l=0.13u ng=6 ad=3.99p as=5.04p pd=23.28u ps=30.88u
+* Section switches, sized by dawnotch.bands: the series loss of the on state against the node
+* loss of the off state, within a node budget for the off load. The drain, with the smaller
+* junction, faces the section.
+XM1r P1R RANGEB RFIN VSS sg13_lv_nmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
+XM1c0 P1C0 BANDB0 RFIN VSS sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
+XM1c1 P1C1 BANDB1 RFIN VSS sg13_lv_nmos w=27u l=0.13u ng=6 ad=5.13p as=6.48p pd=29.28u ps=38.88u
+XM1c2 P1C2 BANDB2 RFIN VSS sg13_lv_nmos w=54u l=0.13u ng=12 ad=10.26p as=11.61p pd=58.56u ps=68.16u
+XM1c3 P1C3 BANDB3 RFIN VSS sg13_lv_nmos w=110u l=0.13u ng=22 ad=20.9p as=22.4p pd=118.4u ps=129u
+XM1l0 P1L0 LOW0 RFIN VSS sg13_lv_nmos w=21u l=0.13u ng=6 ad=3.99p as=5.04p pd=23.28u ps=30.88u
+XM1l1 P1L1 LOW1 RFIN VSS sg13_lv_nmos w=45u l=0.13u ng=10 ad=8.55p as=9.9p pd=48.8u ps=58.4u
+XM1l2 P1L2 LOW2 RFIN VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.4u
+XM1l3 P1L3 LOW3 RFIN VSS sg13_lv_nmos w=180u l=0.13u ng=36 ad=34.2p as=35.7p pd=193.7u ps=204.3u
+XM0r P0A RANGEB P0B VSS sg13_lv_nmos w=117u l=0.13u ng=26 ad=22.23p as=23.58p pd=126.9u ps=136.5u
+XM2r P2R RANGEB RFOUT VSS sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
+XM2c0 P2C0 BANDB0 RFOUT VSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+XM2c1 P2C1 BANDB1 RFOUT VSS sg13_lv_nmos w=27u l=0.13u ng=6 ad=5.13p as=6.48p pd=29.28u ps=38.88u
+XM2c2 P2C2 BANDB2 RFOUT VSS sg13_lv_nmos w=54u l=0.13u ng=12 ad=10.26p as=11.61p pd=58.56u ps=68.16u
+XM2c3 P2C3 BANDB3 RFOUT VSS sg13_lv_nmos w=99u l=0.13u ng=22 ad=18.81p as=20.16p pd=107.4u ps=117u
+XM2l0 P2L0 LOW0 RFOUT VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
 XM2l1 P2L1 LOW1 RFOUT VSS sg13_lv_nmos w=45u l=0.13u ng=10 ad=8.55p as=9.9p pd=48.8u ps=58.4u
-XM2l2 P2L2 LOW2 RFOUT VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.4u
-XM2l3 P2L3 LOW3 RFOUT VSS sg13_lv_nmos w=180u l=0.13u ng=36 ad=34.2p as=35.7p pd=193.7u ps=204.3u
+XM2l2 P2L2 LOW2 RFOUT VSS sg13_lv_nmos w=90u l=0.13u ng=20 ad=17.1p as=18.45p pd=97.6u ps=107.2u
+XM2l3 P2L3 LOW3 RFOUT VSS sg13_lv_nmos w=171u l=0.13u ng=38 ad=32.49p as=33.84p pd=185.4u ps=195u
 
-* Section gates: RANGEB = not RANGE, BANDBk = not BANDk, LOWk = BANDk nor RANGE.
-* The selects are static, so small gates with slow edges are fine.
-XMrn RANGEB RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMrp RANGEB RANGE VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMb0n BANDB0 BAND0 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* Section gates: RANGEB = not RANGE, BANDBk = not BANDk, LOWk = BANDk nor RANGE, LOWBk = not LOWk.
+* An off switch's overlap capacitance drives its gate from N1 or N2, so each pull-down is about a
+* fifth of the switch width that it holds, to keep that gate quiet at RF. The on switch of Cc
+* moves with N1 and N2, so the RANGEB pull-up holds its gate as firmly. The other selects are
+* static and their on switches sit on the ports, so their pull-ups stay small.
+XMrn RANGEB RANGE VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+XMrp RANGEB RANGE VDD VDD sg13_lv_pmos w=48u l=0.13u ng=10 ad=9.12p as=10.56p pd=51.8u ps=62u
+XMb0n BANDB0 BAND0 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 XMb0p BANDB0 BAND0 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMb1n BANDB1 BAND1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMb1n BANDB1 BAND1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 XMb1p BANDB1 BAND1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMb2n BANDB2 BAND2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMb2n BANDB2 BAND2 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 XMb2p BANDB2 BAND2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMb3n BANDB3 BAND3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMb3n BANDB3 BAND3 VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
 XMb3p BANDB3 BAND3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * NOR pull-ups are twice the inverter's, since two pMOS stand in series
-XMl0a LOW0 BAND0 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMl0b LOW0 RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMl0a LOW0 BAND0 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMl0b LOW0 RANGE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMl0c L0 BAND0 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XMl0d LOW0 RANGE L0 VDD sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-XMl1a LOW1 BAND1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMl1b LOW1 RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMl1a LOW1 BAND1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XMl1b LOW1 RANGE VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XMl1c L1 BAND1 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XMl1d LOW1 RANGE L1 VDD sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-XMl2a LOW2 BAND2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMl2b LOW2 RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMl2a LOW2 BAND2 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=6 ad=6.08p as=7.68p pd=34.28u ps=45.55u
+XMl2b LOW2 RANGE VSS VSS sg13_lv_nmos w=32u l=0.13u ng=6 ad=6.08p as=7.68p pd=34.28u ps=45.55u
 XMl2c L2 BAND2 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XMl2d LOW2 RANGE L2 VDD sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-XMl3a LOW3 BAND3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMl3b LOW3 RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMl3a LOW3 BAND3 VSS VSS sg13_lv_nmos w=64u l=0.13u ng=12 ad=12.16p as=13.76p pd=68.56u ps=79.83u
+XMl3b LOW3 RANGE VSS VSS sg13_lv_nmos w=64u l=0.13u ng=12 ad=12.16p as=13.76p pd=68.56u ps=79.83u
 XMl3c L3 BAND3 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XMl3d LOW3 RANGE L3 VDD sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
-* DC bias of N1 and N2 while every switch is off
-XRb1 N1 VSS VSS rhigh w=0.5u l=7u
-XRb2 N2 VSS VSS rhigh w=0.5u l=7u
+* LOWBk only biases section nodes, through resistors
+XMlb0n LOWB0 LOW0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XMlb0p LOWB0 LOW0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMlb1n LOWB1 LOW1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XMlb1p LOWB1 LOW1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMlb2n LOWB2 LOW2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XMlb2p LOWB2 LOW2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMlb3n LOWB3 LOW3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XMlb3p LOWB3 LOW3 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
-* section nodes, 23 kOhm to VSS while their switches are off
-XRx1r P1R VSS VSS rhigh w=0.5u l=7u
-XRx1c0 P1C0 VSS VSS rhigh w=0.5u l=7u
-XRx1c1 P1C1 VSS VSS rhigh w=0.5u l=7u
-XRx1c2 P1C2 VSS VSS rhigh w=0.5u l=7u
-XRx1c3 P1C3 VSS VSS rhigh w=0.5u l=7u
-XRx1l0 P1L0 VSS VSS rhigh w=0.5u l=7u
-XRx1l1 P1L1 VSS VSS rhigh w=0.5u l=7u
-XRx1l2 P1L2 VSS VSS rhigh w=0.5u l=7u
-XRx1l3 P1L3 VSS VSS rhigh w=0.5u l=7u
-XRx0r P0R VSS VSS rhigh w=0.5u l=7u
-XRx2r P2R VSS VSS rhigh w=0.5u l=7u
-XRx2c0 P2C0 VSS VSS rhigh w=0.5u l=7u
-XRx2c1 P2C1 VSS VSS rhigh w=0.5u l=7u
-XRx2c2 P2C2 VSS VSS rhigh w=0.5u l=7u
-XRx2c3 P2C3 VSS VSS rhigh w=0.5u l=7u
-XRx2l0 P2L0 VSS VSS rhigh w=0.5u l=7u
-XRx2l1 P2L1 VSS VSS rhigh w=0.5u l=7u
-XRx2l2 P2L2 VSS VSS rhigh w=0.5u l=7u
-XRx2l3 P2L3 VSS VSS rhigh w=0.5u l=7u
+* DC bias of N1 and N2 while every switch is off
+XRb1 N1 VSS VSS rhigh w=0.5u l=60u
+XRb2 N2 VSS VSS rhigh w=0.5u l=60u
+
+* Section nodes go to the select that is high while the section is off, so an off section sits at
+* the supply and reverse-biases its switch junction. An off node follows N1 or N2 through its
+* capacitor, so each resistor puts its own conductance there: about 190 kOhm keeps the sum within
+* 0.1 mS. The node settles within a few 4 us time constants after a change of RANGE or BAND.
+XRx1r P1R RANGE VSS rhigh w=0.5u l=60u
+XRx0a P0A RANGE VSS rhigh w=0.5u l=60u
+XRx0b P0B RANGE VSS rhigh w=0.5u l=60u
+XRx2r P2R RANGE VSS rhigh w=0.5u l=60u
+XRx1c0 P1C0 BAND0 VSS rhigh w=0.5u l=60u
+XRx1c1 P1C1 BAND1 VSS rhigh w=0.5u l=60u
+XRx1c2 P1C2 BAND2 VSS rhigh w=0.5u l=60u
+XRx1c3 P1C3 BAND3 VSS rhigh w=0.5u l=60u
+XRx1l0 P1L0 LOWB0 VSS rhigh w=0.5u l=60u
+XRx1l1 P1L1 LOWB1 VSS rhigh w=0.5u l=60u
+XRx1l2 P1L2 LOWB2 VSS rhigh w=0.5u l=60u
+XRx1l3 P1L3 LOWB3 VSS rhigh w=0.5u l=60u
+XRx2c0 P2C0 BAND0 VSS rhigh w=0.5u l=60u
+XRx2c1 P2C1 BAND1 VSS rhigh w=0.5u l=60u
+XRx2c2 P2C2 BAND2 VSS rhigh w=0.5u l=60u
+XRx2c3 P2C3 BAND3 VSS rhigh w=0.5u l=60u
+XRx2l0 P2L0 LOWB0 VSS rhigh w=0.5u l=60u
+XRx2l1 P2L1 LOWB1 VSS rhigh w=0.5u l=60u
+XRx2l2 P2L2 LOWB2 VSS rhigh w=0.5u l=60u
+XRx2l3 P2L3 LOWB3 VSS rhigh w=0.5u l=60u
 
 * wire estimates: RF routing of N1 and N2 across the banks
 Cw1 N1 VSS 0.15p

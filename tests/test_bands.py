@@ -169,10 +169,17 @@ def test_netlist_matches_design():
         width, length = float(width), float(length)
         by_node[(top, bottom)] += bands.MIM_AREA_F_PER_UM2*width*length + bands.MIM_EDGE_F_PER_UM*2*(width + length)
     netlist = defaultdict(list)
+    halves = []
     for (top, bottom), capacitance in by_node.items():
-        capacitor = "cc" if (top, bottom) == ("N1", "N2") or bottom.startswith("P0") else \
-            "cc1" if top == "N1" else "cc2"
+        if bottom.startswith("P0"):
+            halves.append(capacitance)
+            continue
+        capacitor = "cc" if (top, bottom) == ("N1", "N2") else "cc1" if top == "N1" else "cc2"
         netlist[capacitor].append(capacitance)
+
+    # the range section of Cc is two halves in series, one from each bank node
+    assert len(halves) == 2
+    netlist["cc"].append(1/(1/halves[0] + 1/halves[1]))
     design = defaultdict(list)
     for section in tomllib.loads((ROOT/"design"/"bands.toml").read_text())["section"]:
         design[section["capacitor"]].append(section["c_f"])
