@@ -141,7 +141,9 @@ XRb2 N2 VSS VSS rhigh w=0.5u l=60u
 * Section nodes go to the select that is high while the section is off, so an off section sits at
 * the supply and reverse-biases its switch junction. An off node follows N1 or N2 through its
 * capacitor, so each resistor puts its own conductance there: about 190 kOhm keeps the sum within
-* 0.1 mS. The node settles within a few 4 us time constants after a change of RANGE or BAND.
+* 0.1 mS. After a change of RANGE or BAND a node takes up to 40 us (five time constants with the
+* 39.5 pF halves of Cc) to reach the supply, far longer than the settling count of ctrl. Until then
+* its junction is less reverse-biased, but the switch stays off.
 XRx1r P1R RANGE VSS rhigh w=0.5u l=60u
 XRx0a P0A RANGE VSS rhigh w=0.5u l=60u
 XRx0b P0B RANGE VSS rhigh w=0.5u l=60u

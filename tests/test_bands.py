@@ -201,3 +201,46 @@ def test_design_program_bad_network_fails(tmp_path, capsys):
     assert bands.main(["--network", str(CASES/"network_not_toml.toml"), "--out", str(tmp_path/"b.toml")]) == 2
     assert "not TOML" in capsys.readouterr().err
     assert not (tmp_path/"b.toml").exists()
+
+
+# Switch sizing
+
+def test_switch_width_known_answer():
+    # 1 pF of 10 pF at 0.13 dB per ohm: 0.1 sqrt(0.13 600 / (1e12 0.49e-15)) = 39.9 um
+    assert bands.switch_width_um(1e-12, 10e-12, 0.13) == pytest.approx(39.9, rel=2e-3)
+    assert bands.switch_width_um(1e-12, 10e-12, 0.13, nodes=2) == pytest.approx(39.9/2**0.5, rel=2e-3)
+
+
+def test_series_slopes_are_losses():
+    for range_name in ("lo", "hi"):
+        values = network.load(CASES/"network_good.toml", range_name)
+        slopes = bands.series_slopes(values)
+        print(range_name, slopes)
+        assert all(0.02 < slope < 1.0 for slope in slopes.values())
+
+
+def case_sections():
+    values = {r: network.load(CASES/"network_good.toml", r) for r in ("lo", "hi")}
+    return values, bands.build_sections({"hi": (15e-12, 1.2e-12), "lo": (22e-12, 3.4e-12)}, values)
+
+
+def test_switches_fit_node_budget(monkeypatch):
+    values, sections = case_sections()
+    worst = bands.off_load(sections, values)
+    assert all(load <= bands.SWITCH_LOAD_BUDGET_F*1.01 for load in worst.values())
+
+    # half the budget narrows every switch of both nodes to about half
+    monkeypatch.setattr(bands, "SWITCH_LOAD_BUDGET_F", bands.SWITCH_LOAD_BUDGET_F/2)
+    _, narrow = case_sections()
+    for wide, small in zip(sections, narrow):
+        if wide.switch is not None:
+            assert small.switch.width_um == pytest.approx(wide.switch.width_um/2, rel=0.3, abs=3)
+    assert max(bands.off_load(narrow, values).values()) <= bands.SWITCH_LOAD_BUDGET_F*1.01
+
+
+def test_cc_range_section_is_two_halves():
+    _, sections = case_sections()
+    section = next(s for s in bands.drawn(sections) if (s.capacitor, s.kind) == ("cc", "range"))
+    assert section.halves == 2
+    assert section.area_um2 == pytest.approx(2*section.units*section.side_um**2)
+    assert bands.mim_capacitance(section.units, section.side_um) == pytest.approx(2*section.capacitance, rel=1e-9)
