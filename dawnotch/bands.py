@@ -64,12 +64,10 @@ RON_MOVE = {"wcs": 1.12, "bcs": 1.04}
 # 1.0 GHz LO. The series cost comes from the equivalent network at each range's LO.
 NODE_LOSS_DB_PER_F = 1.0e12
 
-# Worst off load of the switches at a node over the codes of both ranges. The low-range sections
-# are on only at 0.6 GHz and off at 1.0 GHz, so this budget sets how much loss moves from the
-# 1.0 GHz LO to the 0.6 GHz LO. Below about 0.35 pF the series loss at 0.6 GHz grows faster than
-# the node loss at 1.0 GHz falls, which is why the wire estimate and the bias resistors come on
-# top of it.
-SWITCH_LOAD_BUDGET_F = 0.35e-12
+# Worst off load of the switches at a node over the codes of both ranges. Narrower switches cut
+# the node loss at both LOs, and the search below makes up for their series resistance with more
+# coupling capacitance, so MIM.gR sets the floor: at 0.2 pF the search asked for 187,699 um2.
+SWITCH_LOAD_BUDGET_F = 0.25e-12
 SERIES_STEP_OHM = 0.1
 
 CORNERS = ("bcs", "typical", "wcs")

@@ -5,28 +5,28 @@
 * has every section on and serves the lowest LO of its range. Top plates sit on N1 and N2, and
 * each section switch sits on the port side of its capacitor, so an on switch loads only the port.
 
-* Cc1 fixed part, 15.31 pF, the coupling of code 15 in the high range
-XC1fa N1 RFIN cap_cmim w=71.38u l=71.38u
-XC1fb N1 RFIN cap_cmim w=71.38u l=71.38u
+* Cc1 fixed part, 15.24 pF, the coupling of code 15 in the high range
+XC1fa N1 RFIN cap_cmim w=71.22u l=71.22u
+XC1fb N1 RFIN cap_cmim w=71.22u l=71.22u
 
-* Cc1 low-range section, 5.70 pF, lifts code 15 to the low range's own top
-XC1ra N1 P1R cap_cmim w=61.58u l=61.58u
+* Cc1 low-range section, 7.95 pF, lifts code 15 to the low range's own top
+XC1ra N1 P1R cap_cmim w=72.76u l=72.76u
 
-* Cc1 BAND sections of both ranges, binary from 1.27 pF
-XC1c0a N1 P1C0 cap_cmim w=29.05u l=29.05u
-XC1c1a N1 P1C1 cap_cmim w=41.10u l=41.10u
-XC1c2a N1 P1C2 cap_cmim w=58.15u l=58.15u
-XC1c3a N1 P1C3 cap_cmim w=58.15u l=58.15u
-XC1c3b N1 P1C3 cap_cmim w=58.15u l=58.15u
+* Cc1 BAND sections of both ranges, binary from 1.37 pF
+XC1c0a N1 P1C0 cap_cmim w=30.14u l=30.14u
+XC1c1a N1 P1C1 cap_cmim w=42.64u l=42.64u
+XC1c2a N1 P1C2 cap_cmim w=60.32u l=60.32u
+XC1c3a N1 P1C3 cap_cmim w=60.32u l=60.32u
+XC1c3b N1 P1C3 cap_cmim w=60.32u l=60.32u
 
-* Cc1 BAND sections added in the low range, binary from 2.50 pF
-XC1l0a N1 P1L0 cap_cmim w=40.75u l=40.75u
-XC1l1a N1 P1L1 cap_cmim w=57.66u l=57.66u
-XC1l2a N1 P1L2 cap_cmim w=57.66u l=57.66u
-XC1l2b N1 P1L2 cap_cmim w=57.66u l=57.66u
-XC1l3a N1 P1L3 cap_cmim w=66.59u l=66.59u
-XC1l3b N1 P1L3 cap_cmim w=66.59u l=66.59u
-XC1l3c N1 P1L3 cap_cmim w=66.59u l=66.59u
+* Cc1 BAND sections added in the low range, binary from 2.89 pF
+XC1l0a N1 P1L0 cap_cmim w=43.85u l=43.85u
+XC1l1a N1 P1L1 cap_cmim w=62.03u l=62.03u
+XC1l2a N1 P1L2 cap_cmim w=62.03u l=62.03u
+XC1l2b N1 P1L2 cap_cmim w=62.03u l=62.03u
+XC1l3a N1 P1L3 cap_cmim w=71.64u l=71.64u
+XC1l3b N1 P1L3 cap_cmim w=71.64u l=71.64u
+XC1l3c N1 P1L3 cap_cmim w=71.64u l=71.64u
 
 * Cc fixed part, 11.36 pF for the high range
 XC0fa N1 N2 cap_cmim w=61.47u l=61.47u
@@ -45,53 +45,54 @@ XC0bc N2 P0B cap_cmim w=72.54u l=72.54u
 XC0bd N2 P0B cap_cmim w=72.54u l=72.54u
 XC0be N2 P0B cap_cmim w=72.54u l=72.54u
 
-* Cc2 fixed part, 11.87 pF, the coupling of code 15 in the high range
-XC2fa N2 RFOUT cap_cmim w=62.85u l=62.85u
-XC2fb N2 RFOUT cap_cmim w=62.85u l=62.85u
+* Cc2 fixed part, 11.81 pF, the coupling of code 15 in the high range
+XC2fa N2 RFOUT cap_cmim w=62.70u l=62.70u
+XC2fb N2 RFOUT cap_cmim w=62.70u l=62.70u
 
-* Cc2 low-range section, 5.56 pF
-XC2ra N2 P2R cap_cmim w=60.84u l=60.84u
+* Cc2 low-range section, 7.43 pF
+XC2ra N2 P2R cap_cmim w=70.33u l=70.33u
 
-* Cc2 BAND sections of both ranges, binary from 0.98 pF
-XC2c0a N2 P2C0 cap_cmim w=25.57u l=25.57u
-XC2c1a N2 P2C1 cap_cmim w=36.19u l=36.19u
-XC2c2a N2 P2C2 cap_cmim w=51.20u l=51.20u
-XC2c3a N2 P2C3 cap_cmim w=72.43u l=72.43u
+* Cc2 BAND sections of both ranges, binary from 1.06 pF
+XC2c0a N2 P2C0 cap_cmim w=26.53u l=26.53u
+XC2c1a N2 P2C1 cap_cmim w=37.54u l=37.54u
+XC2c2a N2 P2C2 cap_cmim w=53.11u l=53.11u
+XC2c3a N2 P2C3 cap_cmim w=53.11u l=53.11u
+XC2c3b N2 P2C3 cap_cmim w=53.11u l=53.11u
 
-* Cc2 BAND sections added in the low range, binary from 2.14 pF
-XC2l0a N2 P2L0 cap_cmim w=37.74u l=37.74u
-XC2l1a N2 P2L1 cap_cmim w=53.39u l=53.39u
-XC2l2a N2 P2L2 cap_cmim w=53.39u l=53.39u
-XC2l2b N2 P2L2 cap_cmim w=53.39u l=53.39u
-XC2l3a N2 P2L3 cap_cmim w=61.66u l=61.66u
-XC2l3b N2 P2L3 cap_cmim w=61.66u l=61.66u
-XC2l3c N2 P2L3 cap_cmim w=61.66u l=61.66u
+* Cc2 BAND sections added in the low range, binary from 2.47 pF
+XC2l0a N2 P2L0 cap_cmim w=40.56u l=40.56u
+XC2l1a N2 P2L1 cap_cmim w=57.38u l=57.38u
+XC2l2a N2 P2L2 cap_cmim w=57.38u l=57.38u
+XC2l2b N2 P2L2 cap_cmim w=57.38u l=57.38u
+XC2l3a N2 P2L3 cap_cmim w=66.26u l=66.26u
+XC2l3b N2 P2L3 cap_cmim w=66.26u l=66.26u
+XC2l3c N2 P2L3 cap_cmim w=66.26u l=66.26u
 
 * Section switches, sized by dawnotch.bands: the series loss of the on state against the node
 * loss of the off state, within a node budget for the off load. The drain, with the smaller
 * junction, faces the section.
-XM1r P1R RANGEB RFIN VSS sg13_lv_nmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
-XM1c0 P1C0 BANDB0 RFIN VSS sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
-XM1c1 P1C1 BANDB1 RFIN VSS sg13_lv_nmos w=27u l=0.13u ng=6 ad=5.13p as=6.48p pd=29.28u ps=38.88u
-XM1c2 P1C2 BANDB2 RFIN VSS sg13_lv_nmos w=54u l=0.13u ng=12 ad=10.26p as=11.61p pd=58.56u ps=68.16u
-XM1c3 P1C3 BANDB3 RFIN VSS sg13_lv_nmos w=110u l=0.13u ng=22 ad=20.9p as=22.4p pd=118.4u ps=129u
-XM1l0 P1L0 LOW0 RFIN VSS sg13_lv_nmos w=21u l=0.13u ng=6 ad=3.99p as=5.04p pd=23.28u ps=30.88u
-XM1l1 P1L1 LOW1 RFIN VSS sg13_lv_nmos w=45u l=0.13u ng=10 ad=8.55p as=9.9p pd=48.8u ps=58.4u
-XM1l2 P1L2 LOW2 RFIN VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.4u
-XM1l3 P1L3 LOW3 RFIN VSS sg13_lv_nmos w=180u l=0.13u ng=36 ad=34.2p as=35.7p pd=193.7u ps=204.3u
-XM0r P0A RANGEB P0B VSS sg13_lv_nmos w=117u l=0.13u ng=26 ad=22.23p as=23.58p pd=126.9u ps=136.5u
-XM2r P2R RANGEB RFOUT VSS sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
-XM2c0 P2C0 BANDB0 RFOUT VSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
-XM2c1 P2C1 BANDB1 RFOUT VSS sg13_lv_nmos w=27u l=0.13u ng=6 ad=5.13p as=6.48p pd=29.28u ps=38.88u
-XM2c2 P2C2 BANDB2 RFOUT VSS sg13_lv_nmos w=54u l=0.13u ng=12 ad=10.26p as=11.61p pd=58.56u ps=68.16u
-XM2c3 P2C3 BANDB3 RFOUT VSS sg13_lv_nmos w=99u l=0.13u ng=22 ad=18.81p as=20.16p pd=107.4u ps=117u
-XM2l0 P2L0 LOW0 RFOUT VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
-XM2l1 P2L1 LOW1 RFOUT VSS sg13_lv_nmos w=45u l=0.13u ng=10 ad=8.55p as=9.9p pd=48.8u ps=58.4u
-XM2l2 P2L2 LOW2 RFOUT VSS sg13_lv_nmos w=90u l=0.13u ng=20 ad=17.1p as=18.45p pd=97.6u ps=107.2u
-XM2l3 P2L3 LOW3 RFOUT VSS sg13_lv_nmos w=171u l=0.13u ng=38 ad=32.49p as=33.84p pd=185.4u ps=195u
+XM1r P1R RANGEB RFIN VSS sg13_lv_nmos w=45u l=0.13u ng=10 ad=8.55p as=9.9p pd=48.8u ps=58.4u
+XM1c0 P1C0 BANDB0 RFIN VSS sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u
+XM1c1 P1C1 BANDB1 RFIN VSS sg13_lv_nmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
+XM1c2 P1C2 BANDB2 RFIN VSS sg13_lv_nmos w=36u l=0.13u ng=8 ad=6.84p as=8.19p pd=39.04u ps=48.64u
+XM1c3 P1C3 BANDB3 RFIN VSS sg13_lv_nmos w=72u l=0.13u ng=16 ad=13.68p as=15.03p pd=78.08u ps=87.68u
+XM1l0 P1L0 LOW0 RFIN VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XM1l1 P1L1 LOW1 RFIN VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+XM1l2 P1L2 LOW2 RFIN VSS sg13_lv_nmos w=63u l=0.13u ng=14 ad=11.97p as=13.32p pd=68.32u ps=77.92u
+XM1l3 P1L3 LOW3 RFIN VSS sg13_lv_nmos w=126u l=0.13u ng=28 ad=23.94p as=25.29p pd=136.6u ps=146.2u
+XM0r P0A RANGEB P0B VSS sg13_lv_nmos w=72u l=0.13u ng=16 ad=13.68p as=15.03p pd=78.08u ps=87.68u
+XM2r P2R RANGEB RFOUT VSS sg13_lv_nmos w=50u l=0.13u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u
+XM2c0 P2C0 BANDB0 RFOUT VSS sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u
+XM2c1 P2C1 BANDB1 RFOUT VSS sg13_lv_nmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
+XM2c2 P2C2 BANDB2 RFOUT VSS sg13_lv_nmos w=36u l=0.13u ng=8 ad=6.84p as=8.19p pd=39.04u ps=48.64u
+XM2c3 P2C3 BANDB3 RFOUT VSS sg13_lv_nmos w=70u l=0.13u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u
+XM2l0 P2L0 LOW0 RFOUT VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XM2l1 P2L1 LOW1 RFOUT VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+XM2l2 P2L2 LOW2 RFOUT VSS sg13_lv_nmos w=63u l=0.13u ng=14 ad=11.97p as=13.32p pd=68.32u ps=77.92u
+XM2l3 P2L3 LOW3 RFOUT VSS sg13_lv_nmos w=126u l=0.13u ng=28 ad=23.94p as=25.29p pd=136.6u ps=146.2u
 
 * Section gates: RANGEB = not RANGE, BANDBk = not BANDk, LOWk = BANDk nor RANGE, LOWBk = not LOWk.
-* An off switch's overlap capacitance drives its gate from N1 or N2, so each pull-down is about a
+* An off switch's overlap capacitance drives its gate from N1 or N2, so each pull-down is at least a
 * fifth of the switch width that it holds, to keep that gate quiet at RF. The on switch of Cc
 * moves with N1 and N2, so the RANGEB pull-up holds its gate as firmly. The other selects are
 * static and their on switches sit on the ports, so their pull-ups stay small.
