@@ -12,6 +12,6 @@ The section nodes were held at 0 V by 23 kOhm resistors to VSS. An off node foll
 
 ## Fix
 
-dawnotch.bands sizes each switch where the series loss of its on state (switch resistance times the square of the section's share of the capacitor, at the equivalent network's slope) equals the node loss of its off state (1 dB for each pF at a node at 1.0 GHz). A common factor then narrows the switches of a node until their worst off load fits 0.25 pF, the least that leaves the coupling search within MIM.gR. The Cc range section is two halves in series with the switch between them, so that no junction sits on a bank node. Each section node goes through about 190 kOhm to the select that is high while the section is off, so an off node sits at the supply and its junction is reverse-biased. The pull-downs of the selects are a fifth of the switch width that they hold.
+dawnotch.bands sizes each switch where the series loss of its on state (switch resistance times the square of the section's share of the capacitor, at the equivalent network's slope) equals the node loss of its off state (1 dB for each pF at a node at 1.0 GHz). A common factor then narrows the switches of a node until their worst off load fits 0.25 pF, the least that leaves the coupling search within MIM.gR. The Cc range section is two halves in series with the switch between them, so that no junction sits on a bank node. Each section node goes through about 190 kOhm to the select that is high while the section is off, so an off node sits at the supply and its junction is reverse-biased. The pull-downs of the selects are at least a fifth of the switch width that they hold.
 
 Figures before and after are in runs/coupling-load.md.
