@@ -169,10 +169,17 @@ def test_netlist_matches_design():
         width, length = float(width), float(length)
         by_node[(top, bottom)] += bands.MIM_AREA_F_PER_UM2*width*length + bands.MIM_EDGE_F_PER_UM*2*(width + length)
     netlist = defaultdict(list)
+    halves = []
     for (top, bottom), capacitance in by_node.items():
-        capacitor = "cc" if (top, bottom) == ("N1", "N2") or bottom.startswith("P0") else \
-            "cc1" if top == "N1" else "cc2"
+        if bottom.startswith("P0"):
+            halves.append(capacitance)
+            continue
+        capacitor = "cc" if (top, bottom) == ("N1", "N2") else "cc1" if top == "N1" else "cc2"
         netlist[capacitor].append(capacitance)
+
+    # the range section of Cc is two halves in series, one from each bank node
+    assert len(halves) == 2
+    netlist["cc"].append(1/(1/halves[0] + 1/halves[1]))
     design = defaultdict(list)
     for section in tomllib.loads((ROOT/"design"/"bands.toml").read_text())["section"]:
         design[section["capacitor"]].append(section["c_f"])
@@ -194,3 +201,46 @@ def test_design_program_bad_network_fails(tmp_path, capsys):
     assert bands.main(["--network", str(CASES/"network_not_toml.toml"), "--out", str(tmp_path/"b.toml")]) == 2
     assert "not TOML" in capsys.readouterr().err
     assert not (tmp_path/"b.toml").exists()
+
+
+# Switch sizing
+
+def test_switch_width_known_answer():
+    # 1 pF of 10 pF at 0.13 dB per ohm: 0.1 sqrt(0.13 600 / (1e12 0.49e-15)) = 39.9 um
+    assert bands.switch_width_um(1e-12, 10e-12, 0.13) == pytest.approx(39.9, rel=2e-3)
+    assert bands.switch_width_um(1e-12, 10e-12, 0.13, nodes=2) == pytest.approx(39.9/2**0.5, rel=2e-3)
+
+
+def test_series_slopes_are_losses():
+    for range_name in ("lo", "hi"):
+        values = network.load(CASES/"network_good.toml", range_name)
+        slopes = bands.series_slopes(values)
+        print(range_name, slopes)
+        assert all(0.02 < slope < 1.0 for slope in slopes.values())
+
+
+def case_sections():
+    values = {r: network.load(CASES/"network_good.toml", r) for r in ("lo", "hi")}
+    return values, bands.build_sections({"hi": (15e-12, 1.2e-12), "lo": (22e-12, 3.4e-12)}, values)
+
+
+def test_switches_fit_node_budget(monkeypatch):
+    values, sections = case_sections()
+    worst = bands.off_load(sections, values)
+    assert all(load <= bands.SWITCH_LOAD_BUDGET_F*1.01 for load in worst.values())
+
+    # half the budget narrows every switch of both nodes to about half
+    monkeypatch.setattr(bands, "SWITCH_LOAD_BUDGET_F", bands.SWITCH_LOAD_BUDGET_F/2)
+    _, narrow = case_sections()
+    for wide, small in zip(sections, narrow):
+        if wide.switch is not None:
+            assert small.switch.width_um == pytest.approx(wide.switch.width_um/2, rel=0.3, abs=3)
+    assert max(bands.off_load(narrow, values).values()) <= bands.SWITCH_LOAD_BUDGET_F*1.01
+
+
+def test_cc_range_section_is_two_halves():
+    _, sections = case_sections()
+    section = next(s for s in bands.drawn(sections) if (s.capacitor, s.kind) == ("cc", "range"))
+    assert section.halves == 2
+    assert section.area_um2 == pytest.approx(2*section.units*section.side_um**2)
+    assert bands.mim_capacitance(section.units, section.side_um) == pytest.approx(2*section.capacitance, rel=1e-9)
