@@ -37,7 +37,7 @@ SWITCH = re.compile(r"^XM0\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+.*\bw=([\d.]
 
 # bounds: switch width (um), C_B scale, log10 Lp (nH), Cc1, Cc2, Cc of each range (pF)
 NAMES = ("width_um", "cb_scale", "log_lp_nh", "hi_cc1_pf", "hi_cc2_pf", "hi_cc_pf", "lo_cc1_pf", "lo_cc2_pf", "lo_cc_pf")
-BOUNDS = [(150, 450), (0.4, 1.3), (math.log10(3), math.log10(40))] + [(2, 45)]*6
+BOUNDS = [(150, 450), (0.4, 1.3), (math.log10(3), math.log10(40))] + [(2, 60)]*6
 
 
 class SearchError(ValueError):
@@ -94,6 +94,13 @@ def model_corner(path):
 
 
 # Candidate networks
+
+def measured_point(corner, width0_um):
+    """Candidate of the design as measured: its own width, C_B, Lp and the coupling of each range."""
+    hi, lo = coupling(corner.nets["hi"]), coupling(corner.nets["lo"])
+    return np.array([width0_um, 1.0, math.log10(corner.nets["hi"].lp_h*1e9), hi[0]*1e12, hi[2]*1e12, hi[1]*1e12,
+                     lo[0]*1e12, lo[2]*1e12, lo[1]*1e12])
+
 
 def coupling(net):
     """Series coupling Cc1, Cc and Cc2 of a measured network, from its off-diagonal capacitances."""
@@ -251,17 +258,22 @@ def main(argv=None):
         bounds[0] = (args.width_um, args.width_um)
     if args.lp_nh:
         bounds[2] = (math.log10(args.lp_nh[0]), math.log10(args.lp_nh[1]))
+    start = measured_point(corners[0], width0)
     if args.point:
         x = np.array(args.point)
     else:
+        # start from the design itself where it lies inside the bounds
+        inside = all(low <= value <= high for value, (low, high) in zip(start, bounds))
         found = differential_evolution(cost, bounds, args=(corners, width0, not args.no_channel, args.objective, tuple(args.zero_mhz)),
                                        seed=args.seed,
                                        maxiter=args.generations, popsize=args.population, tol=1e-8, polish=False,
-                                       workers=args.workers, updating="deferred" if args.workers > 1 else "immediate")
+                                       workers=args.workers, updating="deferred" if args.workers > 1 else "immediate",
+                                       x0=start if inside else None)
         x = found.x
         print(f"search: cost {found.fun:.3f} after {found.nfev} candidates", file=sys.stderr)
 
     # report the point on the model bench's harmonics
+    print("design as measured: " + describe(start))
     print(describe(x))
     print("point: " + " ".join(f"{value:.6g}" for value in x))
     print(table(evaluate(x, corners, width0, model.HARMONICS)))

@@ -32,10 +32,7 @@ def write_corner(folder, corner="tt", rsw=3.0, cb_f=150e-12, cb_ohm=0.2):
 
 def same_point(corner):
     """Candidate that leaves every element of the measured networks where it is."""
-    hi = search.coupling(corner.nets["hi"])
-    lo = search.coupling(corner.nets["lo"])
-    return [200.0, 1.0, math.log10(corner.nets["hi"].lp_h*1e9), hi[0]*1e12, hi[2]*1e12, hi[1]*1e12,
-            lo[0]*1e12, lo[2]*1e12, lo[1]*1e12]
+    return list(search.measured_point(corner, 200.0))
 
 
 def test_corners_are_read_with_their_names(tmp_path):
