@@ -17,7 +17,8 @@ PORTS = model.NODES
 # Gate transient. The clock path reaches four correct phases within 4 ns at every corner, but its
 # bias still drifts for longer: after 6 ns the gates at ss_cold moved by 64 mV from one period to the next.
 SETTLE_S = 10e-9
-SAMPLES = 512
+# enough for twice the harmonics that the model takes at a 0.4 GHz LO
+SAMPLES = 1024
 MAX_STEP = 5e-12
 # An edge that moves by 1 ps between periods changes its gate by about 25 mV where it is steepest.
 PERIODIC_SLACK = 0.05
@@ -35,9 +36,6 @@ SERIES_HZ = 100e6
 SWEEP_DRAIN_V = 1e-3
 SWEEP_STEP_V = 2e-3
 SWEEP_MARGIN_V = 0.3
-
-# Spectra reach twice the model's harmonics, so the benches can check truncation
-GUARD_HARMONICS = 2*model.HARMONICS
 
 # plausible values, to catch a probe that ngspice quietly made into a new node
 CB_LIMITS_F = (10e-12, 1e-9)
@@ -480,7 +478,7 @@ def measure(root, env, base, settings_list, clocks=None, parallel=tb.PARALLEL):
         path = base/f"parameters_{setting.name}.toml"
         write_parameters(path, tables)
         try:
-            net = model.load(path, GUARD_HARMONICS)
+            net = model.load(path)
         except model.ModelError as error:
             raise BlockError(str(error)) from None
         g_on = max(max(shape) for shape in tables["switch"]["bank1"] + tables["switch"]["bank2"])

@@ -18,6 +18,16 @@ NODES = ("rfin", "n1", "n2", "rfout")
 # moves by 0.13 MHz at 40 harmonics and by under 0.01 MHz at 50.
 HARMONICS = 40
 
+# The gate edges take the same time at any LO, so a lower LO needs more harmonics to reach the same
+# frequency: the solve keeps HARMONICS up to 1 GHz and reaches 40 GHz below that. At 0.6 GHz, 40
+# harmonics moved the channel's lower end by 0.054 dB against 80 at ff_hot.
+HARMONIC_REACH_HZ = 40e9
+
+
+def harmonics_for(lo_hz):
+    """Harmonics that the solve uses at an LO."""
+    return max(HARMONICS, math.ceil(HARMONIC_REACH_HZ/lo_hz - 1e-9))
+
 # An ideal switch has a rectangular conductance, whose Fourier series falls only as 1/m. Truncation
 # grounds every node above the last harmonic, so the error depends on what N1 and N2 see up there. With
 # the design's node capacitance, 100 harmonics stay within 0.05 dB of the exact switched solve. One bank
@@ -186,13 +196,14 @@ def port_solve(net, omegas, harmonics, drive):
     return np.array([ports[0], middle[0], middle[1], ports[3]])
 
 
-def s21(net, freqs, harmonics=HARMONICS):
+def s21(net, freqs, harmonics=None):
     """Transducer gain from a 50 ohm source at RFIN to a 50 ohm load at RFOUT.
 
     Every node voltage is v(t) = sum_n V_n exp(j (w + n w0) t). A linear element gives
     I_n = Y(j (w + n w0)) V_n, a bank couples the harmonics of its node, and the source drives
     the n = 0 term of RFIN through R0. S21 = 2 V_RFOUT,0 is the output at the input frequency.
     """
+    harmonics = harmonics or harmonics_for(net.lo_hz)
     freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
     size = 2*harmonics + 1
     result = np.empty(freqs.size, dtype=complex)
@@ -206,17 +217,18 @@ def s21(net, freqs, harmonics=HARMONICS):
     return result
 
 
-def gain_db(net, freqs, harmonics=HARMONICS):
+def gain_db(net, freqs, harmonics=None):
     return 20*np.log10(np.abs(s21(net, freqs, harmonics)))
 
 
-def s21_at_lo(net, phase_rad=0.0, harmonics=HARMONICS):
+def s21_at_lo(net, phase_rad=0.0, harmonics=None):
     """Transducer gain of a real tone exactly at the LO, cos(w0 t + phase) with the clock's t = 0.
 
     Its baseband lands at DC, where the two sidebands of the real tone meet, so the grid is
     n w0 with the source driving n = +1 and n = -1 by (1/2) exp(+-j phase). S21 is the output's
     n = +1 phasor over the source's.
     """
+    harmonics = harmonics or harmonics_for(net.lo_hz)
     size = 2*harmonics + 1
     drive = np.zeros((4, size), dtype=complex)
     drive[0, harmonics + 1] = np.exp(1j*phase_rad)/2/R0
@@ -244,7 +256,7 @@ def _per_path(value, name):
 
 
 def output_noise(net, offset_hz, kelvin, switch_excess=1.0, shunt_density=0.0, coupling_excess=1.0,
-                 harmonics=HARMONICS):
+                 harmonics=None):
     """Noise density at RFOUT at LO + offset_hz in V^2/Hz, by group.
 
     The output is the n = 0 term of RFOUT, V_out = e^T A^-1 J, where A is the nodal matrix of system()
@@ -264,6 +276,7 @@ def output_noise(net, offset_hz, kelvin, switch_excess=1.0, shunt_density=0.0, c
     T0 and everything else at kelvin. The source's noise at n = 0 is the group "source", at the other
     harmonics "harmonics" (noise folded from the LO's harmonics and the image).
     """
+    harmonics = harmonics or harmonics_for(net.lo_hz)
     switch_excess = _per_path(switch_excess, "switch_excess")
     shunt_density = _per_path(shunt_density, "shunt_density")
     if not (math.isfinite(kelvin) and kelvin > 0 and math.isfinite(coupling_excess) and coupling_excess >= 0):
@@ -328,7 +341,7 @@ def noise_factor(densities):
 
 
 def noise_figure_db(net, offset_hz, kelvin, switch_excess=1.0, shunt_density=0.0, coupling_excess=1.0,
-                    harmonics=HARMONICS):
+                    harmonics=None):
     densities = output_noise(net, offset_hz, kelvin, switch_excess, shunt_density, coupling_excess, harmonics)
     return 10*math.log10(noise_factor(densities))
 
@@ -383,8 +396,12 @@ def _matrix(table, key, where):
     return array
 
 
-def load(path, harmonics=HARMONICS):
-    """Network from a parameter file that the model bench writes from its block simulations."""
+def load(path, harmonics=None):
+    """Network from a parameter file that the model bench writes from its block simulations.
+
+    Its spectra serve a solve of up to harmonics, by default twice harmonics_for(LO), so that the
+    truncation guard can solve at twice the harmonics of the figures.
+    """
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such parameter file")
@@ -397,6 +414,7 @@ def load(path, harmonics=HARMONICS):
             raise ModelError(f"{path}: the section [{section}] is missing")
     where = str(path)
     lo_hz = _number(data["clock"], "lo_hz", f"{where} [clock]", 1e8, 1e10)
+    harmonics = harmonics or 2*harmonics_for(lo_hz)
     cb_f = _number(data["bank"], "cb_f", f"{where} [bank]", 1e-12, 1e-9)
     hold_ohm = _number(data["bank"], "hold_ohm", f"{where} [bank]", 1.0, 1e15)
     cb_ohm = _number(data["bank"], "cb_ohm", f"{where} [bank]", 0.0, 100.0)
@@ -429,7 +447,7 @@ def load(path, harmonics=HARMONICS):
 
 # Figures of a response
 
-def sweep(net, start, stop, step=STEP_HZ, harmonics=HARMONICS):
+def sweep(net, start, stop, step=STEP_HZ, harmonics=None):
     """Gain on a grid offset by half a step from the LO, whose own response needs s21_at_lo."""
     offsets = np.arange(start - net.lo_hz, stop - net.lo_hz + step/2, step) + step/2
     freqs = net.lo_hz + offsets[offsets <= stop - net.lo_hz]
@@ -448,7 +466,7 @@ def crossing(freqs, gains, level, index, direction):
     raise ModelError(f"the response stays within 3 dB of its peak up to {freqs[i]/1e6:.2f} MHz")
 
 
-def passband(net, harmonics=HARMONICS, step=STEP_HZ):
+def passband(net, harmonics=None, step=STEP_HZ):
     """Peak, 3-dB edges and bandwidth of the passband around the LO."""
     lo = net.lo_hz
     freqs, gains = sweep(net, lo - PASSBAND_SPAN_HZ, lo + PASSBAND_SPAN_HZ, step, harmonics)
@@ -461,7 +479,7 @@ def passband(net, harmonics=HARMONICS, step=STEP_HZ):
             "bw_hz": high - low}
 
 
-def channel(net, half_width_hz=5e6, harmonics=HARMONICS, step=STEP_HZ):
+def channel(net, half_width_hz=5e6, harmonics=None, step=STEP_HZ):
     """Worst loss over LO +- half_width, and the worst drop below the passband peak there."""
     lo = net.lo_hz
     band = passband(net, harmonics, step)
@@ -471,20 +489,21 @@ def channel(net, half_width_hz=5e6, harmonics=HARMONICS, step=STEP_HZ):
     return {"loss_db": float(-gains.min()), "drop_db": float(band["peak_db"] - gains.min()), **band}
 
 
-def deepest(net, span=WINDOW_HZ, harmonics=HARMONICS, step=STEP_HZ):
+def deepest(net, span=WINDOW_HZ, harmonics=None, step=STEP_HZ):
     """Frequency and gain of the least gain between LO + span[0] and LO + span[1]."""
     freqs, gains = sweep(net, net.lo_hz + span[0], net.lo_hz + span[1], step, harmonics)
     index = int(np.argmin(gains))
     return float(freqs[index]), float(gains[index])
 
 
-def truncation(net, points, harmonics=HARMONICS):
+def truncation(net, points, harmonics=None):
     """Check each figure's gain at harmonics and at twice as many, or raise ModelError.
 
     points lists (name, frequency, tolerance_db), with frequency None for a tone exactly at the LO.
     The network's spectra must reach twice the harmonics (model.load with 2 x harmonics).
     Returns the largest move in dB.
     """
+    harmonics = harmonics or harmonics_for(net.lo_hz)
     worst = 0.0
     for name, frequency, tolerance in points:
         if frequency is None:
@@ -499,11 +518,11 @@ def truncation(net, points, harmonics=HARMONICS):
     return worst
 
 
-def loss_at_lo(net, harmonics=HARMONICS):
+def loss_at_lo(net, harmonics=None):
     return float(-20*math.log10(abs(s21_at_lo(net, 0.0, harmonics))))
 
 
-def rejection(net, span=WINDOW_HZ, harmonics=HARMONICS, step=STEP_HZ):
+def rejection(net, span=WINDOW_HZ, harmonics=None, step=STEP_HZ):
     """Gain at the LO over the gain at the deepest point of span."""
     f, gain = deepest(net, span, harmonics, step)
     return f, -loss_at_lo(net, harmonics) - gain

@@ -17,7 +17,7 @@ LOWER_SPAN_HZ = (-400e6, -15e6)
 LOWER_STEP_HZ = 1e6
 
 
-def figures(net, name, harmonics=model.HARMONICS):
+def figures(net, name, harmonics=None):
     """Bandwidth and channel figures of one LO."""
     band = model.channel(net, CHANNEL_HALF_WIDTH_HZ, harmonics, PASSBAND_STEP_HZ)
     lo = net.lo_hz
@@ -42,7 +42,7 @@ def figures(net, name, harmonics=model.HARMONICS):
     return result
 
 
-def notch(net, harmonics=model.HARMONICS):
+def notch(net, harmonics=None):
     """Deepest point 40 to 80 MHz above the LO, and the lower zero."""
     deep_hz, rejection = model.rejection(net, harmonics=harmonics)
     low_hz, lower = model.rejection(net, LOWER_SPAN_HZ, harmonics, LOWER_STEP_HZ)

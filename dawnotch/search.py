@@ -76,7 +76,7 @@ def load_corners(folders):
         for band, name in RANGES.items():
             path = folder/f"parameters_{name}.toml"
             try:
-                nets[band] = model.load(path, 2*model.HARMONICS)
+                nets[band] = model.load(path)
             except model.ModelError as error:
                 raise SearchError(str(error)) from None
         corner = model_corner(folder/"parameters_1000.toml")
@@ -276,7 +276,7 @@ def main(argv=None):
     print("design as measured: " + describe(start))
     print(describe(x))
     print("point: " + " ".join(f"{value:.6g}" for value in x))
-    print(table(evaluate(x, corners, width0, model.HARMONICS)))
+    print(table(evaluate(x, corners, width0, None)))
     return 0
 
 

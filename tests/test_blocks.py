@@ -149,7 +149,7 @@ def test_parameters_round_trip_through_the_model(tmp_path):
     assert net.cb_ohm == pytest.approx(0.3)
     assert net.c[1, 1] == pytest.approx(values["cc1_f"] + values["cc_f"] + values["cnode_f"])
     assert net.c[0, 3] == pytest.approx(0.0, abs=1e-18)
-    assert abs(net.spectra[0][0][2*model.HARMONICS]) == pytest.approx((0.25 - 20e-12*LO)/values["rsw_ohm"], rel=0.02)
+    assert abs(net.spectra[0][0][net.spectra[0][0].size//2]) == pytest.approx((0.25 - 20e-12*LO)/values["rsw_ohm"], rel=0.02)
 
 
 def test_implausible_storage_capacitance_fails():

@@ -430,3 +430,10 @@ def test_storage_series_resistance_fills_the_stopband():
     net.cb_ohm = 1.0
     lossy = model.gain_db(net, [values["lo_hz"] + 60e6])[0]
     assert lossy - lossless > 0.5
+
+
+def test_lower_los_take_more_harmonics():
+    assert model.harmonics_for(1.0e9) == model.HARMONICS
+    assert model.harmonics_for(1.2e9) == model.HARMONICS
+    assert model.harmonics_for(0.6e9) == 67
+    assert model.harmonics_for(0.4e9) == 100

@@ -6,7 +6,7 @@ import pytest
 
 from dawnotch import blocks, model, network, search, zeros
 
-SAMPLES = 512
+SAMPLES = blocks.SAMPLES
 
 
 def write_corner(folder, corner="tt", rsw=3.0, cb_f=150e-12, cb_ohm=0.2):
