@@ -10,16 +10,15 @@ XM3 n B m2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4 m2 A e VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM5 e EN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
-* pull-up
-* The data pMOS set how much earlier P falls than the next phase rises,
-* the part of the non-overlap gap that grows at the slow corners.
+* pull-up, as fast as the stacked pull-down, so both edges of P leave together
 XM6 n A VDD VDD sg13_lv_pmos w=3.7u l=0.13u as=1.258p ad=1.258p ps=8.08u pd=8.08u
 XM7 n B VDD VDD sg13_lv_pmos w=3.7u l=0.13u as=1.258p ad=1.258p ps=8.08u pd=8.08u
 XM8 n EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* output inverter, fanout about 2 into the first predrv stage
-XM9 P n VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XM10 P n VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* output inverter, rise and fall alike
+* The non-overlap gap is made in predrv, so P carries none of it.
+XM9 P n VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM10 P n VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 .ends pgand
 
 .subckt phasegen I IB Q QB EN P0 P1 P2 P3 VDD VSS
