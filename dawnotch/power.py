@@ -17,6 +17,12 @@ AVERAGE_FROM = 20e-9
 STEP = 2e-12
 FIGURE = re.compile(r"^power_mw = (\S+)\s*$", re.MULTILINE)
 
+# Supply split: each block of the top level on its own ammeter
+GROUPS = {"clkbuf": "clock", "divider": "clock", "phasegen": "clock",
+          "predrv": "drive", "core": "drive", "coupling": "signal"}
+SPLIT = ("clock", "drive", "signal")
+SPLIT_TOLERANCE = 0.02
+
 # Sweep against the LO
 SWEEP = (("lo", 0.4e9), ("lo", 0.6e9), ("lo", 0.8e9), ("hi", 0.8e9), ("hi", 1.0e9), ("hi", 1.2e9))
 SWEEP_WORKERS = 3
@@ -42,10 +48,83 @@ class Folder:
     folder: Path
 
 
-def deck(setup):
-    """Whole filter at its LO with terminated ports, averaging the supply power after start-up."""
+def split_top(text):
+    """The top level with each block's VDD on an ammeter of its group, as subcircuit lines."""
+    body, inside, ports = [], False, None
+    for line in _joined(text):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == "dawnotch":
+            inside, ports = True, words[2:]
+            continue
+        if not inside:
+            continue
+        if keyword.startswith(".ends"):
+            break
+        if not keyword.startswith("x"):
+            if "VDD" in words[1:]:
+                raise tb.BenchError(f"top-level line '{line}' takes VDD but is no block, so its supply has no group")
+            body.append(line)
+            continue
+
+        # name the block's own supply net after its group
+        block = words[-1].lower()
+        if "VDD" in words[1:-1]:
+            if block not in GROUPS:
+                raise tb.BenchError(f"block {block} of the top level has no supply group in {__name__}.GROUPS")
+            words = [f"vdd_{GROUPS[block]}" if word == "VDD" else word for word in words]
+        body.append(" ".join(words))
+    if ports is None:
+        raise tb.BenchError("no .subckt dawnotch in the top-level netlist")
+    if "VDD" not in ports:
+        raise tb.BenchError("the top level has no VDD port")
+    if not inside or not body:
+        raise tb.BenchError("the top level subcircuit dawnotch is empty or has no .ends")
+    ammeters = [f"V{group} VDD vdd_{group} 0" for group in SPLIT]
+    return [f".subckt dawnotch {' '.join(ports)}", *ammeters, *body, ".ends dawnotch"]
+
+
+def _joined(text):
+    """Netlist lines with comments dropped and continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def top_file(includes):
+    """The included file that defines the top level."""
+    found = [Path(path) for path in includes
+             if Path(path).is_file() and "dawnotch" in tb.subckt_names(Path(path).read_text(errors="replace"))]
+    if len(found) != 1:
+        raise tb.BenchError(f"{len(found)} included files define the top level dawnotch, not one")
+    return found[0]
+
+
+def deck(setup, top=None):
+    """Whole filter at its LO with terminated ports, averaging the supply power after start-up.
+
+    With the top level's text, the deck carries its own copy of it with the clock path, the drive
+    chain and the coupling each on an ammeter, and prints their power as well."""
+    includes = setup.includes
+    if top is not None:
+        split = split_top(top)
+        includes = [path for path in includes
+                    if not (Path(path).is_file()
+                            and "dawnotch" in tb.subckt_names(Path(path).read_text(errors="replace")))]
     lines = [f"* dawnotch supply power at a {setup.lo / 1e9:.2f} GHz LO", *setup.header,
-             *(f".include {path}" for path in setup.includes), ""]
+             *(f".include {path}" for path in includes), ""]
+    if top is not None:
+        lines += ["* top level copied from the IP's netlist at run time, with 0 V ammeters on the block supplies",
+                  *split, ""]
 
     # filter, supply through the resistance of a pad
     lines += [
@@ -71,22 +150,35 @@ def deck(setup):
 
     # average after start-up
     periods = round((STOP - AVERAGE_FROM) * setup.lo)
+    window = f"from={AVERAGE_FROM:.6g} to={AVERAGE_FROM + periods / setup.lo:.12g}"
+    saved = "save i(Vsupply) v(supply)"
+    if top is not None:
+        saved += " v(vdd) " + " ".join(f"i(v.xdut.v{group})" for group in SPLIT)
     lines += [
         ".control",
         "set num_threads=1",
-        "save i(Vsupply) v(supply)",
+        saved,
         f"tran {STEP:.6g} {STOP:.6g} 0 {2 * STEP:.6g} uic",
         "let supply_mw = -v(supply)*i(Vsupply)*1e3",
         "let power = -1",
-        f"meas tran power avg supply_mw from={AVERAGE_FROM:.6g} to={AVERAGE_FROM + periods / setup.lo:.12g}",
+        f"meas tran power avg supply_mw {window}",
         "if power < 0",
         '  echo "error: no supply power was measured"',
         "else",
         '  echo "power_mw = $&power"',
         "end",
-        ".endc",
-        ".end",
     ]
+
+    # power of each group, measured the same way
+    if top is not None:
+        for group in SPLIT:
+            lines += [
+                f"let {group}_supply = v(vdd)*i(v.xdut.v{group})*1e3",
+                f"let {group} = -1e9",
+                f"meas tran {group} avg {group}_supply {window}",
+                f'echo "{group}_mw = $&{group}"',
+            ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -103,6 +195,29 @@ def read_power(log_path):
     if not (math.isfinite(value) and value > 0):
         raise tb.BenchError(f"{log_path}: power_mw = {value!r} is not a positive power")
     return value
+
+
+def read_split(log_path, total):
+    """Clock, drive and coupling power that the deck echoes, in mW, checked against the total."""
+    text = Path(log_path).read_text(errors="replace")
+    split = {}
+    for group in SPLIT:
+        found = re.findall(rf"^{group}_mw = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise tb.BenchError(f"{log_path} holds {len(found)} {group}_mw lines, not one")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise tb.BenchError(f"{log_path}: {group}_mw = {found[0]!r} is not a number") from None
+        if not (math.isfinite(value) and value >= 0):
+            raise tb.BenchError(f"{log_path}: {group}_mw = {value!r} is not a power drawn from the supply")
+        split[f"{group}_mw"] = value
+
+    # the groups must account for the whole supply, so no block is left off an ammeter
+    if abs(sum(split.values()) - total) > SPLIT_TOLERANCE * total:
+        raise tb.BenchError(f"{log_path}: the groups add up to {sum(split.values()):.4f} mW against a total of "
+                            f"{total:.4f} mW")
+    return split
 
 
 def check_log(folder, code):
@@ -124,11 +239,12 @@ def run(root):
     setup, base = tb.signoff_setup(root, None)
     setup = dataclasses.replace(setup, lo=LO, band=tb.choose_band(root, "hi", LO))
     run = tb.Run("power", 1, Path(base))
-    tb.write_run(run, deck(setup))
+    tb.write_run(run, deck(setup, top_file(setup.includes).read_text()))
     tb.progress(f"power started in {run.folder}")
     code, cpu = tb.simulate(run)
     tb.progress(f"power finished with code {code} after {cpu:.1f} CPU s")
-    return {"power_mw": check_log(run.folder, code), "cpu_s": cpu}
+    total = check_log(run.folder, code)
+    return {"power_mw": total, **read_split(run.folder / "run.log", total), "cpu_s": cpu}
 
 
 # Sweep

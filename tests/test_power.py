@@ -49,6 +49,90 @@ def test_bad_power_lines_fail(tmp_path, text, message):
         power.read_power(log)
 
 
+# Split by supply
+
+TOP = """* top
+.subckt dawnotch RFIN RFOUT CKP CKN RANGE EN VDD VSS
+Xclkbuf CKP CKN EN CK CKB VDD VSS clkbuf
+Xdivider CK CKB I IB Q QB VDD VSS divider
+Xphasegen I IB Q QB EN P0 P1 P2 P3 VDD
++ VSS phasegen
+Xpredrv0 P0 G0 VDD VSS predrv
+Xcore N1 N2 G0 G1 G2 G3 VDD VSS core
+Xcoupling RFIN N1 N2 RFOUT RANGE VDD VSS coupling
+.ends dawnotch
+"""
+
+
+def test_split_puts_each_block_on_its_group():
+    lines = power.split_top(TOP)
+    assert lines[0] == ".subckt dawnotch RFIN RFOUT CKP CKN RANGE EN VDD VSS" and lines[-1] == ".ends dawnotch"
+    assert {"Vclock VDD vdd_clock 0", "Vdrive VDD vdd_drive 0", "Vsignal VDD vdd_signal 0"} <= set(lines)
+    assert "Xphasegen I IB Q QB EN P0 P1 P2 P3 vdd_clock VSS phasegen" in lines
+    assert "Xpredrv0 P0 G0 vdd_drive VSS predrv" in lines
+    assert "Xcore N1 N2 G0 G1 G2 G3 vdd_drive VSS core" in lines
+    assert "Xcoupling RFIN N1 N2 RFOUT RANGE vdd_signal VSS coupling" in lines
+    assert not any(" VDD " in line for line in lines if line.startswith("X"))
+
+
+@pytest.mark.parametrize("text, message", [
+    (TOP.replace("Xcore N1", "Xextra N1 N2 VDD VSS spare\nXcore N1"), "spare"),
+    (TOP.replace("Xcore N1", "Rbleed VDD VSS 1k\nXcore N1"), "no block"),
+    (TOP.replace("dawnotch", "other"), "no .subckt dawnotch"),
+    (TOP.replace(" VDD VSS\n", " VSS\n", 1), "no VDD port"),
+])
+def test_split_of_a_top_level_it_cannot_group_fails(text, message):
+    with pytest.raises(tb.BenchError, match=message):
+        power.split_top(text)
+
+
+def test_split_deck_replaces_the_top_level_and_measures_each_group(tmp_path):
+    top = tmp_path / "dawnotch.sp"
+    top.write_text(TOP)
+    other = tmp_path / "core.sp"
+    other.write_text("* core\n.subckt core N1 N2 G0 G1 G2 G3 VDD VSS\n.ends core\n")
+    text = power.deck(tb.Setup(lo=1.2e9, range_name="hi", lp=12e-9, header=(".param vdd=1.2",),
+                               includes=(top, other), band=5), TOP)
+    assert f".include {other}" in text and f".include {top}" not in text
+    assert text.count(".subckt dawnotch") == 1
+    assert re.search(r"(?m)^Xdut rfin rfout ckp ckn vdd vdd 0 vdd 0 vdd vdd 0 dawnotch$", text)
+    for group in ("clock", "drive", "signal"):
+        assert f"let {group}_supply = v(vdd)*i(v.xdut.v{group})*1e3" in text
+        assert f'echo "{group}_mw = $&{group}"' in text
+    assert text.index("meas tran clock avg") > text.index("tran 2e-12")
+
+
+def test_top_file_is_the_one_that_defines_the_top_level(tmp_path):
+    top = tmp_path / "dawnotch.sp"
+    top.write_text(TOP)
+    other = tmp_path / "core.sp"
+    other.write_text("* core\n.subckt core N1 VDD VSS\n.ends core\n")
+    assert power.top_file((other, top)) == top
+    with pytest.raises(tb.BenchError, match="0 included files"):
+        power.top_file((other,))
+
+
+def test_split_lines_are_read(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("power_mw = 1.000e+01\nclock_mw = 2.500e+00\ndrive_mw = 7.400e+00\nsignal_mw = 2.0e-03\n")
+    assert power.read_split(log, 10.0) == pytest.approx({"clock_mw": 2.5, "drive_mw": 7.4, "signal_mw": 0.002})
+
+
+@pytest.mark.parametrize("text, message", [
+    ("clock_mw = 2.5\ndrive_mw = 7.4\n", "0 signal_mw lines"),
+    ("clock_mw = 2.5\nclock_mw = 2.5\ndrive_mw = 7.4\nsignal_mw = 0\n", "2 clock_mw lines"),
+    ("clock_mw = abc\ndrive_mw = 7.4\nsignal_mw = 0\n", "not a number"),
+    ("clock_mw = -1e+09\ndrive_mw = 7.4\nsignal_mw = 0\n", "not a power"),
+    ("clock_mw = 7.4\ndrive_mw = 2.5\nsignal_mw = 3.0\n", "add up to 12.9"),
+    ("clock_mw = 1.0\ndrive_mw = 2.5\nsignal_mw = 0\n", "add up to 3.5"),
+])
+def test_bad_split_lines_fail(tmp_path, text, message):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(tb.BenchError, match=message):
+        power.read_split(log, 10.0)
+
+
 def test_band_code_is_checked():
     with pytest.raises(tb.BenchError, match="BAND code"):
         tb.band_nodes(16)
