@@ -209,7 +209,8 @@ def read_split(log_path, total):
             value = float(found[0])
         except ValueError:
             raise tb.BenchError(f"{log_path}: {group}_mw = {found[0]!r} is not a number") from None
-        if not (math.isfinite(value) and value >= 0):
+        # a block that draws nothing averages to a few nW either side of zero
+        if not (math.isfinite(value) and value >= -SPLIT_TOLERANCE * total):
             raise tb.BenchError(f"{log_path}: {group}_mw = {value!r} is not a power drawn from the supply")
         split[f"{group}_mw"] = value
 

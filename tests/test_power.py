@@ -116,6 +116,8 @@ def test_split_lines_are_read(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("power_mw = 1.000e+01\nclock_mw = 2.500e+00\ndrive_mw = 7.400e+00\nsignal_mw = 2.0e-03\n")
     assert power.read_split(log, 10.0) == pytest.approx({"clock_mw": 2.5, "drive_mw": 7.4, "signal_mw": 0.002})
+    log.write_text("clock_mw = 2.5\ndrive_mw = 7.5\nsignal_mw = -1.8e-06\n")
+    assert power.read_split(log, 10.0)["signal_mw"] == pytest.approx(-1.8e-06)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -123,6 +125,7 @@ def test_split_lines_are_read(tmp_path):
     ("clock_mw = 2.5\nclock_mw = 2.5\ndrive_mw = 7.4\nsignal_mw = 0\n", "2 clock_mw lines"),
     ("clock_mw = abc\ndrive_mw = 7.4\nsignal_mw = 0\n", "not a number"),
     ("clock_mw = -1e+09\ndrive_mw = 7.4\nsignal_mw = 0\n", "not a power"),
+    ("clock_mw = 2.5\ndrive_mw = 7.5\nsignal_mw = -0.3\n", "not a power"),
     ("clock_mw = 7.4\ndrive_mw = 2.5\nsignal_mw = 3.0\n", "add up to 12.9"),
     ("clock_mw = 1.0\ndrive_mw = 2.5\nsignal_mw = 0\n", "add up to 3.5"),
 ])

@@ -1,0 +1,61 @@
+# Drive chain
+
+The switch gates are driven from phasegen through predrv and the final inverters of the core. Each predrv inverts the phase once (b), then holds its rising edge in a ratioed stage (x) until an nMOS fed through an rppd resistor has let go, and drives two final inverters from a last stage with a strong pull-down. The held edge follows the switch threshold, so the gap at the threshold spreads over the corners far less than a gap made of gate delays (doc/failures/threshold-gap-spread.md). The final inverters keep 40/72 um into 200 um switches, so the drawn core is unchanged.
+
+| Device | Size | Reason |
+|---|---|---|
+| phasegen output inverter | 4 / 10 um | rise and fall alike, so P carries no gap |
+| predrv b | 4 / 8 um | light load on the AND gate |
+| predrv R | rppd, 1 um by 20 um | sets the held time with the gate of Mx |
+| predrv Mx, Mf, Mp | 10, 6 and 12 um | Mx holds x low until br nears its threshold, Mf pulls x down at once |
+| predrv last stage | 29.5 / 44 um | fanout about 4, the pull-down sharpens the rising switch-gate edge |
+| final inverters | 40 / 72 um | 40 ps edge at ss_hot into a 200 um switch |
+
+## Gap and edges
+
+Figures of the design of commit c9eea1a, from `signoff sim signoff/dawnotch.toml phases --corner CORNER --samples 0 --out build/sim-hC/xf1-CORNER` on the extracted core (`make core-netlist` first), 1.0 GHz LO. The gap at the threshold is the least over the eight adjacent pairs and three periods, and the edge is the worst 20-80 % edge at a switch gate.
+
+| Corner | Gap at the threshold (ps) | Gap at half supply (ps) | Edge (ps) | Start-up (ns) | Order errors |
+|---|---|---|---|---|---|
+| tt | 16.84 | 28.10 | 27.68 | 2 | 0 |
+| ss_hot | 11.55 | 21.30 | 39.27 | 3 | 0 |
+| ss_cold | 11.62 | 13.41 | 35.75 | 5 | 0 |
+| ff_hot | 23.90 | 40.64 | 23.10 | 2 | 0 |
+
+The clock buffer is unchanged, and its bias loop keeps 79.2 to 87.9 deg of phase margin over the four corners (`signoff sim signoff/dawnotch.toml clkbuf_loop --corner tt,ss_hot,ss_cold,ff_hot`, commit c9eea1a). With tests/faults/phasegen_swap.patch applied in a scratch copy, the phases bench at tt reports 16 order errors, so phase_order still catches it.
+
+The chain before it (commit fc3a8ec, same command, run xbase) gave 13.11, 29.68 and 9.73 ps at the threshold at tt, ss_cold and ff_hot.
+
+Under mismatch at tt (`signoff sim signoff/dawnotch.toml phases --corner tt --samples 8 --out build/sim-hC/mm-tt`, commit c9eea1a, extracted core), the gap at the threshold is 8.26 to 16.37 ps over the 8 samples and the gap at half supply is 19.27 to 27.49 ps (phase_gap_threshold_mismatch and phase_gap_mismatch, least value in sample 4). Every sample starts within 3 ns with no order error.
+
+At the crossings (runs/crossings.md) the gap at the threshold is 1.97 ps at ss_bcs, 36.07 ps at ff_wcs and 14.14 ps at ff_low_hot on the extracted core. The resistor sets the held time, so the bcs resistor corner shortens the gap by about 9.5 ps at ss, and ss_bcs keeps only 2 ps.
+
+The schematic core gives gaps about 6 ps (ff_hot) to 9 ps (ss) smaller than the extracted one, because the gate wiring of the drawn core (about 45 fF on each G net) is not in the schematic. Judge the gap on the extracted core. A schematic run that misses at ss_bcs (-7.38 ps) is expected.
+
+## Power
+
+From `signoff sim signoff/dawnotch.toml power --corner tt --out build/sim-hC/power-tt` at commit b7942e7, extracted core, 1.2 GHz LO. The bench puts the clock path, the drive chain and the coupling each on a 0 V ammeter in its own copy of the top level.
+
+| Supply | Power (mW) |
+|---|---|
+| Clock path (clkbuf, divider, phasegen) | 2.30 |
+| Drive chain (predrv, final inverters, switch gates) | 9.51 |
+| Coupling | 0.00 |
+| Total | 11.82 |
+
+The chain of commit fc3a8ec, run the same way in a scratch copy with this bench (build/sim-hC/power-old-tt), gave 2.33, 9.51 and 11.86 mW, so the new chain draws the same drive power. The gate-charging floor of eight 200 um switches (1.8 fF per um at 1.2 V and 1.2 GHz) is 4.98 mW, and the drive chain spends 1.91 times that. The aim of 1.3 times is not met. Most of the excess is the input and drain capacitance of the final inverters, which the 40 ps edge at ss_hot holds at 40/72 um. A smaller chain needs either a slower edge or another way of driving the switches.
+
+## Wider switches
+
+For the width search, the switches were widened in scratch copies of commit c9eea1a under build/scale300 and build/scale400, with the final inverters and the last predrv stage scaled in proportion (60/108 and 44.25/66 um at 300 um, 80/144 and 59/88 um at 400 um). A second copy at 400 um (build/scale400b) scales the whole predrv by 2 and halves the resistor, so the held time stays. These are schematic runs, `signoff sim signoff/dawnotch.toml phases --schematic --corner CORNER --samples 0` in each copy, and the power bench with `--schematic` at tt. Add the schematic-to-extracted offset above before comparing them with the rows.
+
+| Switch | Chain | Gap at the threshold, tt / ss_hot / ss_cold / ff_hot (ps) | Worst edge (ps) | Drive power at tt (mW) |
+|---|---|---|---|---|
+| 200 um | as built | 9.79 / 2.49 / 3.22 / 18.02 | 43.24 (ss_hot) | 10.01 (total 12.32) |
+| 300 um | last stage scaled | 13.47 / 27.57 / 25.01 / 17.63 | 45.46 (ss_hot) | 13.40 (total 15.72) |
+| 400 um | last stage scaled | 21.30 / 73.60 / 66.73 / 18.74 | 62.90 (ss_hot) | 16.63 (total 18.95) |
+| 400 um | whole predrv scaled | 6.05 / -0.59 / 1.36 / 13.52 | 42.54 (ss_hot) | 18.07 (total 20.54) |
+
+The gate-charging floor is 4.98, 7.47 and 9.95 mW at 200, 300 and 400 um, so the scaled chains spend 1.7 to 2.0 times the floor, and the whole filter passes 16 mW somewhere above 300 um. The power runs used the split bench of this record in each copy.
+
+Scaling the last stage alone loads x with a larger gate, so the rising edge of x slows at ss and the gap there grows. At 400 um the phases then fail their order check at ss (11 and 16 order errors at ss_cold and ss_hot). Scaling the whole predrv keeps the gap, and the resistor can then be tuned like the 200 um chain. The schematic edge already exceeds 40 ps at ss_hot at every width, so the final inverters must grow somewhat faster than the switch when the width goes up.
