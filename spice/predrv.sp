@@ -16,7 +16,7 @@ XMx x br VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10
 XMf x b VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMp x b VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
-* drive two final inverters, fanout about 4
+* drive two final inverters, fanout about 3
 * The pull-down is stronger than the usual ratio: it sets the rising switch-gate
 * edge, and it takes the slow-corner part of the gap back out.
 XMn3 Y x VSS VSS sg13_lv_nmos w=29.5u l=0.13u ng=6 as=7.08p ad=5.605p ps=42.21u pd=31.78u

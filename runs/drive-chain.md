@@ -8,7 +8,7 @@ The switch gates are driven from phasegen through predrv and the final inverters
 | predrv b | 4 / 8 um | light load on the AND gate |
 | predrv R | rppd, 1 um by 20 um | sets the held time with the gate of Mx |
 | predrv Mx, Mf, Mp | 10, 6 and 12 um | Mx holds x low until br nears its threshold, Mf pulls x down at once |
-| predrv last stage | 29.5 / 44 um | fanout about 4, the pull-down sharpens the rising switch-gate edge |
+| predrv last stage | 29.5 / 44 um | fanout about 3, the pull-down sharpens the rising switch-gate edge |
 | final inverters | 40 / 72 um | 40 ps edge at ss_hot into a 200 um switch |
 
 ## Gap and edges
