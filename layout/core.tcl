@@ -11,10 +11,10 @@ set pmos_fingers 8
 set inverter_length 0.13
 set mim_side 75.0
 set mim_per_node 0
-set pcap_width 417.0
-set pcap_length 5.0
-set pcap_fingers 6
-set pcap_per_node 6
+set pcap_width 1537.2
+set pcap_length 1.0
+set pcap_fingers 36
+set pcap_per_node 8
 set resistor_width 0.5
 set resistor_length 3.7
 
@@ -187,9 +187,9 @@ proc quadrant {ox oy sx sy node} {
     rect via5 [expr {$tm1_edge + 0.35}] [expr {$ys + 0.3}] $x2 $pad_top
     lassign [storage_band $node] low high
     set top [expr {max($pad_top + 0.45, $high)}]
-    set bottom [expr {$ys + 0.3 - 0.45}]
+    set bottom [expr {min($low, $ys + 0.3 - 0.45)}]
     rect m6 $tm1_edge $bottom $tm1_end $top
-    rect via6 $tm1_edge [expr {max($low, $bottom)}] $tm1_end $high
+    rect via6 $tm1_edge $low $tm1_end $high
 
     # Place the resistor: VSS end to the guard ring, storage end up to the landing
     place $resistor_cell $xs $resistor_y
@@ -403,6 +403,14 @@ proc bank {oy} {
             place $pcap_cell $x 0
             set node [lindex $order $j]
             lassign [dict get $band $node] low high
+
+            # Stack the unit's own band from metal 3 to TopMetal2 over the whole unit
+            set reach [expr {$pcap_unit / 2.0 - 0.5}]
+            stack {m4 m5} [expr {$x - $reach}] $low [expr {$x + $reach}] $high
+            stack {via3 via4} [expr {$x - $reach}] $low [expr {$x + $reach}] $high
+            rect m6 [expr {$x - $reach}] $low [expr {$x + $reach}] $high
+            rect via5 [expr {$x - $reach + 0.35}] [expr {$low + 0.35}] [expr {$x + $reach - 0.35}] [expr {$high - 0.35}]
+            rect via6 [expr {$x - $reach}] $low [expr {$x + $reach}] $high
             for {set k 0} {$k < $fingers} {incr k} {
                 set g [expr {$x + ($k + 0.5 - $fingers / 2.0) * $pcap_pitch}]
                 rect m2 [expr {$g - $strap / 2}] [expr {-$end - 0.33}] [expr {$g + $strap / 2}] [expr {$end + 0.33}]
@@ -493,7 +501,8 @@ puts [format "pcap_drawn_um = %.2f per node (schematic %.2f)" \
 
 # Report wiring resistance of each switch path
 # The RF side runs through the metal 3 to 5 fill from the middle of the four switches to
-# the drain strap; the storage side runs up the landing and along TopMetal1 to the band.
+# the drain strap. The storage side runs up the landing and along TopMetal1 to the node's
+# TopMetal2 band. Via cuts are counted in each path.
 set rf_width [expr {2 * $rf_top}]
 set strap [expr {2 * $strip_end}]
 set rf_wire [expr {[wire_ohm {m3 m4 m5} $xs $rf_width] \
@@ -502,27 +511,52 @@ set landing [expr {$pad_top - $ys - 0.3}]
 set landing_width [expr {$xs + $strip_end - $pad_edge}]
 set storage_via [expr {[via_ohm via3 $landing_width $landing] + [via_ohm via4 $landing_width $landing] \
     + [via_ohm via5 [expr {$xs + $strip_end - $tm1_edge - 0.35}] $landing]}]
+set tm1_width [expr {$tm1_end - $tm1_edge}]
 set worst 0.0
 foreach node {0 1 2 3} {
     lassign [storage_band $node] low high
-    set bottom [expr {max($low, $ys + 0.3 - 0.45)}]
     set from [expr {($ys + 0.3 + $pad_top) / 2.0}]
-    set to [expr {($bottom + $high) / 2.0}]
-    set tm1_width [expr {$tm1_end - $tm1_edge}]
+    set to [expr {($low + $high) / 2.0}]
     set storage_wire [expr {[wire_ohm {m6} [expr {abs($to - $from)}] $tm1_width] \
         + [wire_ohm {m3 m4 m5} [expr {$landing / 2.0}] $landing_width]}]
-    set via [expr {$storage_via + [via_ohm via6 $tm1_width [expr {$high - $bottom}]]}]
-    set wire [expr {$rf_wire + $storage_wire}]
-    set worst [expr {max($worst, $wire)}]
-    puts [format "switch %d: RF side %.3f ohm, storage side %.3f ohm, via cuts %.3f ohm" \
-        $node $rf_wire $storage_wire $via]
+    set via [expr {$storage_via + [via_ohm via6 $tm1_width [expr {$high - $low}]]}]
+    set storage($node) [expr {$storage_wire + $via}]
+    set path [expr {$rf_wire + $storage($node)}]
+    set worst [expr {max($worst, $path)}]
+    puts [format "switch %d: %.3f ohm (RF side %.3f on metal 3 to 5, storage side %.3f on the landing and TopMetal1, via cuts %.3f)" \
+        $node $path $rf_wire $storage_wire $via]
 }
-puts [format "wiring_ohm = %.3f (worst switch path, wires from sheet resistance and squares)" $worst]
+puts [format "wiring_ohm = %.3f (worst switch path)" $worst]
 
-# Report the resistance that spreads C_B along the row
-set band_ohm [expr {[wire_ohm {m7} $row_end $band_width] / 6.0}]
+# Report each path from a switch's storage strap to every capacitor unit of its node
+# Past the landing the current runs along the node's TopMetal2 band and drops through the
+# unit's own via stack into the metal 3 band under its gate straps. The metal 3 band in
+# parallel is left out, since its sheet resistance is eight times TopMetal2's.
+set stack_width [expr {$pcap_unit - 1.0}]
+set unit_via [expr {[via_ohm via6 $stack_width $band_width] + [via_ohm via5 [expr {$stack_width - 0.7}] [expr {$band_width - 0.7}]] \
+    + [via_ohm via4 $stack_width $band_width] + [via_ohm via3 $stack_width $band_width]}]
+set land_x [expr {($tm1_edge + $tm1_end) / 2.0}]
+set worst_unit 0.0
+foreach node {0 1 2 3} side {-1 1 -1 1} {
+    set paths {}
+    foreach sx {-1 1} {
+        set order [sequence $pcap_per_node $sx]
+        for {set j 0} {$j < $pcap_half} {incr j} {
+            if {[lindex $order $j] != $node} {
+                continue
+            }
+            set x [expr {$sx * ($channel + $pcap_space + $pcap_unit / 2.0 + $j * ($pcap_unit + $pcap_space))}]
+            set ohm [expr {$storage($node) + [wire_ohm {m7} [expr {abs($x - $side * $land_x)}] $band_width] + $unit_via}]
+            set worst_unit [expr {max($worst_unit, $ohm)}]
+            lappend paths [format "%.0f:%.3f" $x $ohm]
+        }
+    }
+    puts "node $node units (x um:ohm): [join $paths { }]"
+}
+puts [format "unit_path_ohm = %.3f (worst storage strap to unit, TopMetal2 band %.2f um wide)" $worst_unit $band_width]
+
+# Report the poly gate resistance that the simulation adds to each C_B
 set gate_ohm [expr {7.0 * $pcap_finger / $pcap_length / 12.0 / ($pcap_fingers * $pcap_per_node)}]
-puts [format "band_ohm = %.3f (TopMetal2 band, fed at the middle, per node)" $band_ohm]
 puts [format "pcap_gate_ohm = %.3f (poly gates contacted at both ends, per node)" $gate_ohm]
 
 quit -noprompt
