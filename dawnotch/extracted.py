@@ -38,9 +38,9 @@ def merge_fingers(text, model_file=None):
     Magic writes every finger as a device of its own. Fingers with the same model, length, width,
     gate and bulk, between the same two nets, become one device with ng fingers, their widths and
     junction areas and perimeters summed. A pMOS with source, drain and bulk on one net is a
-    capacitor of C_B and gets rfmode=1. With model_file, the netlist includes it inside the
-    subcircuit, where its pMOS definition shadows the kit's. Returns the netlist and the device
-    counts before and after."""
+    capacitor. With model_file, each capacitor gets rfmode=1 and the netlist includes the file
+    inside the subcircuit, where its pMOS definition shadows the kit's in ngspice. Returns the
+    netlist and the device counts before and after."""
     kept, groups, order = [], {}, []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -85,7 +85,7 @@ def merge_fingers(text, model_file=None):
         group = groups[key]
         total = value(width, f"device {index}")*group["count"]
         extra = "".join(f" {name}={text}" for name, text in group["extra"].items() if name != "rfmode")
-        if is_capacitor(model, drain, gate, source, bulk):
+        if model_file is not None and is_capacitor(model, drain, gate, source, bulk):
             extra += " rfmode=1"
         devices.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={total:.6g} l={length} ng={group['count']} "
                        f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}{extra}")
@@ -169,15 +169,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dawnotch.extracted")
     parser.add_argument("netlist", help="flat netlist that signoff extract wrote")
     parser.add_argument("output")
-    parser.add_argument("--models", default="build/models", help="folder for the generated pMOS model (default %(default)s)")
+    parser.add_argument("--nqs", metavar="FOLDER", help="write the capacitors' pMOS model without the card's gate "
+                        "resistance into FOLDER, and give the capacitors rfmode=1 with that model")
     arguments = parser.parse_args(argv)
     source = Path(arguments.netlist)
     if not source.is_file():
         print(f"extracted: {source} is missing (run signoff extract first)", file=sys.stderr)
         return 2
     try:
-        model = write_models(arguments.models)
-        print(f"extracted: pMOS capacitor model without the card's gate resistance written to {model}", file=sys.stderr)
+        model = None
+        if arguments.nqs:
+            model = write_models(arguments.nqs)
+            print(f"extracted: pMOS capacitor model without the card's gate resistance written to {model}", file=sys.stderr)
         text, fingers, devices = merge_fingers(source.read_text(), model)
     except ExtractedError as error:
         print(f"extracted: {source}: {error}", file=sys.stderr)

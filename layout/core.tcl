@@ -11,10 +11,11 @@ set pmos_fingers 8
 set inverter_length 0.13
 set mim_side 75.0
 set mim_per_node 0
-set pcap_width 1537.2
+set pcap_width 1024.8
 set pcap_length 1.0
-set pcap_fingers 36
-set pcap_per_node 8
+set pcap_fingers 24
+set pcap_per_node 12
+set decap_per_half 4
 set resistor_width 0.5
 set resistor_length 3.7
 
@@ -283,11 +284,13 @@ set mim_half [expr {2 * $mim_per_node}]
 set pcap_half [expr {2 * $pcap_per_node}]
 set pcap_unit [expr {2 * ([dict get $pc strips] + 0.97)}]
 set row_end [expr {$channel + $gap + $mim_half * $mim_pitch}]
-set least [expr {$channel + $pcap_half * ($pcap_unit + 1.0) + 1.0}]
+set units [expr {$pcap_half + $decap_per_half}]
+set least [expr {$channel + $units * ($pcap_unit + 1.0) + 1.0}]
 if {$least > $row_end} {
     set row_end $least
 }
-set pcap_space [expr {($row_end - $channel - $pcap_half * $pcap_unit) / ($pcap_half + 1)}]
+set pcap_space [expr {($row_end - $channel - $units * $pcap_unit) / ($units + 1)}]
+set cap_end [expr {$channel + $pcap_half * ($pcap_unit + $pcap_space) + $pcap_space / 2.0}]
 set vdd_low [expr {max($pcap_finger / 2.0 + 1.65, $pad_top + 1.0)}]
 set vdd_high [expr {$vdd_low + 3.0}]
 set vss_low [expr {$vdd_high + 1.0}]
@@ -318,6 +321,7 @@ proc bank {oy} {
     global channel gap mim_pitch mim_half pcap_half pcap_unit pcap_space row_end band band_width
     global band_space vdd_low vdd_high vss_low vss_high mim_cell pcap_cell pc pcap_fingers pcap_pitch
     global pcap_finger mim_side xs ys strip_end rf_top xn xp mim_per_node pcap_per_node
+    global units cap_end band_half
 
     # Place the final stage
     foreach sx {-1 1} sy {1 1} node {0 1} {
@@ -340,7 +344,7 @@ proc bank {oy} {
     rect m5 -$row_end -$vss_high $row_end -$vss_low
     foreach node {0 1 2 3} {
         lassign [dict get $band $node] low high
-        rect m7 -$row_end $low $row_end $high
+        rect m7 -$cap_end $low $cap_end $high
     }
 
     foreach sx {-1 1} {
@@ -349,7 +353,7 @@ proc bank {oy} {
         # Run the metal 3 bands under the units
         foreach node {0 1 2 3} {
             lassign [dict get $band $node] low high
-            rect m3 $channel $low $row_end $high
+            rect m3 $channel $low $cap_end $high
         }
 
         # Place the MIM units, each tapped from its band and tied to the VSS rail
@@ -398,27 +402,50 @@ proc bank {oy} {
         set fingers $pcap_fingers
         set strap [expr {min(3.0, $pcap_pitch - 1.0)}]
         set end [expr {$pcap_finger / 2.0}]
-        for {set j 0} {$j < $pcap_half} {incr j} {
+        for {set j 0} {$j < $units} {incr j} {
             set x [expr {$channel + $pcap_space + $pcap_unit / 2.0 + $j * ($pcap_unit + $pcap_space)}]
             place $pcap_cell $x 0
-            set node [lindex $order $j]
-            lassign [dict get $band $node] low high
-
-            # Stack the unit's own band from metal 3 to TopMetal2 over the whole unit
             set reach [expr {$pcap_unit / 2.0 - 0.5}]
-            stack {m4 m5} [expr {$x - $reach}] $low [expr {$x + $reach}] $high
-            stack {via3 via4} [expr {$x - $reach}] $low [expr {$x + $reach}] $high
-            rect m6 [expr {$x - $reach}] $low [expr {$x + $reach}] $high
-            rect via5 [expr {$x - $reach + 0.35}] [expr {$low + 0.35}] [expr {$x + $reach - 0.35}] [expr {$high - 0.35}]
-            rect via6 [expr {$x - $reach}] $low [expr {$x + $reach}] $high
+            if {$j < $pcap_half} {
+                set node [lindex $order $j]
+                lassign [dict get $band $node] low high
+
+                # Stack the unit's own band from metal 3 to TopMetal2 over the whole unit
+                stack {m4 m5} [expr {$x - $reach}] $low [expr {$x + $reach}] $high
+                stack {via3 via4} [expr {$x - $reach}] $low [expr {$x + $reach}] $high
+                rect m6 [expr {$x - $reach}] $low [expr {$x + $reach}] $high
+                rect via5 [expr {$x - $reach + 0.35}] [expr {$low + 0.35}] [expr {$x + $reach - 0.35}] [expr {$high - 0.35}]
+                rect via6 [expr {$x - $reach}] $low [expr {$x + $reach}] $high
+            } else {
+                # Tie a decoupling unit's gates to metal 3 and up to both VSS rails
+                # Plates are split into strips under the 30 um width that needs slits.
+                foreach {low high} [list -$band_half -1.0 1.0 $band_half] {
+                    stack {m3 m4 via3} [expr {$x - $reach}] $low [expr {$x + $reach}] $high
+                    foreach {left right} [list [expr {$x - $reach}] [expr {$x - 1.0}] [expr {$x + 1.0}] [expr {$x + $reach}]] {
+                        rect via4 $left $low $right $high
+                    }
+                }
+                foreach {left right} [list [expr {$x - $reach}] [expr {$x - 1.0}] [expr {$x + 1.0}] [expr {$x + $reach}]] {
+                    rect m5 $left -$vss_high $right $vss_high
+                }
+                set low -$band_half
+                set high $band_half
+            }
+            # Contact each gate on the generator's gate bar beyond the source and drain strips,
+            # which leaves room between the strips at a short pitch
             for {set k 0} {$k < $fingers} {incr k} {
                 set g [expr {$x + ($k + 0.5 - $fingers / 2.0) * $pcap_pitch}]
                 rect m2 [expr {$g - $strap / 2}] [expr {-$end - 0.33}] [expr {$g + $strap / 2}] [expr {$end + 0.33}]
                 foreach sy {-1 1} {
-                    rect m1 [expr {$g - 0.48}] [expr {$sy * ($end - 0.35)}] [expr {$g + 0.48}] [expr {$sy * ($end + 0.325)}]
-                    rect via1 [expr {$g - 0.42}] [expr {$sy * ($end - 0.28)}] [expr {$g + 0.42}] [expr {$sy * ($end + 0.26)}]
+                    rect m1 [expr {$g - 0.15}] [expr {$sy * ($end + 0.11)}] [expr {$g + 0.15}] [expr {$sy * ($end + 0.33)}]
+                    rect via1 [expr {$g - 0.1}] [expr {$sy * ($end + 0.12)}] [expr {$g + 0.1}] [expr {$sy * ($end + 0.32)}]
                 }
-                rect via2 [expr {$g - $strap / 2}] $low [expr {$g + $strap / 2}] $high
+                if {$j < $pcap_half} {
+                    rect via2 [expr {$g - $strap / 2}] $low [expr {$g + $strap / 2}] $high
+                } else {
+                    rect via2 [expr {$g - $strap / 2}] $low [expr {$g + $strap / 2}] -1.0
+                    rect via2 [expr {$g - $strap / 2}] 1.0 [expr {$g + $strap / 2}] $high
+                }
             }
             for {set k 0} {$k <= $fingers} {incr k} {
                 set s [expr {$x + ($k - $fingers / 2.0) * $pcap_pitch}]
@@ -494,10 +521,11 @@ set width [expr {2 * $row_end}]
 set height [expr {2 * $core_top}]
 puts [format "core_area_mm2 = %.4f (%.1f x %.1f um)" [expr {$width * $height / 1e6}] $width $height]
 set devices [expr {8 * ($switch_fingers + $nmos_fingers + $pmos_fingers + 1) \
-    + 2 * 4 * ($mim_per_node + $pcap_per_node * $pcap_fingers)}]
+    + 2 * 4 * ($mim_per_node + $pcap_per_node * $pcap_fingers) + 2 * 2 * $decap_per_half * $pcap_fingers}]
 puts "devices_drawn = $devices (every finger counted)"
 puts [format "pcap_drawn_um = %.2f per node (schematic %.2f)" \
     [expr {$pcap_per_node * $pcap_fingers * $pcap_finger}] [expr {$pcap_per_node * $pcap_width}]]
+puts [format "decap_drawn_um = %.2f per bank, gates on VSS" [expr {2 * $decap_per_half * $pcap_fingers * $pcap_finger}]]
 
 # Report wiring resistance of each switch path
 # The RF side runs through the metal 3 to 5 fill from the middle of the four switches to

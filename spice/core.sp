@@ -21,6 +21,12 @@ XMp22 S2_2 G2 VDD VDD sg13_lv_pmos w=72u l=0.13u ng=16 as=15.03p ad=13.68p ps=87
 XMn23 S2_3 G3 VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMp23 S2_3 G3 VDD VDD sg13_lv_pmos w=72u l=0.13u ng=16 as=15.03p ad=13.68p ps=87.68u pd=78.08u
 
+* supply decoupling, one a bank: pMOS capacitors drawn like C_B's units at the row ends, gate on VSS.
+* The return current of C_B flows through VDD, and these carry it to VSS on chip. 8198.4 um x 1 um
+* is about 100 pF, about what the core's area leaves.
+XMd1 VDD VSS VDD VDD sg13_lv_pmos w=8198.4u l=1u ng=192 ad=1557.7p as=1687.5p pd=8271.4u ps=8960.6u
+XMd2 VDD VSS VDD VDD sg13_lv_pmos w=8198.4u l=1u ng=192 ad=1557.7p as=1687.5p pd=8271.4u ps=8960.6u
+
 * banks
 Xbank1 N1 S1_0 S1_1 S1_2 S1_3 VDD VSS bank
 Xbank2 N2 S2_0 S2_1 S2_2 S2_3 VDD VSS bank
