@@ -47,15 +47,13 @@ def deck(setup):
     lines = [f"* dawnotch supply power at a {setup.lo / 1e9:.2f} GHz LO", *setup.header,
              *(f".include {path}" for path in setup.includes), ""]
 
-    # filter, supply through the resistance of a pad
+    # filter, supply through the package
     lines += [
         f"* EN tied high, RANGE to the supply for hi and to ground for lo, BAND code {setup.band}",
-        f"Xdut rfin rfout ckp ckn {tb.dut_pins(setup)} vdd vdd 0 dawnotch",
+        f"Xdut rfin rfout ckp ckn {tb.dut_pins(setup)} vdd vdd vss dawnotch",
         "* The run skips the operating point (uic), which converges only through ngspice's transient",
         "* fallback. VDD starts charged, because a ramp would couple through the pMOS capacitors.",
-        "Vsupply supply 0 {vdd}",
-        "Rsupply supply vdd 0.1",
-        ".ic v(vdd)={vdd}",
+        *tb.supply_lines(),
         f"Xclock ckp ckn 0 benchclock fclk={2 * setup.lo:.12g} amp={tb.CLOCK_AMPLITUDE:g}",
         "",
     ]

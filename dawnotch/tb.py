@@ -24,6 +24,12 @@ PARALLEL = 4
 RANGE_NODES = {"hi": "vdd", "lo": "0"}
 BAND_BITS = 4
 KIT = "ihp-sg13g2"
+
+# package of the IP: bond wires of the supply and the ground, each set in parallel
+BOND_HENRY = 1e-9
+BOND_OHM = 0.1
+SUPPLY_PINS = 4
+GROUND_PINS = 4
 OUTPUT = "rfout.txt"
 
 # A 5 ps step limit with a truncation error factor of 14 and a relative tolerance of 1e-3, stopping
@@ -267,17 +273,29 @@ def dut_pins(setup):
     return " ".join([RANGE_NODES[setup.range_name], *band_nodes(setup.band)])
 
 
+def supply_lines():
+    """Supply source and package: VDD and VSS of the IP reach the bench through their bond wires."""
+    return [
+        f"* package: {SUPPLY_PINS} supply and {GROUND_PINS} ground bond wires of {BOND_HENRY * 1e9:g} nH and "
+        f"{BOND_OHM:g} ohm each",
+        "Vsupply supply 0 {vdd}",
+        f"Lsupply supply supply_wire {BOND_HENRY / SUPPLY_PINS:.6g}",
+        f"Rsupply supply_wire vdd {BOND_OHM / SUPPLY_PINS:.6g}",
+        f"Lground ground_wire 0 {BOND_HENRY / GROUND_PINS:.6g}",
+        f"Rground vss ground_wire {BOND_OHM / GROUND_PINS:.6g}",
+        ".ic v(vdd)={vdd} v(vss)=0",
+    ]
+
+
 def dut_lines(range_name, band, lo):
     """The filter with its supply and clock source, as every whole-circuit run has them."""
     return [
         f"* EN tied high, RANGE to the supply for hi and to ground for lo, BAND code {band}",
-        f"Xdut rfin rfout ckp ckn {RANGE_NODES[range_name]} {' '.join(band_nodes(band))} vdd vdd 0 dawnotch",
+        f"Xdut rfin rfout ckp ckn {RANGE_NODES[range_name]} {' '.join(band_nodes(band))} vdd vdd vss dawnotch",
         "* The run skips the operating point (uic), which can fail to converge with the latches, the",
         "* self-biased buffer and the pMOS capacitors. VDD starts charged, because a ramp would couple",
         "* through the pMOS capacitors and leave every storage node near VDD for microseconds.",
-        "Vsupply supply 0 {vdd}",
-        "Rsupply supply vdd 0.1",
-        ".ic v(vdd)={vdd}",
+        *supply_lines(),
         f"Xclock ckp ckn 0 benchclock fclk={2 * lo:.12g} amp={CLOCK_AMPLITUDE:g}",
     ]
 

@@ -118,7 +118,7 @@ def test_lp_resistor_gives_q_of_20(lo):
 @pytest.mark.parametrize("range_name, node", [("hi", "vdd"), ("lo", "0")])
 def test_range_and_enable_pins(range_name, node):
     text = tb.deck("pins", simple_setup(range_name=range_name), [Tone(1.0e9, -30)], 1)
-    assert element(text, "Xdut") == ["Xdut", "rfin", "rfout", "ckp", "ckn", node, "0", "0", "0", "0", "vdd", "vdd", "0",
+    assert element(text, "Xdut") == ["Xdut", "rfin", "rfout", "ckp", "ckn", node, "0", "0", "0", "0", "vdd", "vdd", "vss",
                                      "dawnotch"]
     assert element(text, "Rload") == ["Rload", "rfout", "0", "50"]
 
@@ -134,7 +134,7 @@ def test_clock_and_transient():
     assert step == limit == pytest.approx(5e-12)
     assert "set num_threads=1" in text and "save v(rfout)" in text
     assert element(text, "Vsupply") == ["Vsupply", "supply", "0", "{vdd}"]
-    assert element(text, ".ic") == [".ic", "v(vdd)={vdd}"]
+    assert element(text, ".ic") == [".ic", "v(vdd)={vdd}", "v(vss)=0"]
 
 
 # Includes
@@ -350,3 +350,14 @@ def test_shorter_fit_window_records_fewer_periods():
     stop, start = float(fields[2]), float(fields[3])
     assert stop - start == pytest.approx(27 / 0.6e9, rel=1e-9)
 
+
+
+def test_supply_through_the_package():
+    lines = tb.supply_lines()
+    elements = {line.split()[0]: line.split()[1:] for line in lines if line[:1] in "LR"}
+    assert elements["Lsupply"] == ["supply", "supply_wire", "2.5e-10"]
+    assert elements["Rsupply"] == ["supply_wire", "vdd", "0.025"]
+    assert elements["Lground"] == ["ground_wire", "0", "2.5e-10"]
+    assert elements["Rground"] == ["vss", "ground_wire", "0.025"]
+    dut = next(line for line in tb.dut_lines("hi", 3, 1e9) if line.startswith("Xdut"))
+    assert dut.endswith(" vdd vdd vss dawnotch")
