@@ -25,6 +25,18 @@ RANGE_NODES = {"hi": "vdd", "lo": "0"}
 BAND_BITS = 4
 KIT = "ihp-sg13g2"
 EXTRACTED = Path("build/layout/core_merged.spice")
+
+# package of the IP: bond wires of the supply and the ground, each set in parallel
+BOND_HENRY = 1e-9
+BOND_OHM = 0.1
+SUPPLY_PINS = 4
+GROUND_PINS = 4
+
+# The benches feed the IP through a pad's resistance. Through the package the supply rings near
+# 200 MHz with the 1.4 nF that C_B and the decoupling put on VDD, and at tt the switch gates still
+# moved by 187 mV a period after 10 ns, so the package waits for damped decoupling (runs/supply.md).
+PACKAGE = False
+PAD_OHM = 0.1
 OUTPUT = "rfout.txt"
 
 # A 5 ps step limit with a truncation error factor of 14 and a relative tolerance of 1e-3, stopping
@@ -268,17 +280,32 @@ def dut_pins(setup):
     return " ".join([RANGE_NODES[setup.range_name], *band_nodes(setup.band)])
 
 
+def supply_lines(package=PACKAGE):
+    """Supply source, through a pad's resistance or through the package's bond wires to VDD and VSS."""
+    if not package:
+        return ["* supply through the resistance of a pad, VSS on the bench's ground",
+                "Vsupply supply 0 {vdd}", f"Rsupply supply vdd {PAD_OHM:g}", "Vground vss 0 0", ".ic v(vdd)={vdd}"]
+    return [
+        f"* package: {SUPPLY_PINS} supply and {GROUND_PINS} ground bond wires of {BOND_HENRY * 1e9:g} nH and "
+        f"{BOND_OHM:g} ohm each",
+        "Vsupply supply 0 {vdd}",
+        f"Lsupply supply supply_wire {BOND_HENRY / SUPPLY_PINS:.6g}",
+        f"Rsupply supply_wire vdd {BOND_OHM / SUPPLY_PINS:.6g}",
+        f"Lground ground_wire 0 {BOND_HENRY / GROUND_PINS:.6g}",
+        f"Rground vss ground_wire {BOND_OHM / GROUND_PINS:.6g}",
+        ".ic v(vdd)={vdd} v(vss)=0",
+    ]
+
+
 def dut_lines(range_name, band, lo):
     """The filter with its supply and clock source, as every whole-circuit run has them."""
     return [
         f"* EN tied high, RANGE to the supply for hi and to ground for lo, BAND code {band}",
-        f"Xdut rfin rfout ckp ckn {RANGE_NODES[range_name]} {' '.join(band_nodes(band))} vdd vdd 0 dawnotch",
+        f"Xdut rfin rfout ckp ckn {RANGE_NODES[range_name]} {' '.join(band_nodes(band))} vdd vdd vss dawnotch",
         "* The run skips the operating point (uic), which can fail to converge with the latches, the",
         "* self-biased buffer and the pMOS capacitors. VDD starts charged, because a ramp would couple",
         "* through the pMOS capacitors and leave every storage node near VDD for microseconds.",
-        "Vsupply supply 0 {vdd}",
-        "Rsupply supply vdd 0.1",
-        ".ic v(vdd)={vdd}",
+        *supply_lines(),
         f"Xclock ckp ckn 0 benchclock fclk={2 * lo:.12g} amp={CLOCK_AMPLITUDE:g}",
     ]
 
