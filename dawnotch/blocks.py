@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dawnotch import bands, model, tb
+from dawnotch import bands, cb_impedance, extracted, model, tb
 
 ROOT = Path(__file__).resolve().parents[1]
 PATHS = model.PATHS
@@ -201,8 +201,27 @@ def coupling_lines(settings_list):
     return lines, control
 
 
-def small_deck(env, settings_list):
-    """Switch conductance against its gate, C_B and hold at a storage node, node loads of the core, coupling."""
+def channel_capacitor(root, folder):
+    """Sizes of one C_B and the non-quasi-static pMOS model without the card's gate resistance.
+
+    The netlists that signoff hands the benches keep C_B quasi-static, so the channel of its pMOS
+    capacitors is measured on a copy of one C_B in this deck's own subcircuit, which shadows the kit's
+    pMOS with the model that dawnotch.extracted writes from the kit.
+    """
+    path = Path(root)/"spice"/"bank.sp"
+    if not path.is_file():
+        raise BlockError(f"{path} is missing")
+    try:
+        sizes = cb_impedance.capacitor_sizes(path.read_text())
+        model_file = extracted.write_models(Path(folder)/"nqs")
+    except (cb_impedance.ImpedanceError, extracted.ExtractedError) as error:
+        raise BlockError(str(error)) from None
+    return model_file, sizes
+
+
+def small_deck(env, settings_list, channel):
+    """Switch conductance against its gate, C_B and hold at a storage node, node loads of the core, coupling,
+    and the series resistance of one C_B with its channel."""
     vdd = env.vdd
     lines = [f"* model bench: small-signal blocks at corner {env.corner}", *env.header,
              *(f".include {path}" for path in env.includes), "", "Vsupply vdd 0 {vdd}", ""]
@@ -218,6 +237,12 @@ def small_deck(env, settings_list):
             lines.append(f"V{copy}{node} {copy}{node} 0 dc 0 ac {1 if node == driven else 0}")
     lines += [f"Vstore xcorec.{env.storage} 0 dc 0 ac 1", ""]
 
+    # one C_B with its channel, non-quasi-static
+    model_file, sizes = channel
+    lines += [".subckt cbchannel storage supply", f".include {model_file}",
+              f"XP supply storage supply supply sg13_lv_pmos {sizes} rfmode=1", ".ends cbchannel",
+              "Vchannel nchannel 0 dc 0 ac 1", "Xchannel nchannel vdd cbchannel", ""]
+
     coupling, control_coupling = coupling_lines(settings_list)
     lines += coupling + [""]
 
@@ -230,6 +255,7 @@ def small_deck(env, settings_list):
             lines += echo_value(f"core_{copy}_{node}", f"i(v{copy}{node})")
     for name, frequency in (("store_hold", HOLD_HZ), ("store", STORAGE_HZ), ("store_series", SERIES_HZ)):
         lines += [f"ac lin 1 {frequency:.9g} {frequency:.9g}", *echo_value(name, "i(vstore)")]
+    lines += echo_value("channel", "i(vchannel)")
     lines += control_coupling + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -380,6 +406,16 @@ def storage(current_hold, current_store, current_series, where):
     return cb, max(cb_ohm, 0.0), 1/conductance
 
 
+def channel_resistance(current, where):
+    """Series resistance of one C_B with its channel, from its probe current at SERIES_HZ."""
+    if current == 0:
+        raise BlockError(f"{where}: the copy of C_B draws no current")
+    resistance = (-1/current).real
+    if not CB_SERIES_LIMITS_OHM[0] <= resistance <= CB_SERIES_LIMITS_OHM[1]:
+        raise BlockError(f"{where}: C_B shows an implausible {resistance:.4g} ohm in series")
+    return max(resistance, 0.0)
+
+
 def admittance(values, setting, where):
     y = np.empty((4, 4), dtype=complex)
     for i, port in enumerate(PORTS):
@@ -404,8 +440,9 @@ def parameters(setting, samples, sweep_v, sweep_s, values, where, corner):
                 raise BlockError(f"{where}: the core loads {PORTS[i]} with an implausible {load*1e12:.4g} pF")
             c[j, i] += load
 
-    cb, cb_ohm, hold = storage(need(values, "store_hold", where), need(values, "store", where),
-                               need(values, "store_series", where), where)
+    cb, _, hold = storage(need(values, "store_hold", where), need(values, "store", where),
+                          need(values, "store_series", where), where)
+    cb_ohm = channel_resistance(need(values, "channel", where), where)
 
     shapes = [conductance(samples[:, k], sweep_v, sweep_s) for k in range(2*PATHS)]
     return {
@@ -449,7 +486,7 @@ def measure(root, env, base, settings_list, clocks=None, parallel=tb.PARALLEL):
         clock = clocks.get(setting.name, setting)
         gate_runs[setting.name] = clock
     jobs = {f"gates_{clock.name}": gates_deck(env, clock) for clock in gate_runs.values()}
-    jobs["small"] = small_deck(env, settings_list)
+    jobs["small"] = small_deck(env, settings_list, channel_capacitor(root, base))
 
     def one(name):
         progress(f"{name} started")

@@ -28,6 +28,8 @@ def storage_readings(cb_f, cb_ohm, hold_ohm):
                             ("store_series", blocks.SERIES_HZ)):
         w = 2*math.pi*frequency
         readings[name] = -(1j*w*cb_f/(1 + 1j*w*cb_f*cb_ohm) + 1/hold_ohm)
+    w = 2*math.pi*blocks.SERIES_HZ
+    readings["channel"] = -1/(cb_ohm + 1/(1j*w*cb_f))
     return readings
 
 
@@ -38,6 +40,15 @@ def test_storage_recovers_capacitance_series_and_hold(cb_f, cb_ohm, hold_ohm):
     assert cb == pytest.approx(cb_f, rel=1e-4)
     assert series == pytest.approx(cb_ohm, abs=1e-4)
     assert hold == pytest.approx(hold_ohm, rel=1e-3)
+
+
+def test_channel_resistance_is_the_real_part_of_the_copy():
+    readings = storage_readings(150e-12, 0.23, 1e18)
+    assert blocks.channel_resistance(readings["channel"], "log") == pytest.approx(0.23, abs=1e-9)
+    with pytest.raises(blocks.BlockError, match="in series"):
+        blocks.channel_resistance(storage_readings(150e-12, -2.0, 1e18)["channel"], "log")
+    with pytest.raises(blocks.BlockError, match="no current"):
+        blocks.channel_resistance(0j, "log")
 
 
 def test_storage_with_a_negative_series_resistance_fails():

@@ -1,6 +1,6 @@
 # Supply and package
 
-The IP draws its supply through a package model in every whole-filter bench: four supply and four ground bond wires of 1 nH and 0.1 ohm each, in parallel (`BOND_HENRY`, `BOND_OHM`, `SUPPLY_PINS` and `GROUND_PINS` in dawnotch/tb.py). The RF ports, the clock source and the supply source are referred to the bench ground, so the return current of C_B reaches the bench through VDD, the on-chip decoupling and the ground wires. On chip, two pMOS decoupling capacitors of 8,198.4 um by 1 um (about 100 pF each, gate on VSS) sit at the ends of the bank rows.
+The stated package model is four supply and four ground bond wires of 1 nH and 0.1 ohm each, in parallel (`BOND_HENRY`, `BOND_OHM`, `SUPPLY_PINS` and `GROUND_PINS` in dawnotch/tb.py, `tb.supply_lines(package=True)`). Because of the ringing described below, the whole-filter benches feed the IP through a pad's 0.1 ohm from an ideal source (`tb.PACKAGE = False`) from commit 4718e53 on, as before. The RF ports, the clock source and the supply source are referred to the bench ground, so the return current of C_B reaches the bench through VDD, the on-chip decoupling and the ground wires. On chip, two pMOS decoupling capacitors of 8,198.4 um by 1 um (about 100 pF each, gate on VSS) sit at the ends of the bank rows.
 
 ## Filter bench at tt
 
