@@ -100,3 +100,48 @@ The table keeps each failing case, its severity, the fix, and the test or run of
      - Fault coverage
      - The C_B fault writes the whole of C_B at a quarter. C_B is now pMOS capacitors alone, so the fault draws and writes them a quarter as long.
      - ``tests/faults/cb_quarter.patch``, caught by bw_1000 of the model bench (52 MHz at tt in ``signoff sim``).
+   * - R15
+     - Switches of sections that a range never uses load N1 and N2 (0.73 pF at N1 and 0.66 pF at N2 in the high range at code 10, tt), about 0.8 dB of il_1000.
+     - Blocks il_1000
+     - Each section switch is sized where its on-state series loss equals its off-state node loss, and the switches of a node are narrowed together to 0.25 pF of off load. The Cc range section is two halves with its switch between them, so no junction sits on a bank node.
+     - The coupling_load bench at every corner and both ranges (rows coupling_c_n1 and coupling_c_n2, missed at 0.42 to 0.47 pF with the 0.15 pF wire estimate, listed), ``runs/coupling-load.md``, and the filter bench (il_1000 5.70 dB at tt and 6.29 dB at ff_hot).
+   * - R16
+     - Section bias resistors and select pull-downs put 0.76 mS at N1 and 0.69 mS at N2.
+     - Blocks il_1000
+     - Section nodes go through about 190 kOhm to the select that is high while the section is off, and the select pull-downs are at least a fifth of the switch that they hold. An off node sits within 43 mV of the supply at ff_hot.
+     - The coupling_load bench (rows coupling_g_n1 and coupling_g_n2, 0.05 to 0.07 mS) and ``runs/coupling-load.md``.
+   * - R17
+     - The 5 um channels of the pMOS capacitors put about 3 ohm in series with C_B, which every quasi-static bench missed.
+     - Rejection and nf
+     - C_B is 12,297.6 um by 1 um in 288 fingers, 0.20 to 0.26 ohm at the LO. The block simulations measure it on a non-quasi-static copy of one C_B whose model has the card's gate resistance removed and the drawn poly resistance added, and the model carries it in series with C_B, noise included. The whole-filter benches still simulate C_B quasi-static, because signoff's rewrite of the core netlist drops the shadowing model (listed with a reason that starts with tool).
+     - ``runs/cb-impedance.md`` (every corner, both models), ``tests/test_blocks.py`` and ``tests/test_model.py`` (series resistance read back and felt in the stopband).
+   * - R18
+     - The storage bands are fed through metal 3, 0.1 to 2.8 ohm to the units, and the report named a band that carries no current.
+     - Rejection and path matching
+     - Every unit has its own via stack to TopMetal2, and the layout script reports every switch path and every storage-to-unit path on the layer that carries the current. The units still lie in rows of about 870 um, so the storage paths are 0.20 to 1.79 ohm against 0.1 ohm (listed as wiring_budget).
+     - The report of ``make layout``.
+   * - R19
+     - C_B returns through VDD, and every bench fed the IP from an ideal supply.
+     - Every stopband figure
+     - Two drawn decoupling capacitors of about 100 pF each sit at the ends of the bank rows. The stated package (four supply and four ground bond wires of 1 nH and 0.1 ohm) rings near 200 MHz with the capacitance on VDD, so the benches keep the pad feed until the decoupling is damped (listed as supply_package).
+     - ``runs/supply.md`` and ``tb.supply_lines`` with its tests.
+   * - R20
+     - The third attempt used planning figures, and the drive chain toward its floor was never built.
+     - Rejection
+     - A new predriver holds the rising edge on an RC that follows the switch threshold (gap at the threshold 11.6 ps at ss_cold, 23.9 ps at ff_hot, 8.3 ps or more under mismatch). The fourth attempt searched the harmonic-transfer model on the measured parameters of each corner. It predicts 22 dB at every corner from about 260 um of switch, which a chain at 1.9 times the gate-charging floor allows near 300 um if it keeps its gap. That point was not built, so rejection stays listed and is not shown out of reach.
+     - ``runs/drive-chain.md``, ``runs/rejection-attempt-4.md``, the phases and filter benches at every corner.
+   * - R21
+     - The response had no notch in the window at ff_hot, where the deepest point sat on the 40 MHz edge.
+     - Function
+     - The fourth attempt reports where the deepest point lies at each corner. It lies inside the window at tt, ss_hot and ss_cold (+51 to +62 MHz) and still on the edge at ff_hot.
+     - ``runs/rejection-attempt-4.md`` and the model bench's deepest_offset_mhz at every corner.
+   * - R22
+     - The model at 40 harmonics read 0.24 dB low for a bank with 2 ps gaps and no node capacitance, and nothing independent checked the exact switched solve.
+     - Model accuracy
+     - Every model and filter bench figure is solved again at twice the harmonics and must move by 0.05 dB or less in the passband and 0.2 dB or less in the stopband, or the bench fails. LOs below 1 GHz take harmonics up to 40 GHz, since 40 harmonics failed the guard at 0.6 GHz and ff_hot.
+     - ``tests/test_model.py``: the closed-form periodic solve of one bank (each capacitor an RC while its switch conducts, gaps of 0, 2 and 25 ps) against ``network.s21_switched`` within 0.002 dB, and the guard failing the 2 ps bank at 40 harmonics.
+   * - R23
+     - Records disagreed with the runs, and some commands did not do what they said.
+     - Trust in the records
+     - Each pending row names the run of its figure. The drive power comes from the power bench's split by supply. ``make sizing`` writes under build/, ``make extract`` runs the core's DRC and LVS, ``layout/picture.py`` draws the layout picture, .ci/run checks every tool that it uses, and the README says which core ``make tb`` simulates and which zero ``make zeros`` holds.
+     - ``signoff/pending``, ``runs/drive-chain.md``, ``runs/cpu-time.md``.
