@@ -96,22 +96,22 @@ The table gives the LO span of every code (design/bands.toml, written by `make b
 
 | BAND | low range (MHz) | high range (MHz) |
 |---|---|---|
-| 0 | 400.0 to 408.7 | 800.0 to 814.9 |
-| 1 | 408.7 to 419.3 | 814.9 to 829.7 |
-| 2 | 419.3 to 430.8 | 829.7 to 845.4 |
-| 3 | 430.8 to 443.2 | 845.4 to 862.1 |
-| 4 | 443.2 to 456.9 | 862.1 to 879.8 |
-| 5 | 456.9 to 471.8 | 879.8 to 898.8 |
-| 6 | 471.8 to 488.2 | 898.8 to 919.1 |
-| 7 | 488.2 to 506.6 | 919.1 to 940.9 |
-| 8 | 506.6 to 527.4 | 940.9 to 964.3 |
-| 9 | 527.4 to 550.6 | 964.3 to 989.8 |
-| 10 | 550.6 to 577.1 | 989.8 to 1017.3 |
-| 11 | 577.1 to 607.7 | 1017.3 to 1047.5 |
-| 12 | 607.7 to 643.7 | 1047.5 to 1080.3 |
-| 13 | 643.7 to 686.3 | 1080.3 to 1116.5 |
-| 14 | 686.3 to 738.1 | 1116.5 to 1156.3 |
-| 15 | 738.1 to 800.0 | 1156.3 to 1200.0 |
+| 0 | 400.0 to 407.5 | 800.0 to 832.4 |
+| 1 | 407.5 to 419.5 | 832.4 to 848.2 |
+| 2 | 419.5 to 432.6 | 848.2 to 864.9 |
+| 3 | 432.6 to 447.0 | 864.9 to 882.6 |
+| 4 | 447.0 to 462.7 | 882.6 to 901.4 |
+| 5 | 462.7 to 480.4 | 901.4 to 921.2 |
+| 6 | 480.4 to 500.1 | 921.2 to 942.3 |
+| 7 | 500.1 to 522.3 | 942.3 to 964.4 |
+| 8 | 522.3 to 547.2 | 964.4 to 987.3 |
+| 9 | 547.2 to 576.2 | 987.3 to 1012.5 |
+| 10 | 576.2 to 609.7 | 1012.5 to 1039.4 |
+| 11 | 609.7 to 648.9 | 1039.4 to 1067.9 |
+| 12 | 648.9 to 694.9 | 1067.9 to 1098.4 |
+| 13 | 694.9 to 750.8 | 1098.4 to 1130.7 |
+| 14 | 750.8 to 800.0 | 1130.7 to 1165.1 |
+| 15 | 800.0 only | 1165.1 to 1200.0 |
 
 ## Blocks
 
@@ -122,13 +122,13 @@ Each block is a hand-written SPICE subcircuit in `spice/`, on sg13_lv devices.
 | clkbuf | two AC-coupled, resistor-self-biased inverter buffers |
 | latch, divider | two static latches in a ring, I and Q at the LO |
 | phasegen | four static AND gates, the 25 % phases P0 to P3 |
-| predrv | tapered inverter chain, one per phase |
+| predrv | one per phase: an inverter, a stage that holds the rising edge on an RC that follows the switch threshold, and a 29.5/44 um last stage |
 | core | eight final inverters and two banks, drawn (layout/core.tcl) |
-| bank | four 200 um switches, each to C_B of pMOS capacitors (2502 um by 5 um, 151 pF at tt) |
-| coupling | Cc1, Cc and Cc2 with RANGE sections and binary BAND sections of Cc1 and Cc2, section switches on the port side, DC bias |
+| bank | four 200 um switches, each to C_B of pMOS capacitors (12,297.6 um by 1 um in 288 fingers, 151 pF and 0.21 ohm at the LO at tt) |
+| coupling | Cc1, Cc and Cc2 with RANGE sections and binary BAND sections of Cc1 and Cc2, section switches on the port side (the Cc range section's between its two halves), section nodes biased to the select that is high while they are off, DC bias |
 | dawnotch | top level |
 
-The drawn core measures 910 by 174 um (0.158 mm2). The MIM of the IP is the coupling's 111,305 um2 and the 200 um2 of the clock buffer's two coupling capacitors, 111,505 um2 against the 174,800 um2 of MIM.gR.
+The drawn core measures 2083.8 by 134.0 um (0.279 mm2), with two decoupling capacitors of about 100 pF at the ends of the bank rows. The MIM of the IP is the coupling's 166,199 um2 and the 200 um2 of the clock buffer's two coupling capacitors, 166,399 um2 against the 174,800 um2 of MIM.gR.
 
 ![core layout](doc/layout-core.png)
 
