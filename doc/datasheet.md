@@ -17,7 +17,7 @@ The signal path is passive, and only the clock path draws current.
 ```
 
 The clock buffer squares the differential 2xLO clock, the divider makes I and Q at the LO, and four AND gates form the 25 % phases that drive the eight switches of the two banks.
-Each bank has four 200 um nMOS switches, each into a storage capacitor C_B of pMOS capacitors (151 pF a path at tt).
+Each bank has four 200 um nMOS switches, each into a storage capacitor C_B of pMOS capacitors with 1 um channels (151 pF and 0.21 ohm at the LO a path at tt).
 The banks and their final inverters form the drawn core; the clock path and the coupling are schematics.
 
 ## Ports
@@ -54,22 +54,22 @@ The spans come from design/bands.toml, which `make bands` writes, and `make zero
 
 | BAND | RANGE low (MHz) | RANGE high (MHz) |
 |---|---|---|
-| 0 | 400.0 to 408.7 | 800.0 to 814.9 |
-| 1 | 408.7 to 419.3 | 814.9 to 829.7 |
-| 2 | 419.3 to 430.8 | 829.7 to 845.4 |
-| 3 | 430.8 to 443.2 | 845.4 to 862.1 |
-| 4 | 443.2 to 456.9 | 862.1 to 879.8 |
-| 5 | 456.9 to 471.8 | 879.8 to 898.8 |
-| 6 | 471.8 to 488.2 | 898.8 to 919.1 |
-| 7 | 488.2 to 506.6 | 919.1 to 940.9 |
-| 8 | 506.6 to 527.4 | 940.9 to 964.3 |
-| 9 | 527.4 to 550.6 | 964.3 to 989.8 |
-| 10 | 550.6 to 577.1 | 989.8 to 1017.3 |
-| 11 | 577.1 to 607.7 | 1017.3 to 1047.5 |
-| 12 | 607.7 to 643.7 | 1047.5 to 1080.3 |
-| 13 | 643.7 to 686.3 | 1080.3 to 1116.5 |
-| 14 | 686.3 to 738.1 | 1116.5 to 1156.3 |
-| 15 | 738.1 to 800.0 | 1156.3 to 1200.0 |
+| 0 | 400.0 to 407.5 | 800.0 to 832.4 |
+| 1 | 407.5 to 419.5 | 832.4 to 848.2 |
+| 2 | 419.5 to 432.6 | 848.2 to 864.9 |
+| 3 | 432.6 to 447.0 | 864.9 to 882.6 |
+| 4 | 447.0 to 462.7 | 882.6 to 901.4 |
+| 5 | 462.7 to 480.4 | 901.4 to 921.2 |
+| 6 | 480.4 to 500.1 | 921.2 to 942.3 |
+| 7 | 500.1 to 522.3 | 942.3 to 964.4 |
+| 8 | 522.3 to 547.2 | 964.4 to 987.3 |
+| 9 | 547.2 to 576.2 | 987.3 to 1012.5 |
+| 10 | 576.2 to 609.7 | 1012.5 to 1039.4 |
+| 11 | 609.7 to 648.9 | 1039.4 to 1067.9 |
+| 12 | 648.9 to 694.9 | 1067.9 to 1098.4 |
+| 13 | 694.9 to 750.8 | 1098.4 to 1130.7 |
+| 14 | 750.8 to 800.0 | 1130.7 to 1165.1 |
+| 15 | 800.0 only | 1165.1 to 1200.0 |
 
 After a change of RANGE, BAND or EN, wait for ready from the control logic (see Control logic) before you use the output.
 
@@ -163,18 +163,18 @@ As signoff notes, its DRC ran no antenna rules and no density rules, which run o
 
 ## Open items
 
-The following rows and budgets are not met, and each stands in signoff/pending with its reason.
+The following rows and budgets are not met, and each stands in signoff/pending with its reason and the run of its figure.
 
-- il_1000 is missed at tt (6.73 dB) and ff_hot (7.43 dB). The section switches of the sub-band coupling add 0.5 to 0.9 pF at N1 and N2 and the extracted core 0.3 pF more, which the banks recharge at every phase change, and the passband peaks 3.1 MHz below the LO, which costs 1.2 dB at the LO (runs/il-1000-model.md). The fix is a sizing that counts this node capacitance, with section switches of less off capacitance, and centres the passband on the LO.
-- rejection is missed at tt, ss_hot and ss_cold after three recorded attempts (see Rejection trade below). Its best figures are those in the table.
-- zero_window_low is missed at ff_hot in the low range (33.5 MHz at a 0.4 GHz LO). The MIM corners alone spread the upper zero there by a factor of about 2.2, wider than the window, so no code can hold it without trimming. The high range holds the window at every corner.
-- The channel rule is missed at both LOs and every corner: the passband peaks about 3 MHz below the LO, so LO + 5 MHz lies 4.8 to 6.5 dB below the peak. The sizing keeps the upper zero in its window, and with the channel rule held no search of this network put the upper 3-dB edge above LO + 4.5 MHz.
-- The two tones of the iip3 bench are now ramped up over 125 ns, so the IM3 product has settled within 1 dB by the fit window. `make iip3` (runs/iip3.md) shows an IM3 slope of 2.66 to 3.51 dB per dB from -10 to -4 dBm over the corners, but at tt and ff_hot the product at -16 dBm lies on a numerical floor, and a tighter relative tolerance moves the tt figure from 38.2 to 39.8 dBm.
-- The gap between switch gates at half supply is 21.8 to 31.3 ps over the corners against a budget of 5 to 12 ps, because the threshold gap must stay at 0 ps or more at ff_hot.
-- At the crossing of ss devices with bcs passives (1.08 V, 85 C) the gap at the switch threshold is -8.5 ps.
-- The predriver, final inverters and switch gates take 10.4 mW at a 1.2 GHz LO against a budget of 9.0 mW. The power row itself is met.
-- The worst switch path has 0.105 ohm of wiring and via resistance against a budget of 0.1 ohm.
-- The clean-clone CI run of commit 3595107 took 201.5 CPU minutes against a budget of 200.
+- rejection is missed at every corner after four recorded attempts (runs/rejection-attempt-4.md and the three before it). ss_hot loses to the switch resistance and ff_hot to its longer gap. The fourth attempt's search on the model predicts 22 dB at every corner from about 260 um of switch, within the power row if a chain for 300 um keeps the present gap. That point is not built.
+- The channel rule is missed at both LOs and every corner. The fourth attempt's searches meet it on the model only when the upper zero is let go, so the zero window binds it.
+- zero_window_low is missed at ff_hot in the low range (36.2 MHz at a 0.4 GHz LO). The MIM corners alone spread the upper zero there by a factor of about 2.2, wider than the window, so no code can hold it without trimming. The high range holds the window at every corner.
+- The coupling adds 0.42 to 0.47 pF at N1 and N2 against 0.35 pF, the 0.15 pF wire estimate included. A smaller switch budget makes the sub-band coupling need more MIM than MIM.gR allows.
+- The whole-filter benches simulate C_B quasi-static, because signoff's rewrite of the core netlist drops the non-quasi-static model without the card's gate resistance. The block simulations measure C_B's 0.20 to 0.26 ohm on a copy of one C_B, so the model, the filter bench's model figures and the noise figure see it.
+- With the stated package (four supply and four ground bond wires of 1 nH and 0.1 ohm) the supply rings near 200 MHz, so the benches feed the IP through a pad.
+- The storage paths have 0.20 to 1.79 ohm of wiring against 0.1 ohm, and the switch paths 0.102 to 0.109 ohm.
+- The two tones of the iip3 bench are ramped up over 125 ns. At tt and ff_hot the product at -16 dBm lies on a numerical floor (runs/iip3.md).
+- The gap at half supply is 13.4 to 40.6 ps against 5 to 12 ps, and at a 0.6 GHz LO the gap at the threshold is -0.7 to 1.9 ps at the slow corners.
+- The drive chain takes 9.51 mW at a 1.2 GHz LO, 1.91 times the gate-charging floor against 1.3. The power row itself is met.
 
 ## Power against the LO
 
