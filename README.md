@@ -53,7 +53,7 @@ The zero window is missed by the low range at ff_hot, at a 0.4 GHz LO.
 In that run the 0.6 GHz tone was fitted over the last 50 LO periods of a 150 ns run, which read il_600 0.16 dB higher at tt than a 200 ns run; the filter bench now fits 25 periods at 0.6 GHz.
 All four planted faults were caught. Every unmet row and budget stands in `signoff/pending` with its reason.
 
-The supply power grows almost in proportion to the LO: 3.86, 5.75 and 7.64 mW at 0.4, 0.6 and 0.8 GHz in the low range, and 7.64, 9.52 and 11.39 mW at 0.8, 1.0 and 1.2 GHz in the high range (`make power-sweep` at tt, commit ab7a5a0, runs/power-lo.md).
+The supply power grows almost in proportion to the LO: 3.86, 5.75 and 7.64 mW at 0.4, 0.6 and 0.8 GHz in the low range, and 7.64, 9.52 and 11.39 mW at 0.8, 1.0 and 1.2 GHz in the high range (`make power-sweep` at tt, commit ab7a5a0, on the former drive chain and core, runs/power-lo.md). The power bench of this build gives 11.35 mW at 1.2 GHz, of which the clock path takes 2.30 mW and the drive chain 8.99 mW (`signoff sim signoff/dawnotch.toml power --corner tt`, commit e3ace08).
 
 ## Getting started
 
