@@ -174,7 +174,7 @@ The following rows and budgets are not met, and each stands in signoff/pending w
 - The storage paths have 0.20 to 1.79 ohm of wiring against 0.1 ohm, and the switch paths 0.102 to 0.109 ohm.
 - The two tones of the iip3 bench are ramped up over 125 ns. At tt and ff_hot the product at -16 dBm lies on a numerical floor (runs/iip3.md).
 - The gap at half supply is 13.4 to 40.6 ps against 5 to 12 ps, and at a 0.6 GHz LO the gap at the threshold is -0.7 to 1.9 ps at the slow corners.
-- The drive chain takes 9.51 mW at a 1.2 GHz LO, 1.91 times the gate-charging floor against 1.3. The power row itself is met.
+- The drive chain takes 8.99 mW at a 1.2 GHz LO, 1.81 times the gate-charging floor against 1.3. The power row itself is met.
 
 ## Power against the LO
 
