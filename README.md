@@ -18,40 +18,40 @@ RANGE selects an LO of 0.4 to 0.8 GHz (low) or 0.8 to 1.2 GHz (high), and the 4-
 
 ## Results
 
-Figures from the CI run of commit 3595107 in a clean clone (`.ci/run`). The core (two banks and the eight final inverters) is drawn, and the whole-filter benches simulate its extracted netlist; the clock path and the coupling are schematics with junction areas and estimated wire loads. The model rows come from the harmonic-transfer model with its elements from block simulations at each corner. The datasheet (doc/datasheet.md) gives every row with its source and run.
+Figures from the CI run of commit e3ace08 in a clean clone (`.ci/run`). The core (two banks, the eight final inverters and the decoupling) is drawn, and the whole-filter benches simulate its extracted netlist with C_B quasi-static; the clock path and the coupling are schematics with junction areas and estimated wire loads. The model rows come from the harmonic-transfer model with its elements from block simulations at each corner, C_B's channel resistance included. The datasheet (doc/datasheet.md) gives every row with its source and run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| il_600, loss at a 0.6 GHz LO (dB) | 6.5 at most | 5.63 | 5.43 | 5.15 | 6.21 | filter, about 0.16 dB high (see below) |
-| il_1000, loss at a 1.0 GHz LO (dB) | 6.5 at most | 6.73 | 6.18 | 5.84 | 7.43 | filter, unmet at tt and ff_hot |
-| rejection at the model's deepest point (dB) | 22 at least | 21.11 | 17.80 | 16.81 | 22.14 | filter, unmet at tt, ss_hot and ss_cold |
-| model_gap_600 (dB) | 0.7 at most | 0.03 | 0.06 | 0.10 | 0.08 | filter |
-| model_gap_1000 (dB) | 0.7 at most | 0.13 | 0.04 | 0.05 | 0.18 | filter |
-| bw_600, 3-dB bandwidth at 0.6 GHz (MHz) | 10 to 25 | 12.22 | 12.10 | 11.60 | 12.65 | model |
-| bw_1000, 3-dB bandwidth at 1.0 GHz (MHz) | 10 to 25 | 13.80 | 13.60 | 12.77 | 14.30 | model |
-| channel at 0.6 GHz, worst loss over LO +- 5 MHz (dB) | 6.5 at most | 10.22 | 9.62 | 9.49 | 11.14 | model, unmet |
-| channel at 1.0 GHz, worst loss over LO +- 5 MHz (dB) | 6.5 at most | 11.72 | 10.82 | 10.73 | 12.73 | model, unmet |
-| function, LO over LO + 60 MHz (dB) | 15 at least | 21.00 | 17.64 | 16.71 | 21.80 | tb |
-| gain_drop, -5 dBm blocker at LO + 60 MHz (dB) | 1 at most | -0.12 | -0.04 | -0.02 | -0.14 | tb |
-| nf at a 1.0 GHz LO (dB), an estimate | 8 at most | 6.79 | | | | noise (core) |
-| power at a 1.2 GHz LO (mW) | 16 at most | 11.39 | | | | power, and `make power-sweep` at commit ab7a5a0 |
-| startup (ns) | 20 at most | 2 | 3 | 4 | 2 | phases |
+| il_600, loss at a 0.6 GHz LO (dB) | 6.5 at most | 4.86 | 5.08 | 4.90 | 5.15 | filter |
+| il_1000, loss at a 1.0 GHz LO (dB) | 6.5 at most | 5.58 | 5.27 | 5.32 | 5.91 | filter |
+| rejection at the model's deepest point (dB) | 22 at least | 21.39 | 18.72 | 20.30 | 20.67 | filter, unmet |
+| model_gap_600 (dB) | 0.7 at most | 0.09 | 0.14 | 0.16 | 0.07 | filter |
+| model_gap_1000 (dB) | 0.7 at most | 0.16 | 0.20 | 0.23 | 0.12 | filter |
+| bw_600, 3-dB bandwidth at 0.6 GHz (MHz) | 10 to 25 | 10.85 | 10.98 | 10.93 | 10.75 | model |
+| bw_1000, 3-dB bandwidth at 1.0 GHz (MHz) | 10 to 25 | 12.19 | 12.16 | 12.07 | 12.12 | model |
+| channel at 0.6 GHz, worst loss over LO +- 5 MHz (dB) | 6.5 at most | 9.21 | 9.16 | 9.00 | 9.78 | model, unmet |
+| channel at 1.0 GHz, worst loss over LO +- 5 MHz (dB) | 6.5 at most | 10.48 | 9.89 | 9.94 | 11.19 | model, unmet |
+| function, LO over LO + 60 MHz (dB) | 15 at least | 21.30 | 18.49 | 20.22 | 20.59 | tb |
+| gain_drop, -5 dBm blocker at LO + 60 MHz (dB) | 1 at most | -0.10 | -0.01 | 0.01 | -0.13 | tb |
+| nf at a 1.0 GHz LO (dB), an estimate | 8 at most | 3.77 | | | | noise (core) |
+| power at a 1.2 GHz LO (mW) | 16 at most | 11.35 | | | | power |
+| startup (ns) | 20 at most | 2 | 3 | 5 | 2 | phases |
 | phase_order, failing power-up states | 0 | 0 | 0 | 0 | 0 | phases |
-| gap at the switch threshold (ps) | 0 at least | 13.11 | 12.95 | 29.68 | 9.73 | phases |
-| gap at the switch threshold, least of 8 samples (ps) | 0 at least | 7.18 | | | | phases |
-| phase_gap_mismatch, half supply, least of 8 samples (ps) | 0 at least | 17.41 | | | | phases |
-| upper zero over every sub-band, least and greatest (MHz from the LO) | 40 to 80 | 47.6 to 62.0 | 58.6 to 77.9 | 59.5 to 77.1 | 33.5 to 47.3 | zeros, unmet at ff_hot |
-| clkbuf_stability, phase margin of the bias loop (deg) | 45 at least | 79.2 to 87.9 over the four corners | | | | clkbuf_loop |
+| gap at the switch threshold (ps) | 0 at least | 16.97 | 11.73 | 11.78 | 23.96 | phases |
+| gap at the switch threshold, least of 8 samples (ps) | 0 at least | 9.47 | | | | phases |
+| phase_gap_mismatch, half supply, least of 8 samples (ps) | 0 at least | 20.45 | | | | phases |
+| upper zero over every sub-band, least and greatest (MHz from the LO) | 40 to 80 | 47.7 to 64.7 | 48.6 to 78.4 | 53.3 to 76.0 | 36.8 to 51.2 | zeros, unmet at ff_hot |
+| coupling load at N1 and N2 (pF, mS) | 0.35, 0.1 at most | 0.45, 0.066 | 0.46, 0.064 | 0.46, 0.050 | 0.45, 0.067 | coupling_load, capacitance unmet |
+| clkbuf_stability, phase margin of the bias loop (deg) | 45 at least | 79.2 | 86.1 | 87.9 | 79.4 | clkbuf_loop |
 | logic_bench failures, logic_reset unknown outputs | 0 | 0, 0 | | | | logic |
 | flow violations, slow and fast slack (ns) | 0, 0 at least | 0, 0.316, 0.133 | | | | flow |
-| iip3, stretch, -4 dBm tones (dBm) | 15 at least | 38.24 | 32.33 | 31.08 | 38.10 | iip3 at tt; other corners from `make iip3` at commit b5d481e (runs/iip3.md) |
-| lower_zero, stretch (dB) | 15 at least | 19.13 | | | | model |
+| iip3, stretch, -4 dBm tones (dBm) | 15 at least | 33.06 | | | | iip3 |
+| lower_zero, stretch (dB) | 15 at least | 21.74 | | | | model |
 
 A negative gain drop is a gain rise of the wanted tone under the blocker.
-The channel rows are the design's own: LO - 5 to LO + 5 MHz inside the 3-dB band with 6.5 dB of loss or less. The passband peaks about 3 MHz below the LO, so both rows are missed.
+The channel rows are the design's own: LO - 5 to LO + 5 MHz inside the 3-dB band with 6.5 dB of loss or less. The passband peaks below the LO, so both rows are missed; runs/rejection-attempt-4.md shows that the upper zero's window binds them.
 The zero window is missed by the low range at ff_hot, at a 0.4 GHz LO.
-In that run the 0.6 GHz tone was fitted over the last 50 LO periods of a 150 ns run, which read il_600 0.16 dB higher at tt than a 200 ns run; the filter bench now fits 25 periods at 0.6 GHz.
-All four planted faults were caught. Every unmet row and budget stands in `signoff/pending` with its reason.
+The core configuration ended SIGNOFF PASS (DRC, LVS, the noise figure and its via fault) and the filter configuration SIGNOFF OPEN. All four planted faults were caught. Every unmet row and budget stands in `signoff/pending` with its reason.
 
 The supply power grows almost in proportion to the LO: 3.86, 5.75 and 7.64 mW at 0.4, 0.6 and 0.8 GHz in the low range, and 7.64, 9.52 and 11.39 mW at 0.8, 1.0 and 1.2 GHz in the high range (`make power-sweep` at tt, commit ab7a5a0, on the former drive chain and core, runs/power-lo.md). The power bench of this build gives 11.35 mW at 1.2 GHz, of which the clock path takes 2.30 mW and the drive chain 8.99 mW (`signoff sim signoff/dawnotch.toml power --corner tt`, commit e3ace08).
 
