@@ -51,3 +51,5 @@ Signoff's own extraction writes every finger as a device (544 MOS fingers in the
 In the CI run of commit ec75abe in a clean clone (8 cores, with other simulations running beside it), the 36 whole-circuit transients of tb, filter and iip3 took 183 CPU minutes (270 to 336 CPU s each), and the whole run 51 minutes of wall time. The phases, zeros, noise and power benches, the layout build, extraction, DRC, LVS and the planted faults come on top, so the total is near or over the 200 CPU minutes of the budget; it stands in signoff/pending as cpu_budget.
 
 The clean-clone CI run of commit ecfd737 (control logic added) took 267 CPU minutes, 15954 s user and 83 s system by `/usr/bin/time -v` around `.ci/run`, in 41.6 minutes of wall time with nothing else running. It ended SIGNOFF PASS for the core and SIGNOFF OPEN for the filter, so CI passed, but the CPU total is over the 200 minutes of the budget.
+
+The clean-clone CI run of commit e3ace08 (`CI=true HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, 8 cores, with `make model-sweep` running beside it from its start on the signoff run of the filter configuration) took 149.7 CPU minutes, 8918 s user and 65 s system, in 60.0 minutes of wall time. It ended SIGNOFF PASS for the core and SIGNOFF OPEN for the filter, and exited 0. The longest whole-circuit transient of each bench at any corner took 124.4 CPU s (tb), 124.1 CPU s (filter), 146.4 CPU s (iip3, 200 ns) and 69.6 CPU s (power), each within 3 CPU minutes. Signoff's own extraction of the redrawn core (2,944 MOS fingers before merging) takes about 10 minutes on one core each time that a configuration or a fault needs it: the core configuration's pex and LVS took 586 and 600 s, and its via fault 504 s. Those serial steps set much of the wall time, so on a 2-core machine the run needs at least the 75 minutes that its CPU time gives, plus whatever of the extractions finds no other work beside it; that was not measured here.
