@@ -82,84 +82,84 @@ Every figure names its source and the run that made it.
 
 | Run | Command | Corners | Commit |
 |---|---|---|---|
-| CI ec75abe | `bash .ci/run` in a clean clone, which runs `signoff run` on every configuration | tt, ss_hot, ss_cold, ff_hot | ec75abe |
-| CI 3595107 | the same, with the model bench, the model gaps and the noise folding through the model | the same | 3595107 |
-| CI 8ee9a25 | the same | the same | 8ee9a25 |
-| core 8ee9a25 | `signoff run signoff/core.toml`, outside CI | tt for the noise figure | 8ee9a25 |
-| power sweep | `make power-sweep`, outside CI | tt | ab7a5a0 |
-
-No circuit, layout or bench of the whole filter changed between ec75abe and 8ee9a25, and the CI run of 8ee9a25 gave the same worst figures for il_600, il_1000 and rejection as that of ec75abe.
+| CI e3ace08 | `bash .ci/run` in a clean clone, which runs `signoff run` on every configuration | tt, ss_hot, ss_cold, ff_hot | e3ace08 |
+| power sweep | `make power-sweep`, outside CI, on the former drive chain and core | tt | ab7a5a0 |
+| iip3 run | `make iip3`, outside CI, on the former coupling, drive chain and core | every corner | b5d481e |
 
 ### Rows of the specification
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source | Run | Status |
-|---|---|---|---|---|---|---|---|---|
-| il_600, loss at a 0.6 GHz LO, RANGE low (dB) | 6.5 at most | 5.63 | 5.43 | 5.15 | 6.21 | extracted | CI 3595107 | met (these read about 0.16 dB high, see below) |
-| il_1000, loss at a 1.0 GHz LO, RANGE high (dB) | 6.5 at most | 6.73 | 6.18 | 5.84 | 7.43 | extracted | CI 3595107 | unmet at tt and ff_hot |
-| rejection, at the model's deepest point 40 to 80 MHz above a 1.0 GHz LO (dB) | 22 at least | 21.11 | 17.80 | 16.81 | 22.14 | extracted, tone placed by the model (+48.1, +55.9, +54.9 and +40.1 MHz) | CI 3595107 | unmet at tt, ss_hot and ss_cold |
-| model_gap_600, model loss against the transistors at 0.6 GHz (dB) | 0.7 at most | 0.03 | 0.06 | 0.10 | 0.08 | model against extracted | CI 3595107 | met |
-| model_gap_1000, model loss against the transistors at 1.0 GHz (dB) | 0.7 at most | 0.13 | 0.04 | 0.05 | 0.18 | model against extracted | CI 3595107 | met |
-| bw_600, 3-dB bandwidth at a 0.6 GHz LO (MHz) | 10 to 25 | 12.22 | 12.10 | 11.60 | 12.65 | model | CI 3595107 | met |
-| bw_1000, 3-dB bandwidth at a 1.0 GHz LO (MHz) | 10 to 25 | 13.80 | 13.60 | 12.77 | 14.30 | model | CI 3595107 | met |
-| channel_loss_600, worst loss from LO - 5 to LO + 5 MHz at 0.6 GHz (dB) | 6.5 at most | 10.22 | 9.62 | 9.49 | 11.14 | model | CI 3595107 | unmet |
-| channel_band_600, worst drop below the peak over the same span (dB) | 3 at most | 5.24 | 4.80 | 4.97 | 5.70 | model | CI 3595107 | unmet |
-| channel_loss_1000, worst loss from LO - 5 to LO + 5 MHz at 1.0 GHz (dB) | 6.5 at most | 11.72 | 10.82 | 10.73 | 12.73 | model | CI 3595107 | unmet |
-| channel_band_1000, worst drop below the peak over the same span (dB) | 3 at most | 6.03 | 5.56 | 5.74 | 6.52 | model | CI 3595107 | unmet |
-| nf at a 1.0 GHz LO (dB), an estimate | 8 at most, tt | 6.79 | | | | extracted core, .noise with each path held on, folded through the model | CI 3595107 (core) | met |
-| gain_drop, -5 dBm blocker at LO + 60 MHz, 1.0 GHz LO (dB) | 1 at most | -0.12 | -0.04 | -0.02 | -0.14 | extracted | CI 3595107 | met |
-| power at a 1.2 GHz LO, clock buffer included (mW) | 16 at most, tt | 11.39 | | | | extracted | CI 3595107, power sweep | met |
-| function_tt, gain at the LO over LO + 60 MHz, 1.0 GHz LO (dB) | 15 at least, tt | 21.00 | | | | extracted | CI 3595107 | met |
-| function, the same at every corner (dB) | 15 at least | 21.00 | 17.64 | 16.71 | 21.80 | extracted | CI 3595107 | met |
-| startup, supply ramp to four correct phases (ns) | 20 at most | 2 | 3 | 4 | 2 | schematic | CI ec75abe | met |
-| phase_order, failing power-up states of the divider | 0 | 0 | 0 | 0 | 0 | schematic | CI ec75abe | met |
-| clkbuf_stability, phase margin of the bias loop (deg) | 45 at least | 79.2 to 87.9 over the four corners | | | | schematic | CI ec75abe | met |
-| phase_gap_mismatch, least gap at half supply, 8 samples (ps) | 0 at least | 17.41 | | | | schematic | CI ec75abe | met |
-| logic_bench, failures of the control-logic testbench | 0 | 0 | | | | RTL in Icarus | CI 8ee9a25 | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | CI 8ee9a25 | met |
-| flow_violations, detailed-route DRC and antenna | 0 | 0 | | | | routed control logic | CI 8ee9a25 | met |
-| slack_slow, slow corner with 5 % derate (ns) | 0 at least | 0.316 | | | | routed control logic with its SPEF | CI 8ee9a25 | met |
-| slack_fast, fast corner with 5 % derate (ns) | 0 at least | 0.133 | | | | routed control logic with its SPEF | CI 8ee9a25 | met |
-| iip3, stretch, tones of -4 dBm at LO + 40 and LO + 80 MHz, 1.0 GHz LO (dBm) | 15 at least, tt | 38.24 | 32.33 | 31.08 | 38.10 | extracted; tt from CI, the other corners from `make iip3` | CI 3595107, iip3 run of b5d481e | met, with about 1.5 dB of numerical uncertainty |
-| lower_zero, stretch, rejection at the lower zero, 1.0 GHz LO (dB) | 15 at least, tt | 19.13 | | | | model (least gain 173.5 MHz below the LO) | CI 3595107 | met |
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| il_600, loss at a 0.6 GHz LO, RANGE low (dB) | 6.5 at most | 4.86 | 5.08 | 4.90 | 5.15 | extracted | met |
+| il_1000, loss at a 1.0 GHz LO, RANGE high (dB) | 6.5 at most | 5.58 | 5.27 | 5.32 | 5.91 | extracted | met |
+| rejection, at the model's deepest point 40 to 80 MHz above a 1.0 GHz LO (dB) | 22 at least | 21.39 | 18.72 | 20.30 | 20.67 | extracted, tone placed by the model (+52.6, +56.1, +61.9 and +40.4 MHz) | unmet at every corner |
+| model_gap_600, model loss against the transistors at 0.6 GHz (dB) | 0.7 at most | 0.09 | 0.14 | 0.16 | 0.07 | model against extracted | met |
+| model_gap_1000, model loss against the transistors at 1.0 GHz (dB) | 0.7 at most | 0.16 | 0.20 | 0.23 | 0.12 | model against extracted | met |
+| bw_600, 3-dB bandwidth at a 0.6 GHz LO (MHz) | 10 to 25 | 10.85 | 10.98 | 10.93 | 10.75 | model | met |
+| bw_1000, 3-dB bandwidth at a 1.0 GHz LO (MHz) | 10 to 25 | 12.19 | 12.16 | 12.07 | 12.12 | model | met |
+| channel_loss_600, worst loss from LO - 5 to LO + 5 MHz at 0.6 GHz (dB) | 6.5 at most | 9.21 | 9.16 | 9.00 | 9.78 | model | unmet |
+| channel_band_600, worst drop below the peak over the same span (dB) | 3 at most | 4.84 | 4.57 | 4.61 | 5.15 | model | unmet |
+| channel_loss_1000, worst loss from LO - 5 to LO + 5 MHz at 1.0 GHz (dB) | 6.5 at most | 10.48 | 9.89 | 9.94 | 11.19 | model | unmet |
+| channel_band_1000, worst drop below the peak over the same span (dB) | 3 at most | 5.90 | 5.57 | 5.61 | 6.32 | model | unmet |
+| nf at a 1.0 GHz LO (dB), an estimate | 8 at most, tt | 3.77 | | | | extracted core, .noise with each path held on, folded through the model | met |
+| gain_drop, -5 dBm blocker at LO + 60 MHz, 1.0 GHz LO (dB) | 1 at most | -0.10 | -0.01 | 0.01 | -0.13 | extracted | met |
+| power at a 1.2 GHz LO, clock buffer included (mW) | 16 at most, tt | 11.35 | | | | extracted (clock path 2.30, drive chain 8.99) | met |
+| function_tt, gain at the LO over LO + 60 MHz, 1.0 GHz LO (dB) | 15 at least, tt | 21.30 | | | | extracted | met |
+| function, the same at every corner (dB) | 15 at least | 21.30 | 18.49 | 20.22 | 20.59 | extracted | met |
+| startup, supply ramp to four correct phases (ns) | 20 at most | 2 | 3 | 5 | 2 | schematic clock path, extracted core | met |
+| phase_order, failing power-up states of the divider | 0 | 0 | 0 | 0 | 0 | the same | met |
+| clkbuf_stability, phase margin of the bias loop (deg) | 45 at least | 79.2 | 86.1 | 87.9 | 79.4 | schematic | met |
+| phase_gap_mismatch, least gap at half supply, 8 samples (ps) | 0 at least | 20.45 | | | | schematic clock path, extracted core | met |
+| logic_bench, failures of the control-logic testbench | 0 | 0 | | | | RTL in Icarus | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | met |
+| flow_violations, detailed-route DRC and antenna | 0 | 0 | | | | routed control logic | met |
+| slack_slow, slow corner with 5 % derate (ns) | 0 at least | 0.316 | | | | routed control logic with its SPEF | met |
+| slack_fast, fast corner with 5 % derate (ns) | 0 at least | 0.133 | | | | routed control logic with its SPEF | met |
+| iip3, stretch, tones of -4 dBm at LO + 40 and LO + 80 MHz, 1.0 GHz LO (dBm) | 15 at least, tt | 33.06 | | | | extracted | met |
+| lower_zero, stretch, rejection at the lower zero, 1.0 GHz LO (dB) | 15 at least, tt | 21.74 | | | | model | met |
 
+Every figure of this table comes from the CI run of commit e3ace08.
 The corner columns hold the figure at each corner, and a row set at tt alone has only its tt figure.
 The channel rows are the design's own: LO - 5 to LO + 5 MHz must lie inside the 3-dB band with 6.5 dB of loss or less throughout.
-CI 3595107 fitted the 0.6 GHz tone over the last 50 LO periods of a 150 ns run, which left the baseband 63 ns to settle, and read il_600 0.16 dB higher at tt than a 200 ns run of the same netlist (5.47 dB, `signoff sim signoff/dawnotch.toml filter --corner tt` at commit 83edd69). The bench now fits 25 periods at 0.6 GHz.
 A negative gain drop is a rise of the wanted tone under the blocker.
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.
-The bench measures each path's noise with the path held on and the coupling's excess noise with .noise, and folds them through the harmonic-transfer model at LO - 1 and LO + 1 MHz, taking the worse.
+The bench measures each path's noise with the path held on and the coupling's excess noise with .noise, and folds them through the harmonic-transfer model at LO - 1 and LO + 1 MHz, taking the worse. The model carries C_B's channel resistance, measured on a non-quasi-static copy of one C_B, with its noise. The drop from 6.79 dB in the build before this one follows the lower coupling loss and the lower loss at the LO, and it was not checked against an independent noise calculation of this build.
+The iip3 figure at tt is the short pair of the CI bench. `make iip3` was not run on this build, so runs/iip3.md holds the former build's figures at every corner.
 
-### Rows of the zero window and the clock phases
+### Rows of the zero window, the coupling load and the clock phases
 
-These rows hold the design's own budgets at every corner.
+These rows hold the design's own budgets at every corner, in the CI run of commit e3ace08.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source | Run | Status |
-|---|---|---|---|---|---|---|---|---|
-| zero_window_low, least offset of the upper zero over every sub-band (MHz) | 40 at least | 47.6 | 58.6 | 59.5 | 33.5 | sixth-order polynomial with C_B and the coupling from block simulations (extracted core, schematic coupling) | CI ec75abe | unmet at ff_hot |
-| zero_window_high, greatest offset of the upper zero (MHz) | 80 at most | 62.0 | 77.9 | 77.1 | 47.3 | the same | CI ec75abe | met |
-| phase_gap_threshold, least gap where each switch gate crosses its corner's threshold (ps) | 0 at least | 13.11 | 12.95 | 29.68 | 9.73 | schematic | CI ec75abe | met |
-| phase_gap_threshold_mismatch, the same at tt, 8 samples (ps) | 0 at least | 7.18 | | | | schematic | CI ec75abe | met |
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| zero_window_low, least offset of the upper zero over every sub-band (MHz) | 40 at least | 47.7 | 48.6 | 53.3 | 36.8 | sixth-order polynomial with C_B and the coupling from block simulations | unmet at ff_hot |
+| zero_window_high, greatest offset of the upper zero (MHz) | 80 at most | 64.7 | 78.4 | 76.0 | 51.2 | the same | met |
+| coupling_c_n1 and coupling_c_n2, capacitance that the coupling adds at N1 and N2 (pF) | 0.35 at most | 0.452, 0.450 | 0.465, 0.462 | 0.460, 0.457 | 0.449, 0.446 | schematic coupling, worst code of either range | unmet |
+| coupling_g_n1 and coupling_g_n2, conductance that it adds (mS) | 0.1 at most | 0.066, 0.066 | 0.064, 0.064 | 0.050, 0.050 | 0.067, 0.066 | the same | met |
+| coupling_off_node, least DC voltage of an off section node (V) | 0.6 at least | 1.199 | 1.079 | 1.080 | 1.277 | the same | met |
+| phase_gap_threshold, least gap where each switch gate crosses its corner's threshold (ps) | 0 at least | 16.97 | 11.73 | 11.78 | 23.96 | schematic clock path, extracted core | met |
+| phase_gap_threshold_mismatch, the same at tt, 8 samples (ps) | 0 at least | 9.47 | | | | the same | met |
 
 ### Drawn core
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
-| DRC (the kit's rules) | no violation | no violation | drawn layout | core 8ee9a25 |
-| LVS against spice/core.sp and spice/bank.sp | match | 40 devices and 8 ports match | drawn layout | core 8ee9a25 |
-| core.area_um2 | none | 157,931 um2 | drawn layout | core 8ee9a25 |
-| nf (as above) | 8 dB at most, tt | 6.79 dB | extracted core, folded through the model | CI 3595107 |
+| DRC (the kit's rules) | no violation | no violation | drawn layout | CI e3ace08 |
+| LVS against spice/core.sp and spice/bank.sp | match | match | drawn layout | CI e3ace08 |
+| core.area_um2 | 0.3 mm2 (budget) | 279,232 um2 | drawn layout | CI e3ace08 |
+| nf (as above) | 8 dB at most, tt | 3.77 dB | extracted core, folded through the model | CI e3ace08 |
 
-That run ended in SIGNOFF PASS, as did the core configuration in CI 8ee9a25 and CI 3595107.
+The core configuration ended SIGNOFF PASS in that run.
 As signoff notes, its DRC ran no antenna rules and no density rules, which run only on cells marked for them.
 
 ### Planted faults
 
 | Fault | Caught by | Run |
 |---|---|---|
-| phasegen with one AND input swapped (tests/faults/phasegen_swap.patch) | phase_order | CI 8ee9a25, CI 3595107 |
-| RANGE synchroniser output inverted in ctrl (tests/faults/ctrl_range.patch) | logic_bench | CI 8ee9a25, CI 3595107 |
-| a via left out between a final inverter and its switch gate (tests/faults/core_via.patch) | LVS of the core | core 8ee9a25, CI 3595107 |
-| the whole of C_B at a quarter of its value, pMOS capacitors a quarter as long (tests/faults/cb_quarter.patch) | bw_1000 (about 52 MHz at tt) | CI 3595107 |
+| phasegen with one AND input swapped (tests/faults/phasegen_swap.patch) | phase_order | CI e3ace08 |
+| RANGE synchroniser output inverted in ctrl (tests/faults/ctrl_range.patch) | logic_bench | CI e3ace08 |
+| a via left out between a final inverter and its switch gate (tests/faults/core_via.patch) | LVS of the core | CI e3ace08 |
+| the whole of C_B at a quarter of its value, a quarter of the pMOS capacitor units (tests/faults/cb_quarter.patch) | bw_1000 | CI e3ace08 |
 
 ## Open items
 
@@ -191,7 +191,7 @@ Both ends of the range boundary (0.8 GHz in the low range at BAND 15 and in the 
 | 1.0 | high | 10 | 9.52 |
 | 1.2 | high | 15 | 11.39 |
 
-These figures come from `make power-sweep` at commit ab7a5a0 (tt), which also writes runs/power-lo.md and the plot.
+These figures come from `make power-sweep` at commit ab7a5a0 (tt), on the former drive chain and core, which also writes runs/power-lo.md and the plot. It was not rerun on this build, whose power bench gives 11.35 mW at 1.2 GHz (CI e3ace08).
 The specification limits the power only at 1.2 GHz (16 mW at most, tt).
 
 ![Supply power against the LO at tt](power-lo.png)
@@ -264,18 +264,14 @@ The design keeps 200 um switches, and the rejection row stays unmet with the fig
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| Core (two banks, eight final inverters) | 157,931 | drawn layout, core 8ee9a25 |
-| Coupling | about 121,000 | estimate from spice/coupling.sp |
+| Core (two banks, eight final inverters, decoupling) | 279,232 | drawn layout, CI e3ace08 |
+| Coupling MIM | 166,199 of plate | design/bands.toml |
 | Clock path (clkbuf, divider, phasegen, predrv) | not estimated | schematic |
 
-The drawn core measures about 910 by 174 um.
-The coupling is a schematic, so its area is an estimate.
-Its 32 MIM units hold 167 pF at the kit's 1.5 fF/um2 (with 40 aF/um of edge) in 111,305 um2 of plate, or about 118,800 um2 with 1 um of spacing around each unit.
-The 19 section switches (1,718 um of width in all) and the 26 devices of the select gates take about 2,100 um2 at twice their diffusion and gate area, and the 21 bias resistors under 100 um2.
-The wiring between the units is not counted, so a drawn coupling will be larger.
-
+The drawn core measures 2083.8 by 134.0 um.
+The coupling is a schematic, so its area is not drawn, and the wiring between its units is not counted.
 C_B holds no MIM, since it is built of pMOS capacitors alone.
-The MIM of the IP is therefore the coupling's 111,305 um2 and the 200 um2 of the two coupling capacitors of the clock buffer, 111,505 um2 against the kit's limit of 174,800 um2 (MIM.gR).
+The MIM of the IP is therefore the coupling's 166,199 um2 and the 200 um2 of the two coupling capacitors of the clock buffer, 166,399 um2 against the kit's limit of 174,800 um2 (MIM.gR).
 
 ![Drawn core](layout-core.png)
 
