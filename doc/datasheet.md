@@ -199,66 +199,51 @@ The specification limits the power only at 1.2 GHz (16 mW at most, tt).
 ## Responses
 
 The responses and the notch map come from the harmonic-transfer model (dawnotch/model.py).
-It solves the whole filter over 40 harmonics of the LO, with each switch a conductance that varies over the period, each storage node its C_B and hold conductance, the coupling and the node loads as a linear network, and Lp with its Q.
+It solves the whole filter over 40 harmonics of the LO (up to 40 GHz below a 1 GHz LO), with each switch a conductance that varies over the period, each storage node its C_B with the channel resistance in series and its hold conductance, the coupling and the node loads as a linear network, and Lp with its Q.
 The model bench and the filter bench take these elements from their own short simulations at each corner: the eight switch gates from a transient of the whole filter, the switch conductance against its gate from a DC sweep, C_B and its hold conductance at a storage node of the extracted core, the core's load at N1 and N2, and the coupling's admittance at the LO for the RANGE and BAND in use.
-Its loss at the LO stays within 0.25 dB of the transistors' at every corner (model_gap_600 and model_gap_1000).
+Its loss at the LO stays within 0.25 dB of the transistors' at every corner (model_gap_600 and model_gap_1000), and every figure is solved again at twice the harmonics, which must move it by 0.05 dB or less in the passband and 0.2 dB or less in the stopband.
 
 ![Response at a 0.6 GHz LO](response-600.png)
 
 ![Response at a 1.0 GHz LO](response-1000.png)
 
-The passband peaks about 3 MHz below the LO.
-At a 1.0 GHz LO its 3-dB band runs from about LO - 12 to LO + 2 MHz, and at 0.6 GHz from LO - 9 to LO + 3 MHz, so the LO lies 1.2 dB below the peak and the upper half of a 10 MHz channel falls on the skirt.
-Above the LO, S21 stays near -28 dB from LO + 40 to LO + 100 MHz at tt and 1.0 GHz, so the transmission zero is broad and shallow, and the deepest point of the 40 to 80 MHz window lies 40 to 73 MHz above the LO, depending on the corner and the sub-band.
+The passband peaks below the LO.
+At a 1.0 GHz LO its 3-dB band runs from about LO - 9.8 to LO + 2.4 MHz at tt, and at 0.6 GHz from LO - 7.6 to LO + 3.2 MHz, so the upper half of a 10 MHz channel falls on the skirt.
 
 `make model-sweep` solves both ends of every sub-band of both ranges at every corner, and runs/model-sweep.md lists every setting with its misses.
-The figures below come from its run at commit f9de674.
+The figures below come from its run at commit 9ba14bb.
 
 | Corner | RANGE | Loss at the LO (dB) | 3-dB bandwidth (MHz) | Deepest point (MHz above the LO) | Rejection there (dB) |
 |---|---|---|---|---|---|
-| tt | low | 5.60 to 5.94 | 12.2 to 12.4 | +42.4 to +55.4 | 22.2 to 26.2 |
-| tt | high | 6.77 to 6.92 | 13.5 to 14.1 | +44.6 to +53.9 | 19.7 to 23.5 |
-| ss_hot | low | 5.25 to 5.64 | 12.0 to 12.4 | +50.6 to +59.4 | 18.9 to 22.3 |
-| ss_hot | high | 6.04 to 6.28 | 13.5 to 13.6 | +46.6 to +65.1 | 15.0 to 20.1 |
-| ss_cold | low | 4.99 to 5.29 | 11.5 to 11.8 | +48.1 to +57.6 | 18.7 to 22.7 |
-| ss_cold | high | 5.70 to 6.00 | 12.6 to 12.9 | +41.4 to +72.9 | 14.0 to 19.6 |
-| ff_hot | low | 6.23 to 6.63 | 12.5 to 12.8 | +40.1 to +45.9 | 23.4 to 28.2 |
-| ff_hot | high | 7.56 to 7.78 | 13.8 to 14.7 | +40.1 to +40.6 | 21.1 to 25.0 |
+| tt | low | 4.73 to 5.11 | 10.8 to 11.0 | +50.9 to +63.9 | 23.0 to 26.8 |
+| tt | high | 5.22 to 5.60 | 12.0 to 12.5 | +46.4 to +57.6 | 18.6 to 23.5 |
+| ss_hot | low | 4.87 to 5.23 | 10.8 to 11.2 | +53.4 to +66.9 | 21.1 to 24.2 |
+| ss_hot | high | 4.49 to 5.35 | 12.0 to 12.3 | +46.1 to +63.1 | 14.1 to 21.3 |
+| ss_cold | low | 4.69 to 5.06 | 10.8 to 11.1 | +57.1 to +71.4 | 22.5 to 25.7 |
+| ss_cold | high | 4.63 to 5.34 | 12.0 to 12.2 | +52.9 to +68.6 | 16.0 to 22.9 |
+| ff_hot | low | 5.06 to 5.46 | 10.7 to 10.9 | +40.9 to +53.4 | 22.8 to 28.2 |
+| ff_hot | high | 5.58 to 6.05 | 11.9 to 12.5 | +40.1 to +42.9 | 18.2 to 23.1 |
 
-The bandwidth holds 10 to 25 MHz in every setting.
+The bandwidth holds 10 to 25 MHz and the loss at the LO 6.5 dB or less in every setting.
 The channel rule (LO - 5 to LO + 5 MHz within 3 dB of the peak and 6.5 dB of loss) is missed in every setting.
-The loss at the LO is above 6.5 dB in every setting of the high range at tt and in 37 of the 64 settings at ff_hot.
-At ff_hot the deepest point sits on the window's lower edge (LO + 40 MHz) in 52 of the 64 settings, because the notch lies below the window there (zero_window_low).
+At ff_hot in the high range the deepest point sits on the window's lower edge (LO + 40 MHz) in 20 of the 32 settings, because the notch lies below the window there.
 
 ![Deepest point over the sub-bands](notch-map.png)
 
-The loss at the LO hardly depends on C_B, while the bandwidth goes as its inverse.
-Scaling C_B alone in the model at tt and a 1.0 GHz LO, with the parameters of the same run, gives:
-
-| C_B a path (pF) | Loss at the LO (dB) | 3-dB bandwidth (MHz) | Peak (MHz from the LO) |
-|---|---|---|---|
-| 77.2 | 6.83 | 27.0 | -6.1 |
-| 115.7 | 6.85 | 18.3 | -4.1 |
-| 154.3 | 6.86 | 13.8 | -3.1 |
-| 192.9 | 6.86 | 11.1 | -2.6 |
-| 231.5 | 6.87 | 9.3 | -2.1 |
-
 ## Rejection trade
 
-The rejection at the slow corners is set by the effective switch resistance, which falls with switch width, and the width is bounded by the power row.
-The third recorded attempt searched C_B, Lp and the coupling with the ideal-switch solve at each width, with the drive chain at 1.3 times the gate-charging floor.
+The rejection at the slow corners is set by the effective switch resistance, which falls with switch width, and the width is bounded by the power row through the drive chain.
+The fourth recorded attempt (runs/rejection-attempt-4.md) searched the width, C_B, Lp and the coupling on the harmonic-transfer model, with the switch conductance, gap, C_B and node loads of each corner from the model bench's block simulations, holding the loss at the LO at 6.0 dB or less, the bandwidth and the upper zero in its window.
 
-| Width (um) | IP power at 1.2 GHz (mW) | Rejection tt (dB) | ss_hot (dB) | ss_cold (dB) | ff_hot (dB) | Loss at 1.0 GHz, tt (dB) |
-|---|---|---|---|---|---|---|
-| 300 | 12.0 | 26.7 | 22.6 | 20.1 | 30.3 | 5.74 |
-| 350 | 13.6 | 26.0 | 22.0 | 19.6 | 29.1 | 5.92 |
-| 400 | 15.3 | 28.1 | 23.8 | 21.3 | 31.9 | 5.75 |
-| 450 | 16.9 | 29.1 | 24.7 | 22.1 | 33.0 | 5.92 |
+| Width (um) | Rejection tt (dB) | ss_hot (dB) | ss_cold (dB) | ff_hot (dB) |
+|---|---|---|---|---|
+| 250 | 24.9 | 21.5 | 23.6 | 23.3 |
+| 300 | 27.1 | 23.0 | 25.6 | 25.0 |
+| 330 | 27.7 | 23.6 | 26.4 | 25.5 |
 
-These are ideal-switch predictions, not transistor figures.
-The 350 um point was then built as transistors and run through the filter bench at every corner. It lost the loss rows (il_1000 of 6.50 to 8.19 dB) before it reached 22 dB of rejection (16.3 dB at ss_cold), because its drive chain lengthened the conduction gap at the slow corners.
-22 dB at ss_cold therefore needs switches above 450 um with gaps of 30 ps or less. That is beyond the power row even with a drive chain at 1.3 times the floor, an efficiency that no chain of this design has reached.
-The design keeps 200 um switches, and the rejection row stays unmet with the figures of the table above.
+These are model predictions that assume a drive chain scaled with the switch keeps the present gate shapes, not transistor figures.
+The present drive chain scaled for 300 um draws 15.72 mW at 1.2 GHz in all but opens the gap at the threshold to 25 to 28 ps at the slow corners (schematic core, runs/drive-chain.md), so the 300 um point waits for a chain that keeps its gap.
+The design keeps 200 um switches, and the rejection row stays unmet with the figures of the table of the specification's rows.
 
 ## Area and MIM
 
