@@ -175,7 +175,7 @@ The flow bench took 108 CPU s in that run. With the planted fault (tests/faults/
 | `make extract` | DRC and LVS of the drawn core, then the extracted core's one-bank loss at tt |
 | `make layout-picture` | draws the core and writes doc/layout-core.png |
 | `make power-sweep` | whole filter at tt with the extracted core at six LOs, writing runs/power-lo.md and doc/power-lo.png |
-| `make model-sweep [CORNER=tt]` | the model at both ends of every sub-band at every corner (or the named ones), writing runs/model-sweep.md and the datasheet's responses and notch map (about 70 CPU minutes of block simulations, after `make core-netlist`) |
+| `make model-sweep [CORNER=tt]` | the model at both ends of every sub-band at every corner (or the named ones), writing runs/model-sweep.md and the datasheet's responses and notch map (84 CPU minutes at commit 9ba14bb, after `make core-netlist`) |
 | `make iip3` | the ramped two-tone pair at every corner and three input powers, writing runs/iip3.md (about 143 CPU minutes, after `make core-netlist`) |
 | `make test` | unit and known-answer tests |
 | `make logic` | the control logic's testbench and reset test in Icarus (build/logic) |
