@@ -90,11 +90,12 @@ PARAMETERS = """.model sg13g2_lv_nmos_psp_rf pspnqs103va type = +1
 """
 
 
-def test_capacitors_get_rfmode_and_the_model_include():
+def test_capacitors_get_rfmode_and_the_model_include(tmp_path):
+    model_file = tmp_path/"models"/"pmos.lib"
     inverter = "X4 N1 S VDD VDD sg13_lv_pmos ad=1p pd=1u as=1p ps=1u w=2u l=0.13u pre_layout=0\n.ends core"
-    text, _, _ = extracted.merge_fingers(NETLIST.replace(".ends core", inverter), "/tmp/models/pmos.lib")
+    text, _, _ = extracted.merge_fingers(NETLIST.replace(".ends core", inverter), model_file)
     lines = text.splitlines()
-    assert lines[2].startswith("*") and lines[3] == ".include /tmp/models/pmos.lib"
+    assert lines[2].startswith("*") and lines[3] == f".include {model_file.resolve()}"
     rfmode = {fields[2]: "rfmode=1" in fields for fields in devices(text) if fields[5] == "sg13_lv_pmos"}
     assert rfmode == {"B": True, "S": False}
     assert all("rfmode=1" not in fields for fields in devices(text) if fields[5] == "sg13_lv_nmos")
