@@ -165,7 +165,7 @@ As signoff notes, its DRC ran no antenna rules and no density rules, which run o
 
 The following rows and budgets are not met, and each stands in signoff/pending with its reason and the run of its figure.
 
-- rejection is missed at every corner after four recorded attempts (runs/rejection-attempt-4.md and the three before it). ss_hot loses to the switch resistance and ff_hot to its longer gap. The fourth attempt's search on the model predicts 22 dB at every corner from about 260 um of switch, within the power row if a chain for 300 um keeps the present gap. That point is not built.
+- rejection is missed at every corner after four recorded attempts (runs/rejection-attempt-4.md and the three before it). ss_hot loses to the switch resistance and ff_hot to its longer gap. The fourth attempt's search on the model predicts 22 dB at every corner at 300 um of switch (23.0 dB at ss_hot) and 21.5 dB at ss_hot at 250 um, within the power row if a chain for 300 um keeps the present gap. That point is not built.
 - The channel rule is missed at both LOs and every corner. The fourth attempt's searches meet it on the model only when the upper zero is let go, so the zero window binds it.
 - zero_window_low is missed at ff_hot in the low range (36.2 MHz at a 0.4 GHz LO). The MIM corners alone spread the upper zero there by a factor of about 2.2, wider than the window, so no code can hold it without trimming. The high range holds the window at every corner.
 - The coupling adds 0.42 to 0.47 pF at N1 and N2 against 0.35 pF, the 0.15 pF wire estimate included. A smaller switch budget makes the sub-band coupling need more MIM than MIM.gR allows.

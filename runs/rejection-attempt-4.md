@@ -43,7 +43,7 @@ Each row is one search at commit 7177be7's parameters with the channel rule off:
 | 330 | 0.67 | 10.8 | 27.7 / 23.6 / 26.4 / 25.5 | 5.9 to 6.0 | +58 to +62 | |
 | 377 (free) | 0.88 | 8.4 | 26.6 / 23.2 / 25.4 / 24.8 | 5.8 to 5.9 | +58 to +62 | |
 
-The 200 um design reaches 18.5 dB at ss_hot, and in the model 22 dB at every corner needs about 260 um or more, at a smaller C_B (a wider band) and an Lp near 10 nH. With these points the channel is lost (9.6 to 10.3 dB over LO +- 5 MHz) and the loss at the LO sits on the search's 6.0 dB limit.
+The 200 um design reaches 18.5 dB at ss_hot, and in the model 22 dB at every corner lies between the 250 um point (21.5 dB at ss_hot) and the 300 um point (23.0 dB), at a smaller C_B (a wider band) and an Lp near 10 nH. With these points the channel is lost (9.6 to 10.3 dB over LO +- 5 MHz) and the loss at the LO sits on the search's 6.0 dB limit.
 
 The rejection row is therefore not shown out of reach. The model predicts a point at about 300 um that meets it at every corner within the power row, provided that a drive chain for 300 um keeps the gap of this attempt's chain. The chain scaled for 300 um in runs/drive-chain.md draws 15.72 mW but opened the gap at the threshold to 25 to 28 ps at ss_hot and ss_cold (schematic core), which the search does not hold, and neither that chain nor the 300 um network was built or simulated as transistors. The design keeps 200 um, and rejection stays pending with its filter bench figures.
 
@@ -58,7 +58,7 @@ The same parameters, `--objective channel`, searched with the constraints relaxe
 | nodes cleared | 0 pF | 45 to 75 MHz | 6.56 | 3.09 | -11.3 to +4.9 |
 | both | 0 pF | no | 3.44 | 1.38 | -13.3 to +9.1 |
 
-The channel rule (6.5 dB and 3 dB) is met as soon as the upper zero is let go, at the measured node loads, and it is still missed (by 0.06 and 0.09 dB) with the zero held and no capacitance at all at N1 and N2. The searches that met it put Lp at 36 nH or more, where no zero lies above the LO. Holding the zero 45 to 75 MHz above the LO needs an Lp near 7 to 28 nH with the main path's coupling large enough to cancel it there, and that coupling and the capacitance at the nodes pull the passband's upper edge to +3 to +5 MHz. The channel rows are therefore bound by the zero window: within this network the zero in its window and the channel at the LO exclude each other at the measured node loads, and even with the nodes cleared they meet only at the edge. These are searches, not a proof, and each is the best of 1,300 to 1,900 candidates.
+The channel rule (6.5 dB and 3 dB) is met as soon as the upper zero is let go, at the measured node loads, and it is still missed (by 0.06 and 0.09 dB) with the zero held and no capacitance at all at N1 and N2. Both searches that met it left no zero above the LO (Lp of 35.8 nH at the measured nodes, 27.9 nH with the nodes cleared). The searches that held the zero put Lp at 12.6 nH (measured nodes) and 6.9 nH (nodes cleared), with the main path's coupling large enough to cancel it in the window, and their passbands' upper edges lie at +3.7 and +4.9 MHz at tt. The channel rows are therefore bound by the zero window: within this network the zero in its window and the channel at the LO exclude each other at the measured node loads, and even with the nodes cleared they meet only at the edge. These are searches, not a proof, and each is the best of 1,300 to 1,900 candidates.
 
 ## Notch inside the window
 
