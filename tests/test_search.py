@@ -129,3 +129,33 @@ def test_channel_objective_is_the_worst_channel_loss(tmp_path):
     worst = max(m["channel_db"] for m in result["tt"].values())
     misses = sum(search.penalty(m, False, (0.0, 1e3)) for m in result["tt"].values())
     assert search.cost(x, corners, 200.0, True, "channel", (0.0, 1e3)) == pytest.approx(worst + misses)
+
+
+def test_written_network_moves_only_what_the_point_moves(tmp_path):
+    corner = search.load_corners([write_corner(tmp_path/"tt")])[0]
+    same = search.network_text(same_point(corner), corner, 200.0, "design/network.toml", "test")
+    (tmp_path/"same.toml").write_text(same)
+    for band in ("lo", "hi"):
+        before, after = network.load("design/network.toml", band), network.load(tmp_path/"same.toml", band)
+        assert after == pytest.approx(before, rel=1e-4)
+
+    # wider switches, half C_B, 10 nH and twice the high range's Cc
+    point = same_point(corner)
+    point[0], point[1], point[2] = 300.0, 0.5, 1.0
+    point[5] *= 2
+    (tmp_path/"moved.toml").write_text(search.network_text(point, corner, 200.0, "design/network.toml", "test"))
+    before, after = network.load("design/network.toml", "hi"), network.load(tmp_path/"moved.toml", "hi")
+    assert after["cb_f"] == pytest.approx(before["cb_f"]/2, rel=1e-4)
+    assert after["lp_h"] == pytest.approx(10e-9, rel=1e-4)
+    assert after["rsw_ohm"] == pytest.approx(before["rsw_ohm"]*200/300, rel=1e-4)
+    assert after["cc_f"] == pytest.approx(2*before["cc_f"], rel=1e-4)
+    assert after["cc1_f"] == pytest.approx(before["cc1_f"], rel=1e-4)
+    assert after["cnode_f"] == pytest.approx(before["cnode_f"] + 4*search.DRAIN_F_PER_UM*100, rel=1e-4)
+    assert network.load(tmp_path/"moved.toml", "lo")["cc_f"] == pytest.approx(network.load("design/network.toml", "lo")["cc_f"], rel=1e-4)
+
+
+def test_garbled_design_file_fails_the_write(tmp_path):
+    corner = search.load_corners([write_corner(tmp_path/"tt")])[0]
+    (tmp_path/"bad.toml").write_text("[shared\\n")
+    with pytest.raises(search.SearchError, match="not a network file"):
+        search.network_text(same_point(corner), corner, 200.0, tmp_path/"bad.toml", "test")
