@@ -23,6 +23,11 @@ CHANNEL_HALF_HZ = 5e6
 CHANNEL_LOSS_MAX_DB = 6.3
 CHANNEL_DROP_MAX_DB = 2.8
 ZERO_WINDOW_MHZ = (45.0, 75.0)
+
+# The rows' own limits, for a search of what no margin at all would allow
+ROW_LOSS_MAX_DB = 6.5
+ROW_BW_MHZ = (10.0, 25.0)
+ROW_ZERO_WINDOW_MHZ = (40.0, 80.0)
 WINDOW_HZ = (40e6, 80e6)
 
 # A coarse grid keeps one candidate near a second on one core. The chosen point is solved again on
@@ -30,6 +35,10 @@ WINDOW_HZ = (40e6, 80e6)
 HARMONICS = 32
 PASSBAND_HZ = np.arange(-31e6, 31.1e6, 2e6)
 NOTCH_HZ = np.arange(40e6, 80.1e6, 2.5e6)
+
+# The low range's coupling at tt (Cc1 + Cc + Cc2) stands in for the coupling's MIM, which python3 -m
+# dawnotch.bands works out for every code: 99.6 pF took 166,199 um2 of the 174,800 um2 that MIM.gR allows.
+LO_COUPLING_MAX_PF = 102.0
 
 # Drain of one switch at N1 or N2, per um (bank schematic's junction and overlap at 0 V, tt)
 DRAIN_F_PER_UM = 0.64e-15
@@ -49,6 +58,7 @@ class SearchError(ValueError):
 class Corner:
     name: str
     nets: dict
+    moves: dict = None
 
 
 def reference_width(root=ROOT):
@@ -84,6 +94,13 @@ def load_corners(folders):
         corners.append(Corner(corner, nets))
     if not corners:
         raise SearchError("no corner to search over")
+
+    # A candidate's coupling is its value at tt. Each corner moves it as its own measured coupling
+    # moves against tt's (the MIM corner and the section switches), so the corners keep their spread.
+    reference = next((corner for corner in corners if corner.name == "tt"), corners[0])
+    for corner in corners:
+        corner.moves = {band: tuple(now/then for now, then in zip(coupling(net), coupling(reference.nets[band])))
+                        for band, net in corner.nets.items()}
     return corners
 
 
@@ -108,8 +125,9 @@ def coupling(net):
     return -net.c[0, 1], -net.c[1, 2], -net.c[2, 3]
 
 
-def candidate(net, x, band, width0_um):
-    """The measured network with its switches, C_B, Lp and coupling moved to the candidate x."""
+def candidate(net, x, band, width0_um, moves=(1.0, 1.0, 1.0)):
+    """The measured network with its switches, C_B, Lp and coupling moved to the candidate x, the coupling
+    moved again by the corner's own moves (Cc1, Cc, Cc2 against tt)."""
     values = dict(zip(NAMES, x))
     scale = values["width_um"]/width0_um
     moved = copy.copy(net)
@@ -122,9 +140,10 @@ def candidate(net, x, band, width0_um):
     drains = 4*DRAIN_F_PER_UM*(values["width_um"] - width0_um)
     c[1, 1] += drains
     c[2, 2] += drains
-    for (i, j), now, wanted in zip(((0, 1), (1, 2), (2, 3)), coupling(net),
-                                   (values[f"{band}_cc1_pf"], values[f"{band}_cc_pf"], values[f"{band}_cc2_pf"])):
-        network.stamp(c, i, j, wanted*1e-12 - now)
+    for (i, j), now, wanted, move in zip(((0, 1), (1, 2), (2, 3)), coupling(net),
+                                         (values[f"{band}_cc1_pf"], values[f"{band}_cc_pf"], values[f"{band}_cc2_pf"]),
+                                         moves):
+        network.stamp(c, i, j, wanted*move*1e-12 - now)
     moved.c = c
     return moved
 
@@ -173,13 +192,13 @@ def figures(net, harmonics=HARMONICS, notch=True):
 
 
 def evaluate(x, corners, width0_um, harmonics=HARMONICS):
-    return {corner.name: {band: figures(candidate(net, x, band, width0_um), harmonics, band == "hi")
+    return {corner.name: {band: figures(candidate(net, x, band, width0_um, corner.moves[band]), harmonics, band == "hi")
                           for band, net in corner.nets.items()} for corner in corners}
 
 
-def penalty(m, channel, window=ZERO_WINDOW_MHZ):
-    cost = 3*max(0.0, m["il_db"] - LOSS_MAX_DB)
-    cost += 2*max(0.0, BW_MHZ[0] - m["bw_mhz"]) + 2*max(0.0, m["bw_mhz"] - BW_MHZ[1])
+def penalty(m, channel, window=ZERO_WINDOW_MHZ, loss_max=LOSS_MAX_DB, bw=BW_MHZ):
+    cost = 3*max(0.0, m["il_db"] - loss_max)
+    cost += 2*max(0.0, bw[0] - m["bw_mhz"]) + 2*max(0.0, m["bw_mhz"] - bw[1])
     zero = min(m["zero_mhz"], 1e3)
     cost += 0.5*max(0.0, window[0] - zero) + 0.5*max(0.0, zero - window[1])
     if channel:
@@ -187,14 +206,17 @@ def penalty(m, channel, window=ZERO_WINDOW_MHZ):
     return cost
 
 
-def cost(x, corners, width0_um, channel, objective="rejection", window=ZERO_WINDOW_MHZ):
+def cost(x, corners, width0_um, channel, objective="rejection", window=ZERO_WINDOW_MHZ, loss_max=LOSS_MAX_DB,
+         bw=BW_MHZ):
     """Least rejection over the corners, or the worst channel loss, with a penalty for every miss."""
     try:
         result = evaluate(x, corners, width0_um)
     except (np.linalg.LinAlgError, model.ModelError):
         return 1e3
-    total = sum(penalty(m, channel and objective == "rejection", window) for corner in result.values()
+    total = sum(penalty(m, channel and objective == "rejection", window, loss_max, bw) for corner in result.values()
                 for m in corner.values())
+    values = dict(zip(NAMES, x))
+    total += 2*max(0.0, values["lo_cc1_pf"] + values["lo_cc_pf"] + values["lo_cc2_pf"] - LO_COUPLING_MAX_PF)
     if objective == "channel":
         return max(m["channel_db"] for corner in result.values() for m in corner.values()) + total
     return -min(corner["hi"]["rejection_db"] for corner in result.values()) + total
@@ -257,6 +279,7 @@ def main(argv=None):
     parser.add_argument("--no-channel", action="store_true", help="drop the channel rule from the search")
     parser.add_argument("--width-um", type=float, help="hold the switch width")
     parser.add_argument("--lp-nh", type=float, nargs=2, metavar=("LOW", "HIGH"), help="bounds of Lp")
+    parser.add_argument("--cb-scale", type=float, help="hold the scale of C_B")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--generations", type=int, default=30)
     parser.add_argument("--population", type=int, default=8)
@@ -267,6 +290,8 @@ def main(argv=None):
                         help="window that holds the upper zero (default %(default)s)")
     parser.add_argument("--node-pf", type=float, help="study: shunt capacitance at N1 and N2 at the reference width, "
                         "in place of the measured one")
+    parser.add_argument("--row-limits", action="store_true", help="hold the rows' own loss, band and zero "
+                        "window, with no margin for the transistors")
     parser.add_argument("--point", type=float, nargs=len(NAMES), metavar="X", help="evaluate one point, no search")
     parser.add_argument("--write", metavar="PATH", help="write the point as a network file, from design/network.toml "
                         "and the first corner's measured coupling")
@@ -280,15 +305,18 @@ def main(argv=None):
         return 2
     if args.node_pf is not None:
         set_node_shunt(corners, args.node_pf*1e-12)
+    held = ("the rows' own limits" if args.row_limits
+            else f"upper zero held at {args.zero_mhz[0]:g} to {args.zero_mhz[1]:g} MHz")
     print(f"search: corners {', '.join(c.name for c in corners)} at a {width0:g} um reference switch, "
-          f"objective {args.objective}, upper zero held at {args.zero_mhz[0]:g} to {args.zero_mhz[1]:g} MHz, "
-          f"channel rule {'off' if args.no_channel else 'held'}"
+          f"objective {args.objective}, {held}, channel rule {'off' if args.no_channel else 'held'}"
           + (f", node shunt set to {args.node_pf:g} pF" if args.node_pf is not None else ""), file=sys.stderr, flush=True)
 
     # search or take the given point
     bounds = list(BOUNDS)
     if args.width_um:
         bounds[0] = (args.width_um, args.width_um)
+    if args.cb_scale:
+        bounds[1] = (args.cb_scale, args.cb_scale)
     if args.lp_nh:
         bounds[2] = (math.log10(args.lp_nh[0]), math.log10(args.lp_nh[1]))
     start = measured_point(corners[0], width0)
@@ -297,7 +325,11 @@ def main(argv=None):
     else:
         # start from the design itself where it lies inside the bounds
         inside = all(low <= value <= high for value, (low, high) in zip(start, bounds))
-        found = differential_evolution(cost, bounds, args=(corners, width0, not args.no_channel, args.objective, tuple(args.zero_mhz)),
+        window, loss_max, bw = tuple(args.zero_mhz), LOSS_MAX_DB, BW_MHZ
+        if args.row_limits:
+            window, loss_max, bw = ROW_ZERO_WINDOW_MHZ, ROW_LOSS_MAX_DB, ROW_BW_MHZ
+        found = differential_evolution(cost, bounds, args=(corners, width0, not args.no_channel, args.objective, window,
+                                                           loss_max, bw),
                                        seed=args.seed,
                                        maxiter=args.generations, popsize=args.population, tol=1e-8, polish=False,
                                        workers=args.workers, updating="deferred" if args.workers > 1 else "immediate",
