@@ -43,6 +43,7 @@ def model_figures(root, base):
 
 def run(root):
     setup, base = tb.signoff_setup(root, None)
+    tb.progress("supply through the package" if tb.package_feed() else "supply through a pad")
     losses, notch_hz = model_figures(root, base)
     plan, wanted, notch = plans(notch_hz)
 

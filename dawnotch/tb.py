@@ -32,10 +32,12 @@ BOND_OHM = 0.1
 SUPPLY_PINS = 4
 GROUND_PINS = 4
 
-# The benches feed the IP through a pad's resistance. Through the package the supply rings near
-# 200 MHz with the 1.4 nF that C_B and the decoupling put on VDD, and at tt the switch gates still
-# moved by 187 mV a period after 10 ns, so the package waits for damped decoupling (runs/supply.md).
+# The benches feed the IP through a pad's resistance until the drawn core has the snubber resistors
+# of its decoupling (spice/core.sp). Without them the bond loop and the decoupling ring near 500 MHz
+# with a Q of about 15, and the switch gates still move by more than 100 mV a period after 10 ns
+# (runs/supply.md). DAWNOTCH_SUPPLY=package or pad chooses the feed of a run.
 PACKAGE = False
+SUPPLY_VARIABLE = "DAWNOTCH_SUPPLY"
 PAD_OHM = 0.1
 OUTPUT = "rfout.txt"
 
@@ -280,8 +282,20 @@ def dut_pins(setup):
     return " ".join([RANGE_NODES[setup.range_name], *band_nodes(setup.band)])
 
 
-def supply_lines(package=PACKAGE):
+def package_feed():
+    """True where the run feeds the IP through the package, from DAWNOTCH_SUPPLY or else PACKAGE."""
+    choice = os.environ.get(SUPPLY_VARIABLE, "").strip().lower()
+    if not choice:
+        return PACKAGE
+    if choice not in ("package", "pad"):
+        raise BenchError(f"{SUPPLY_VARIABLE} is {choice!r}, not package or pad")
+    return choice == "package"
+
+
+def supply_lines(package=None):
     """Supply source, through a pad's resistance or through the package's bond wires to VDD and VSS."""
+    if package is None:
+        package = package_feed()
     if not package:
         return ["* supply through the resistance of a pad, VSS on the bench's ground",
                 "Vsupply supply 0 {vdd}", f"Rsupply supply vdd {PAD_OHM:g}", "Vground vss 0 0", ".ic v(vdd)={vdd}"]
