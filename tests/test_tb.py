@@ -371,7 +371,8 @@ def test_shorter_fit_window_records_fewer_periods():
 
 
 
-def test_supply_through_a_pad_by_default():
+def test_supply_through_a_pad_by_default(monkeypatch):
+    monkeypatch.delenv(tb.SUPPLY_VARIABLE, raising=False)
     lines = tb.supply_lines()
     assert "Rsupply supply vdd 0.1" in lines and "Vground vss 0 0" in lines
     assert not any(line.startswith("L") for line in lines)
@@ -386,3 +387,40 @@ def test_supply_through_the_package():
     assert elements["Rground"] == ["vss", "ground_wire", "0.025"]
     dut = next(line for line in tb.dut_lines("hi", 3, 1e9) if line.startswith("Xdut"))
     assert dut.endswith(" vdd vdd vss dawnotch")
+
+
+def test_supply_variable_chooses_the_feed(monkeypatch):
+    monkeypatch.setenv(tb.SUPPLY_VARIABLE, "package")
+    assert any(line.startswith("Lsupply") for line in tb.supply_lines())
+    assert any(line.startswith("Lground") for line in tb.dut_lines("lo", 10, 0.6e9))
+    monkeypatch.setenv(tb.SUPPLY_VARIABLE, "Pad")
+    assert "Rsupply supply vdd 0.1" in tb.supply_lines()
+    monkeypatch.setattr(tb, "PACKAGE", True)
+    monkeypatch.setenv(tb.SUPPLY_VARIABLE, "")
+    assert any(line.startswith("Lsupply") for line in tb.supply_lines())
+
+
+def test_supply_variable_rejects_another_feed(monkeypatch):
+    monkeypatch.setenv(tb.SUPPLY_VARIABLE, "ideal")
+    with pytest.raises(BenchError, match="not package or pad"):
+        tb.supply_lines()
+
+
+def test_decoupling_reaches_vss_through_a_snubber():
+    text = (Path(__file__).parents[1] / "spice" / "core.sp").read_text()
+    capacitors = re.findall(r"(?m)^XMd\d+ VDD (\S+) VDD VDD sg13_lv_pmos ", text)
+    resistors = set(re.findall(r"(?m)^XRd\d+ (\S+) VSS VSS rsil ", text))
+    assert len(capacitors) == 2
+    for gate in capacitors:
+        assert gate != "VSS" and gate in resistors
+
+
+
+def test_supply_ring_deck_can_drop_the_snubber(tmp_path):
+    from dawnotch import supply_ring
+
+    root = Path(__file__).parents[1]
+    bare = (supply_ring.core_copy(root, tmp_path / "bare", snubber=False) / "core.sp").read_text()
+    damped = (supply_ring.core_copy(root, tmp_path / "damped", snubber=True) / "core.sp").read_text()
+    assert re.findall(r"(?m)^XMd\d+ VDD (\S+)", bare) == ["VSS", "VSS"] and "XRd" not in bare
+    assert re.findall(r"(?m)^XMd\d+ VDD (\S+)", damped) == ["DAMP1", "DAMP2"]

@@ -89,6 +89,16 @@ Run the tests:
 
 Lp is 27.7 nH with a Q of 20 at the LO, one value for every range and code (design/network.toml).
 
+## Supply
+
+C_B returns its signal current through VDD, so the supply is part of the stopband, and the IP is specified in a package of four supply and four ground bond wires of 1 nH and 0.1 ohm each.
+The bond loop (0.5 nH) and the 200 pF of on-chip decoupling resonate near 500 MHz, inside the low range's LO span.
+To damp that resonance each decoupling capacitor reaches VSS through a 1.6 ohm rsil resistor, so the two branches together give about half of sqrt(L/C) of the loop.
+If you change the package or the decoupling, keep the total series resistance near 0.5 x sqrt(L_loop / C_dec), where L_loop is the bond inductance divided by the supply pins plus that divided by the ground pins, and C_dec is the whole decoupling. Each of k equal decoupling units then takes k times that resistance.
+
+The whole-filter benches feed the IP through a pad's 0.1 ohm from an ideal source until the drawn core contains the two snubber resistors, because the core drawn so far ties the decoupling straight to VSS.
+Set `DAWNOTCH_SUPPLY=package` or `DAWNOTCH_SUPPLY=pad` in the environment of a bench or `signoff sim` run to choose the feed. runs/supply.md compares the two.
+
 ## Sub-bands
 
 Code 0 switches in every BAND section and serves the lowest LO of its range.
