@@ -222,6 +222,68 @@ def cost(x, corners, width0_um, channel, objective="rejection", window=ZERO_WIND
     return -min(corner["hi"]["rejection_db"] for corner in result.values()) + total
 
 
+# Studies of the measured networks
+
+def corner_study(corners, reference="tt"):
+    """Rejection of each corner's high range as measured, and with one part at a time taken from the reference
+    corner: its switch shapes, its coupling and node capacitance, its C_B, then all three."""
+    base = next((corner for corner in corners if corner.name == reference), None)
+    if base is None:
+        raise SearchError(f"the corner study needs the {reference} corner")
+    ref = base.nets["hi"]
+    rows = {}
+    for corner in corners:
+        net = corner.nets["hi"]
+        swaps = {"as measured": {}, f"{reference} switch": {"spectra": ref.spectra},
+                 f"{reference} coupling and nodes": {"c": ref.c}, f"{reference} C_B": {"cb_f": ref.cb_f, "cb_ohm": ref.cb_ohm},
+                 f"all three of {reference}": {"spectra": ref.spectra, "c": ref.c, "cb_f": ref.cb_f, "cb_ohm": ref.cb_ohm}}
+        rows[corner.name] = {}
+        for name, parts in swaps.items():
+            moved = copy.copy(net)
+            for key, value in parts.items():
+                setattr(moved, key, value)
+            rows[corner.name][name] = figures(moved, None)
+    return rows
+
+
+def width_study(corners, scales):
+    """High range of each measured network with its switch conductance scaled, the rest of the network held,
+    without and with the wider switches' drains at N1 and N2 (scale 1 is the measured width)."""
+    rows = {}
+    for corner in corners:
+        net = corner.nets["hi"]
+        rows[corner.name] = {}
+        for scale in scales:
+            moved = copy.copy(net)
+            moved.spectra = [[spectrum*scale for spectrum in bank] for bank in net.spectra]
+            bare = figures(moved, None)
+            c = net.c.copy()
+            drains = 4*DRAIN_F_PER_UM*reference_width()*(scale - 1)
+            c[1, 1] += drains
+            c[2, 2] += drains
+            moved = copy.copy(moved)
+            moved.c = c
+            rows[corner.name][scale] = (bare, figures(moved, None))
+    return rows
+
+
+def study_table(kind, rows):
+    if kind == "corner":
+        lines = ["| corner | network | rejection (dB) | deepest point (MHz) | loss at LO (dB) |", "|---|---|---|---|---|"]
+        for name, cases in rows.items():
+            for case, m in cases.items():
+                lines.append(f"| {name} | {case} | {m['rejection_db']:.2f} | {m['deepest_mhz']:+.1f} | {m['il_db']:.2f} |")
+        return "\n".join(lines)
+    lines = ["| corner | switch conductance (times) | rejection, no drains (dB) | loss, no drains (dB) | "
+             "rejection with drains (dB) | loss with drains (dB) | upper zero with drains (MHz) |",
+             "|---|---|---|---|---|---|---|"]
+    for name, cases in rows.items():
+        for scale, (bare, drained) in cases.items():
+            lines.append(f"| {name} | {scale:g} | {bare['rejection_db']:.2f} | {bare['il_db']:.2f} | "
+                         f"{drained['rejection_db']:.2f} | {drained['il_db']:.2f} | {drained['zero_mhz']:+.1f} |")
+    return "\n".join(lines)
+
+
 # Network file of a point
 
 def network_text(x, corner, width0_um, design, command):
@@ -292,6 +354,10 @@ def main(argv=None):
                         "in place of the measured one")
     parser.add_argument("--row-limits", action="store_true", help="hold the rows' own loss, band and zero "
                         "window, with no margin for the transistors")
+    parser.add_argument("--study", choices=("corner", "width"), help="no search: take parts of each corner from tt "
+                        "(corner), or scale the switch conductance with the network held (width)")
+    parser.add_argument("--scales", type=float, nargs="+", default=(1.0, 1.5, 2.0, 3.0),
+                        help="switch conductance scales of the width study (default %(default)s)")
     parser.add_argument("--point", type=float, nargs=len(NAMES), metavar="X", help="evaluate one point, no search")
     parser.add_argument("--write", metavar="PATH", help="write the point as a network file, from design/network.toml "
                         "and the first corner's measured coupling")
@@ -310,6 +376,15 @@ def main(argv=None):
     print(f"search: corners {', '.join(c.name for c in corners)} at a {width0:g} um reference switch, "
           f"objective {args.objective}, {held}, channel rule {'off' if args.no_channel else 'held'}"
           + (f", node shunt set to {args.node_pf:g} pF" if args.node_pf is not None else ""), file=sys.stderr, flush=True)
+
+    if args.study:
+        try:
+            rows = corner_study(corners) if args.study == "corner" else width_study(corners, args.scales)
+        except SearchError as error:
+            print(f"search: {error}", file=sys.stderr)
+            return 2
+        print(study_table(args.study, rows))
+        return 0
 
     # search or take the given point
     bounds = list(BOUNDS)

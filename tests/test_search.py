@@ -9,14 +9,14 @@ from dawnotch import blocks, model, network, search, zeros
 SAMPLES = blocks.SAMPLES
 
 
-def write_corner(folder, corner="tt", rsw=3.0, cb_f=150e-12, cb_ohm=0.2):
+def write_corner(folder, corner="tt", rsw=3.0, cb_f=150e-12, cb_ohm=0.2, coupling_scale=1.0):
     """Parameter files of both ranges, as the model bench writes them, from the design's network file."""
     folder.mkdir(parents=True, exist_ok=True)
     for band, name in search.RANGES.items():
         values = network.load("design/network.toml", band)
         c = np.zeros((4, 4))
         for i, j, value in ((0, 1, values["cc1_f"]), (1, 2, values["cc_f"]), (2, 3, values["cc2_f"])):
-            network.stamp(c, i, j, value)
+            network.stamp(c, i, j, value*coupling_scale)
         for node in (1, 2):
             network.stamp(c, node, None, values["cnode_f"])
         t = np.arange(SAMPLES)/SAMPLES
@@ -159,3 +159,61 @@ def test_garbled_design_file_fails_the_write(tmp_path):
     (tmp_path/"bad.toml").write_text("[shared\\n")
     with pytest.raises(search.SearchError, match="not a network file"):
         search.network_text(same_point(corner), corner, 200.0, tmp_path/"bad.toml", "test")
+
+
+def test_each_corner_moves_the_candidate_coupling_as_its_own_measured_one(tmp_path):
+    corners = search.load_corners([write_corner(tmp_path/"ss", "ss_hot", coupling_scale=1.1),
+                                   write_corner(tmp_path/"tt", "tt"), write_corner(tmp_path/"ff", "ff_hot", coupling_scale=0.9)])
+    assert [corner.name for corner in corners] == ["ss_hot", "tt", "ff_hot"]
+    x = same_point(corners[1])
+    x[3], x[4], x[5] = 20.0, 15.0, 9.0
+    for corner, scale in zip(corners, (1.1, 1.0, 0.9)):
+        assert corner.moves["hi"] == pytest.approx((scale, scale, scale))
+        moved = search.candidate(corner.nets["hi"], x, "hi", 200.0, corner.moves["hi"])
+        assert np.array(search.coupling(moved))*1e12 == pytest.approx([20.0*scale, 9.0*scale, 15.0*scale])
+
+
+def test_low_range_coupling_over_the_mim_proxy_is_penalised(tmp_path):
+    corners = search.load_corners([write_corner(tmp_path/"tt")])
+    x = same_point(corners[0])
+    base = search.cost(x, corners, 200.0, False)
+    over = list(x)
+    over[6] += search.LO_COUPLING_MAX_PF - (x[6] + x[7] + x[8]) + 3.0
+    result = search.evaluate(over, corners, 200.0)
+    misses = sum(search.penalty(m, False) for m in result["tt"].values())
+    worst = min(result["tt"]["hi"]["rejection_db"], 1e9)
+    assert search.cost(over, corners, 200.0, False) == pytest.approx(-worst + misses + 2*3.0)
+    assert base == pytest.approx(-search.evaluate(x, corners, 200.0)["tt"]["hi"]["rejection_db"]
+                                 + sum(search.penalty(m, False) for m in search.evaluate(x, corners, 200.0)["tt"].values()))
+
+
+def test_row_limits_loosen_loss_band_and_window():
+    m = {"il_db": 6.3, "bw_mhz": 10.2, "zero_mhz": 42.0, "channel_db": 6.0, "drop_db": 2.0}
+    assert search.penalty(m, False) > 0
+    assert search.penalty(m, False, search.ROW_ZERO_WINDOW_MHZ, search.ROW_LOSS_MAX_DB, search.ROW_BW_MHZ) == 0
+    assert search.penalty({**m, "il_db": 6.7}, False, search.ROW_ZERO_WINDOW_MHZ, search.ROW_LOSS_MAX_DB,
+                          search.ROW_BW_MHZ) == pytest.approx(3*0.2)
+
+
+def test_corner_study_takes_each_part_from_tt(tmp_path):
+    corners = search.load_corners([write_corner(tmp_path/"tt", "tt"),
+                                   write_corner(tmp_path/"ss", "ss_hot", rsw=4.0, cb_f=140e-12, coupling_scale=1.1)])
+    rows = search.corner_study(corners)
+    tt = rows["tt"]["as measured"]["rejection_db"]
+    assert all(m["rejection_db"] == pytest.approx(tt, abs=1e-9) for m in rows["tt"].values())
+    ss = rows["ss_hot"]
+    assert ss["all three of tt"]["rejection_db"] == pytest.approx(tt, abs=1e-9)
+    assert ss["as measured"]["rejection_db"] != pytest.approx(tt, abs=0.01)
+    assert ss["tt switch"]["rejection_db"] != pytest.approx(ss["as measured"]["rejection_db"], abs=0.01)
+    with pytest.raises(search.SearchError, match="needs the tt corner"):
+        search.corner_study(corners[1:])
+
+
+def test_width_study_scales_the_switch_and_adds_its_drains(tmp_path):
+    corners = search.load_corners([write_corner(tmp_path/"tt")])
+    rows = search.width_study(corners, (1.0, 2.0))["tt"]
+    bare, drained = rows[1.0]
+    assert bare["rejection_db"] == pytest.approx(drained["rejection_db"], abs=1e-9)
+    moved = search.candidate(corners[0].nets["hi"], [400.0] + same_point(corners[0])[1:], "hi", 200.0)
+    assert rows[2.0][1]["il_db"] == pytest.approx(search.figures(moved, None)["il_db"], abs=1e-9)
+    assert rows[2.0][0]["il_db"] != pytest.approx(rows[2.0][1]["il_db"], abs=1e-3)
