@@ -165,7 +165,7 @@ As signoff notes, its DRC ran no antenna rules and no density rules, which run o
 
 The following rows and budgets are not met, and each stands in signoff/pending with its reason and the run of its figure.
 
-- rejection is missed at every corner after four recorded attempts (runs/rejection-attempt-4.md and the three before it). ss_hot loses to the switch resistance and ff_hot to its longer gap. The fourth attempt's search on the model predicts 22 dB at every corner at 300 um of switch (23.0 dB at ss_hot) and 21.5 dB at ss_hot at 250 um, within the power row if a chain for 300 um keeps the present gap. That point is not built.
+- rejection is missed at every corner after five recorded attempts (runs/rejection-attempt-5.md and the four before it), and the fifth shows it out of reach in this network. ss_hot loses 2.8 dB against tt to its switch. A switch wide enough to win that back puts enough drain capacitance at N1 and N2 to break il_1000 at ff_hot, and its drive chain breaks the power row first.
 - The channel rule is missed at both LOs and every corner. The fourth attempt's searches meet it on the model only when the upper zero is let go, so the zero window binds it.
 - zero_window_low is missed at ff_hot in the low range (36.2 MHz at a 0.4 GHz LO). The MIM corners alone spread the upper zero there by a factor of about 2.2, wider than the window, so no code can hold it without trimming. The high range holds the window at every corner.
 - The coupling adds 0.42 to 0.47 pF at N1 and N2 against 0.35 pF, the 0.15 pF wire estimate included. A smaller switch budget makes the sub-band coupling need more MIM than MIM.gR allows.
@@ -232,18 +232,16 @@ At ff_hot in the high range the deepest point sits on the window's lower edge (L
 
 ## Rejection trade
 
-The rejection at the slow corners is set by the effective switch resistance, which falls with switch width, and the width is bounded by the power row through the drive chain.
-The fourth recorded attempt (runs/rejection-attempt-4.md) searched the width, C_B, Lp and the coupling on the harmonic-transfer model, with the switch conductance, gap, C_B and node loads of each corner from the model bench's block simulations, holding the loss at the LO at 6.0 dB or less, the bandwidth and the upper zero in its window.
+The rejection at ss_hot is set by the switch: with the tt switch in its place, the ss_hot network would lose 0.3 dB against tt in place of 3.1 dB (`python3 -m dawnotch.search --study corner`, runs/rejection-attempt-5.md). A wider switch wins the depth back, but its drains load N1 and N2, and each 0.1 pF there costs about 0.2 dB at the LO.
 
-| Width (um) | Rejection tt (dB) | ss_hot (dB) | ss_cold (dB) | ff_hot (dB) |
-|---|---|---|---|---|
-| 250 | 24.9 | 21.5 | 23.6 | 23.3 |
-| 300 | 27.1 | 23.0 | 25.6 | 25.0 |
-| 330 | 27.7 | 23.6 | 26.4 | 25.5 |
+| Switch (um) | Rejection ss_hot (dB) | Loss at 1.0 GHz, ff_hot (dB) |
+|---|---|---|
+| 200 | 18.14 | 5.80 |
+| 250 | 19.70 | 6.19 |
+| 300 | 20.97 | 6.55 |
+| 350 | 22.05 | 6.89 |
 
-These are model predictions that assume a drive chain scaled with the switch keeps the present gate shapes, not transistor figures.
-The present drive chain scaled for 300 um draws 15.72 mW at 1.2 GHz in all but opens the gap at the threshold to 25 to 28 ps at the slow corners (schematic core, runs/drive-chain.md), so the 300 um point waits for a chain that keeps its gap.
-The design keeps 200 um switches, and the rejection row stays unmet with the figures of the table of the specification's rows.
+These are model figures with the network of this design held and the switch conductance scaled (`--study width`, model bench of commit e96b7c6), not transistor figures. Searches that re-size C_B, Lp and the coupling at each width under the rows' own limits found at most 20.44 dB at ss_hot with every searched row held. A drive chain for 300 um switches that keeps the gap draws 15.41 mW of the 16 mW power row (schematic), so the width stops near 300 um before the loss row does. The design keeps 200 um switches, and the rejection row stays unmet with the figures of the table of the specification's rows.
 
 ## Area and MIM
 
