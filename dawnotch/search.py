@@ -348,8 +348,9 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--objective", choices=("rejection", "channel"), default="rejection",
                         help="maximise the least rejection, or minimise the worst loss over LO +- 5 MHz")
-    parser.add_argument("--zero-mhz", type=float, nargs=2, default=ZERO_WINDOW_MHZ, metavar=("LOW", "HIGH"),
-                        help="window that holds the upper zero (default %(default)s)")
+    parser.add_argument("--zero-mhz", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                        help=f"window that holds the upper zero (default {ZERO_WINDOW_MHZ}, or the row's "
+                        f"{ROW_ZERO_WINDOW_MHZ} with --row-limits)")
     parser.add_argument("--node-pf", type=float, help="study: shunt capacitance at N1 and N2 at the reference width, "
                         "in place of the measured one")
     parser.add_argument("--row-limits", action="store_true", help="hold the rows' own loss, band and zero "
@@ -371,8 +372,10 @@ def main(argv=None):
         return 2
     if args.node_pf is not None:
         set_node_shunt(corners, args.node_pf*1e-12)
-    held = ("the rows' own limits" if args.row_limits
-            else f"upper zero held at {args.zero_mhz[0]:g} to {args.zero_mhz[1]:g} MHz")
+    window = tuple(args.zero_mhz) if args.zero_mhz else ROW_ZERO_WINDOW_MHZ if args.row_limits else ZERO_WINDOW_MHZ
+    loss_max, bw = (ROW_LOSS_MAX_DB, ROW_BW_MHZ) if args.row_limits else (LOSS_MAX_DB, BW_MHZ)
+    held = (f"loss {loss_max:g} dB, band {bw[0]:g} to {bw[1]:g} MHz, upper zero {window[0]:g} to {window[1]:g} MHz"
+            + (" (the rows' own limits)" if args.row_limits else ""))
     print(f"search: corners {', '.join(c.name for c in corners)} at a {width0:g} um reference switch, "
           f"objective {args.objective}, {held}, channel rule {'off' if args.no_channel else 'held'}"
           + (f", node shunt set to {args.node_pf:g} pF" if args.node_pf is not None else ""), file=sys.stderr, flush=True)
@@ -400,9 +403,6 @@ def main(argv=None):
     else:
         # start from the design itself where it lies inside the bounds
         inside = all(low <= value <= high for value, (low, high) in zip(start, bounds))
-        window, loss_max, bw = tuple(args.zero_mhz), LOSS_MAX_DB, BW_MHZ
-        if args.row_limits:
-            window, loss_max, bw = ROW_ZERO_WINDOW_MHZ, ROW_LOSS_MAX_DB, ROW_BW_MHZ
         found = differential_evolution(cost, bounds, args=(corners, width0, not args.no_channel, args.objective, window,
                                                            loss_max, bw),
                                        seed=args.seed,

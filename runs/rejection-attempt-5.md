@@ -64,11 +64,11 @@ The drive chain sets how wide the switches can be within the power row (16 mW at
 | 350 | 8, 12, 5 (520) | 1.18 | 24.7 | 25.28 / 21.49 / 25.52 | 6.80 (ff_hot, 1.0 GHz) | +35.6 to +59.7 | no, loss and zero |
 | 450 | 8, 12, 5 (520) | 0.89 | 30.2 | 26.41 / 23.07 / 26.23 | 7.21 (ff_hot, 1.0 GHz) | +48.3 to +88.4 | no, loss and zero |
 | free (349) | 13, 16, 6 (918) | 1.14 | 34.8 | 24.57 / 21.53 / 24.03 | 6.59 (ff_hot, 1.0 GHz) | +50.7 to +75.9 | no, loss |
-FREE21_ROW
+| free (380) | 21, 24, 8 (1,800) | 0.98 | 29.3 | 25.82 / 22.39 / 25.65 | 6.91 (ff_hot, 1.0 GHz) | +44.7 to +72.4 | no, loss |
 
 ## Bound
 
-No search found 22 dB at ss_hot. The best ss_hot figure of a point that holds every searched row is 20.44 dB, at 300 um. The points that reach 21.4 to 21.5 dB at 300 to 350 um lose 6.59 to 6.93 dB at the LO at ff_hot, and 23.07 dB at 450 um comes with 7.21 dB and a zero outside its window.
+No search found 22 dB at ss_hot. The best ss_hot figure of a point that holds every searched row is 20.44 dB, at 300 um. The points that reach 21.4 to 22.4 dB at 300 to 380 um lose 6.59 to 6.93 dB at the LO at ff_hot, and 23.07 dB at 450 um comes with 7.21 dB and a zero outside its window.
 
 The two studies above give the cause. ss_hot loses 2.8 dB against tt to its switch, and with the network held it needs about 1.75 times the conductance (350 um) to reach 22 dB. The drains of that switch put 0.38 pF more at each of N1 and N2, and there the loss at the LO at ff_hot is 6.89 dB, beyond the 6.5 dB of il_1000. A smaller C_B, another Lp or other coupling moves the zero, the band and the loss together, and the searches did not find a setting that gives the loss back without giving up the depth at ss_hot. Before the loss row is reached, the power row stops the width near 300 um: the chain for 300 um switches that keeps the gap draws 15.41 mW of the 16 mW on the schematic (runs/drive-chain.md, section "Study: 300 um switches"), and a chain for 350 um about 18 mW.
 
