@@ -49,7 +49,7 @@ Figures from the CI run of commit e3ace08 in a clean clone (`.ci/run`). The core
 | lower_zero, stretch (dB) | 15 at least | 21.74 | | | | model |
 
 A negative gain drop is a gain rise of the wanted tone under the blocker.
-The channel rows are the design's own: LO - 5 to LO + 5 MHz inside the 3-dB band with 6.5 dB of loss or less. The passband peaks below the LO, so both rows are missed; runs/rejection-attempt-4.md shows that the upper zero's window binds them.
+The channel rows are the design's own: LO - 5 to LO + 5 MHz inside the 3-dB band with 6.5 dB of loss or less. The passband peaks below the LO, so both rows are missed; runs/rejection-attempt-4.md and runs/rejection-attempt-5.md show that the upper zero's window binds them.
 The zero window is missed by the low range at ff_hot, at a 0.4 GHz LO.
 The rejection row is out of reach in this network (runs/rejection-attempt-5.md): ss_hot loses to its switch, a switch wide enough to win the depth back breaks il_1000 at ff_hot through its drain capacitance at N1 and N2, and its drive chain breaks the power row first.
 The core configuration ended SIGNOFF PASS (DRC, LVS, the noise figure and its via fault) and the filter configuration SIGNOFF OPEN. All four planted faults were caught. Every unmet row and budget stands in `signoff/pending` with its reason.

@@ -166,7 +166,7 @@ As signoff notes, its DRC ran no antenna rules and no density rules, which run o
 The following rows and budgets are not met, and each stands in signoff/pending with its reason and the run of its figure.
 
 - rejection is missed at every corner after five recorded attempts (runs/rejection-attempt-5.md and the four before it), and the fifth shows it out of reach in this network. ss_hot loses 2.8 dB against tt to its switch. A switch wide enough to win that back puts enough drain capacitance at N1 and N2 to break il_1000 at ff_hot, and its drive chain breaks the power row first.
-- The channel rule is missed at both LOs and every corner. The fourth attempt's searches meet it on the model only when the upper zero is let go, so the zero window binds it.
+- The channel rule is missed at both LOs and every corner. The searches of the fourth and fifth attempts meet it on the model only when the upper zero is let go (5.84 dB worst), and hold it at 9.72 dB at best with the zero in its window, so the zero window binds it.
 - zero_window_low is missed at ff_hot in the low range (36.2 MHz at a 0.4 GHz LO). The MIM corners alone spread the upper zero there by a factor of about 2.2, wider than the window, so no code can hold it without trimming. The high range holds the window at every corner.
 - The coupling adds 0.42 to 0.47 pF at N1 and N2 against 0.35 pF, the 0.15 pF wire estimate included. A smaller switch budget makes the sub-band coupling need more MIM than MIM.gR allows.
 - The whole-filter benches simulate C_B quasi-static, because signoff's rewrite of the core netlist drops the non-quasi-static model without the card's gate resistance. The block simulations measure C_B's 0.20 to 0.26 ohm on a copy of one C_B, so the model, the filter bench's model figures and the noise figure see it.

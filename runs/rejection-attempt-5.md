@@ -76,6 +76,18 @@ The row is therefore out of reach in this network at the present drive efficienc
 
 The rejection row stays in signoff/pending with the filter bench figures of the 200 um design, and the design keeps 200 um.
 
+## The channel rule with the corner moves
+
+The channel searches of attempt 4 had the same flaw, so they were run again with the moves and the rows' own limits, `python3 -m dawnotch.search F3 --objective channel --row-limits --generations 16 --population 6 --workers 2` (918 candidates each, width free), minimising the worst loss over LO - 5 to LO + 5 MHz:
+
+| Search | Seed | Width (um) | Lp (nH) | Worst channel loss (dB) | Worst drop below the peak (dB) | Upper zeros (MHz) |
+|---|---|---|---|---|---|---|
+| zero held 40 to 80 MHz | 31 | 202 | 23.8 | 9.72 | 4.28 | +41.2 to +78.4 |
+| zero let go (`--zero-mhz -10000 10000`) | 32 | 165 | 4.2 | 5.84 | 2.81 | none below 275 MHz |
+| zero held, N1 and N2 cleared (`--node-pf 0`) | 33 | 151 | 30.4 | 8.29 | 5.08 | +46.1 to +70.4 |
+
+The channel rule (6.5 dB, 3 dB below the peak) is met once the upper zero is let go, and missed by 1.8 dB or more wherever the zero is held in its window, even with no capacitance at N1 and N2. Every search that holds the zero keeps the upper 3-dB edge at LO + 3.1 to LO + 4.8 MHz. The cause is the one given in runs/rejection-attempt-3.md: the capacitance that loads N1 and N2, including the reactive part of Cc1 and Cc2 into the ports, pulls the passband below the LO, only Lp lifts it, and an Lp small enough to do so (4.2 nH here) leaves no zero above the LO. These are searches, not a proof.
+
 ## The 300 um build
 
 A core for 300 um switches was drawn as part of this attempt before the check above: runs/core-300um.patch (layout/core.tcl, spice/bank.sp and spice/core.sp, applies to commit e96b7c6) has ten C_B units a path and sixteen decoupling units a bank, and gave zero DRC errors, an LVS match, the via fault caught, switch paths of 0.083 to 0.088 ohm and a core of 2100.1 by 134 um (`make layout` and `signoff run signoff/core.toml --only drc,lvs` in its own work tree). Its C_B has 0.309 ohm in series at the LO at ss_hot, over the 0.3 ohm budget. No filter or model bench was run on it.
