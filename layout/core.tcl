@@ -19,6 +19,11 @@ set decap_per_half 4
 set resistor_width 0.5
 set resistor_length 3.7
 
+# Size each row end's snubber at 1.6 ohm, so that both in parallel give half of sqrt(0.5 nH / 200 pF).
+# The 20 um width holds the rsil's contact ends to 0.45 ohm of it.
+set snubber_width 20.0
+set snubber_length 3.3
+
 # Fingers are drawn fewer and wider than the schematic's ng. Magic extracts every finger
 # as a device and LVS compares total width, so this keeps the simulated netlist small.
 
@@ -125,6 +130,8 @@ set pcap_cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pcap_finger l $pc
     nf $pcap_fingers guard 1 conn_gates 1 viagate 0]
 set mim_cell [magic::gencell_makecell sg13g2::cap_cmim w $mim_side l $mim_side]
 set resistor_cell [magic::gencell_makecell sg13g2::rhigh w $resistor_width l $resistor_length \
+    bar 0 guard 0]
+set snubber_cell [magic::gencell_makecell sg13g2::rsil w $snubber_width l $snubber_length \
     bar 0 guard 0]
 cellname create core
 load core
@@ -417,7 +424,7 @@ proc bank {oy} {
                 rect via5 [expr {$x - $reach + 0.35}] [expr {$low + 0.35}] [expr {$x + $reach - 0.35}] [expr {$high - 0.35}]
                 rect via6 [expr {$x - $reach}] $low [expr {$x + $reach}] $high
             } else {
-                # Tie a decoupling unit's gates to metal 3 and up to both VSS rails
+                # Tie a decoupling unit's gates to metal 3 and up to TopMetal1, where the snubber net runs
                 # Plates are split into strips under the 30 um width that needs slits.
                 foreach {low high} [list -$band_half -1.0 1.0 $band_half] {
                     stack {m3 m4 via3} [expr {$x - $reach}] $low [expr {$x + $reach}] $high
@@ -426,7 +433,8 @@ proc bank {oy} {
                     }
                 }
                 foreach {left right} [list [expr {$x - $reach}] [expr {$x - 1.0}] [expr {$x + 1.0}] [expr {$x + $reach}]] {
-                    rect m5 $left -$vss_high $right $vss_high
+                    rect m5 $left -$band_half $right $band_half
+                    rect via5 [expr {$left + 0.35}] [expr {-$band_half + 0.35}] [expr {$right - 0.35}] [expr {$band_half - 0.35}]
                 }
                 set low -$band_half
                 set high $band_half
@@ -483,6 +491,49 @@ foreach sx {-1 1} {
     }
 }
 
+# Draw the snubber of each row end beyond the rails
+# Both banks' decoupling units at a row end share one rsil (XRd1 on the left, XRd2 on the
+# right). Their gates rise to TopMetal1 strips over the units, which join on a strip between
+# the banks that also carries TopMetal2, since every unit's current runs along it.
+set snubber_x [expr {$row_end + 2.25 + $snubber_width / 2.0}]
+set snubber_reach [expr {$snubber_width / 2.0 - 0.07}]
+set pad_inner [expr {$snubber_length / 2.0 + 0.06}]
+set via_inner [expr {$pad_inner + 0.9}]
+set pad_outer [expr {$pad_inner + 9.3}]
+set strip_half 12.0
+set decap_first [expr {$channel + $pcap_space + $pcap_half * ($pcap_unit + $pcap_space)}]
+set decap_reach [expr {$pcap_unit / 2.0 - 0.5}]
+set damp_top [expr {$bank_y + $band_half}]
+foreach sx {-1 1} {
+    set frame [list 0 0 $sx 1]
+    place $snubber_cell $snubber_x 0
+
+    # Rise from every unit's gate plates and join on the strip between the banks
+    for {set j $pcap_half} {$j < $units} {incr j} {
+        set x [expr {$channel + $pcap_space + $pcap_unit / 2.0 + $j * ($pcap_unit + $pcap_space)}]
+        foreach {left right} [list [expr {$x - $decap_reach}] [expr {$x - 1.0}] [expr {$x + 1.0}] [expr {$x + $decap_reach}]] {
+            rect m6 $left -$damp_top $right $damp_top
+        }
+    }
+    set snubber_end [expr {$snubber_x + $snubber_reach}]
+    rect m6 [expr {$decap_first + 0.5}] -$strip_half $snubber_end $strip_half
+    rect m7 [expr {$decap_first + 2.5}] -$strip_half $snubber_end $strip_half
+    rect via6 [expr {$decap_first + 2.5}] -$strip_half $snubber_end $strip_half
+
+    # Bring the upper terminal up to the strip
+    set left [expr {$snubber_x - $snubber_reach}]
+    rect m2 $left $pad_inner $snubber_end $pad_outer
+    stack {m3 m4 m5 via2 via3 via4} $left $via_inner $snubber_end $pad_outer
+    rect via5 [expr {$left + 0.35}] [expr {$via_inner + 0.35}] [expr {$snubber_end - 0.35}] [expr {$pad_outer - 0.35}]
+
+    # Take the lower terminal down to the end of the shared VSS rail
+    rect m2 $left -$pad_outer $snubber_end -$pad_inner
+    stack {m3 m4 m5 via2 via3 via4} $left -$pad_outer $snubber_end -$via_inner
+    stack {m4 m5 via4} [expr {$row_end - 1.0}] -$pad_outer $left -$via_inner
+    rect m5 [expr {$row_end - 1.0}] -$pad_outer [expr {$row_end + 1.0}] 0.0
+}
+set core_end [expr {$snubber_x + $snubber_width / 2.0 + 0.5}]
+
 # Label the ports
 set frame {0 0 1 1}
 pin N1 m3 0 $bank_y
@@ -517,15 +568,15 @@ file delete $raw
 puts "core: wrote $output"
 
 # Report area and device count
-set width [expr {2 * $row_end}]
+set width [expr {2 * $core_end}]
 set height [expr {2 * $core_top}]
 puts [format "core_area_mm2 = %.4f (%.1f x %.1f um)" [expr {$width * $height / 1e6}] $width $height]
 set devices [expr {8 * ($switch_fingers + $nmos_fingers + $pmos_fingers + 1) \
-    + 2 * 4 * ($mim_per_node + $pcap_per_node * $pcap_fingers) + 2 * 2 * $decap_per_half * $pcap_fingers}]
+    + 2 * 4 * ($mim_per_node + $pcap_per_node * $pcap_fingers) + 2 * 2 * $decap_per_half * $pcap_fingers + 2}]
 puts "devices_drawn = $devices (every finger counted)"
 puts [format "pcap_drawn_um = %.2f per node (schematic %.2f)" \
     [expr {$pcap_per_node * $pcap_fingers * $pcap_finger}] [expr {$pcap_per_node * $pcap_width}]]
-puts [format "decap_drawn_um = %.2f per bank, gates on VSS" [expr {2 * $decap_per_half * $pcap_fingers * $pcap_finger}]]
+puts [format "decap_drawn_um = %.2f per row end, gates on VSS through its snubber" [expr {2 * $decap_per_half * $pcap_fingers * $pcap_finger}]]
 
 # Report wiring resistance of each switch path
 # The RF side runs through the metal 3 to 5 fill from the middle of the four switches to
@@ -586,5 +637,29 @@ puts [format "unit_path_ohm = %.3f (worst storage strap to unit, TopMetal2 band 
 # Report the poly gate resistance that the simulation adds to each C_B
 set gate_ohm [expr {7.0 * $pcap_finger / $pcap_length / 12.0 / ($pcap_fingers * $pcap_per_node)}]
 puts [format "pcap_gate_ohm = %.3f (poly gates contacted at both ends, per node)" $gate_ohm]
+
+# Report the snubber path of each row end, from the farthest unit's gates to the VSS rail
+# The rsil is taken at the kit's 7 ohm per square and 4.5 ohm um at each end. The poly gates
+# of the decoupling are in series too, so they are given apart.
+set rsil_width [expr {$snubber_width + 0.01}]
+set rsil_ohm [expr {(7.0 * $snubber_length + 2 * 4.5) / $rsil_width}]
+set piece [expr {$decap_reach - 1.0}]
+set plate [expr {$band_half - 1.0}]
+set rise [expr {[via_ohm via4 $piece $plate] / 4 + [via_ohm via5 [expr {$piece - 0.7}] [expr {2 * $band_half - 0.7}]] / 2 \
+    + [wire_ohm {m6} [expr {$bank_y - $strip_half}] [expr {2 * $piece}]] \
+    + [via_ohm via6 [expr {2 * $decap_reach}] [expr {2 * $strip_half}]]}]
+set run [wire_ohm {m6 m7} [expr {$snubber_x - $decap_first - $pcap_unit / 2.0}] [expr {2 * $strip_half}]]
+set pad_width [expr {2 * $snubber_reach}]
+set pad_height [expr {$pad_outer - $via_inner}]
+set pads [expr {[via_ohm via5 [expr {$pad_width - 0.7}] [expr {$pad_height - 0.7}]] \
+    + 2 * ([via_ohm via4 $pad_width $pad_height] + [via_ohm via3 $pad_width $pad_height] + [via_ohm via2 $pad_width $pad_height]) \
+    + [wire_ohm {m4 m5} [expr {$snubber_x - $row_end}] $pad_height]}]
+set snubber_wire [expr {$rise + $run + $pads}]
+set decap_gate [expr {7.0 * $pcap_finger / $pcap_length / 12.0 / (2 * $decap_per_half * $pcap_fingers)}]
+set snubber_total [expr {$rsil_ohm + $snubber_wire + $decap_gate}]
+puts [format "snubber: %.3f ohm a row end (rsil %.3f at %.2f x %.2f um, wiring %.3f on TopMetal1 and TopMetal2 with its via stacks, decoupling poly gates %.3f)" \
+    $snubber_total $rsil_ohm $snubber_width $snubber_length $snubber_wire $decap_gate]
+puts [format "snubber_ohm = %.3f (both row ends in parallel %.3f, against half of sqrt(0.5 nH / 200 pF) = 0.791)" \
+    $snubber_total [expr {$snubber_total / 2.0}]]
 
 quit -noprompt
