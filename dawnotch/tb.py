@@ -32,11 +32,10 @@ BOND_OHM = 0.1
 SUPPLY_PINS = 4
 GROUND_PINS = 4
 
-# The benches feed the IP through a pad's resistance until the drawn core has the snubber resistors
-# of its decoupling (spice/core.sp). Without them the bond loop and the decoupling ring near 500 MHz
-# with a Q of about 15, and the switch gates still move by more than 100 mV a period after 10 ns
+# The benches feed the IP through the stated package. The drawn snubber resistors of the decoupling
+# damp the ring of the bond loop with the decoupling near 500 MHz, which otherwise has a Q of about 15
 # (runs/supply.md). DAWNOTCH_SUPPLY=package or pad chooses the feed of a run.
-PACKAGE = False
+PACKAGE = True
 SUPPLY_VARIABLE = "DAWNOTCH_SUPPLY"
 PAD_OHM = 0.1
 OUTPUT = "rfout.txt"

@@ -123,7 +123,8 @@ def test_range_and_enable_pins(range_name, node):
     assert element(text, "Rload") == ["Rload", "rfout", "0", "50"]
 
 
-def test_clock_and_transient():
+def test_clock_and_transient(monkeypatch):
+    monkeypatch.delenv(tb.SUPPLY_VARIABLE, raising=False)
     text = tb.deck("clock", simple_setup(0.6e9), [Tone(0.6e9, -30)], 1)
     assert element(text, "Xclock") == ["Xclock", "ckp", "ckn", "0", "benchclock", "fclk=1200000000", "amp=0.6"]
     fields = element(text, "tran")
@@ -134,7 +135,7 @@ def test_clock_and_transient():
     assert step == limit == pytest.approx(5e-12)
     assert "set num_threads=1" in text and "save v(rfout)" in text
     assert element(text, "Vsupply") == ["Vsupply", "supply", "0", "{vdd}"]
-    assert element(text, ".ic") == [".ic", "v(vdd)={vdd}"]
+    assert element(text, ".ic") == [".ic", "v(vdd)={vdd}", "v(vss)=0"]
 
 
 # Includes
@@ -371,9 +372,15 @@ def test_shorter_fit_window_records_fewer_periods():
 
 
 
-def test_supply_through_a_pad_by_default(monkeypatch):
+def test_supply_through_the_package_by_default(monkeypatch):
     monkeypatch.delenv(tb.SUPPLY_VARIABLE, raising=False)
     lines = tb.supply_lines()
+    assert any(line.startswith("Lsupply") for line in lines)
+    assert any(line.startswith("Lground") for line in lines)
+
+
+def test_supply_through_a_pad():
+    lines = tb.supply_lines(package=False)
     assert "Rsupply supply vdd 0.1" in lines and "Vground vss 0 0" in lines
     assert not any(line.startswith("L") for line in lines)
 
