@@ -43,6 +43,9 @@ The banks and their final inverters form the drawn core; the clock path and the 
 | RANGE, BAND | static while the filter runs |
 
 Nothing is trimmed.
+The benches feed the IP through the stated package, four supply and four ground bond wires of 1 nH and 0.1 ohm each.
+The bond loop and the 200 pF of on-chip decoupling ring near 500 MHz, and a 1.6 ohm rsil in series with each 100 pF decoupling capacitor damps that ring (runs/supply.md).
+The figures of CI e3ace08 below were taken with the supply fed through a pad's 0.1 ohm, before the snubbers were drawn.
 The figures below are taken at four corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C), with the kit's worst-case passives at the slow corners and best-case passives at ff_hot.
 
 ## Choosing RANGE and BAND
@@ -170,7 +173,6 @@ The following rows and budgets are not met, and each stands in signoff/pending w
 - zero_window_low is missed at ff_hot in the low range (36.2 MHz at a 0.4 GHz LO). The MIM corners alone spread the upper zero there by a factor of about 2.2, wider than the window, so no code can hold it without trimming. The high range holds the window at every corner.
 - The coupling adds 0.42 to 0.47 pF at N1 and N2 against 0.35 pF, the 0.15 pF wire estimate included. A smaller switch budget makes the sub-band coupling need more MIM than MIM.gR allows.
 - The whole-filter benches simulate C_B quasi-static, because signoff's rewrite of the core netlist drops the non-quasi-static model without the card's gate resistance. The block simulations measure C_B's 0.20 to 0.26 ohm on a copy of one C_B, so the model, the filter bench's model figures and the noise figure see it.
-- With the stated package (four supply and four ground bond wires of 1 nH and 0.1 ohm) the supply rings near 200 MHz, so the benches feed the IP through a pad.
 - The storage paths have 0.20 to 1.79 ohm of wiring against 0.1 ohm, and the switch paths 0.102 to 0.109 ohm.
 - The two tones of the iip3 bench are ramped up over 125 ns. At tt and ff_hot the product at -16 dBm lies on a numerical floor (runs/iip3.md).
 - The gap at half supply is 13.4 to 40.6 ps against 5 to 12 ps, and at a 0.6 GHz LO the gap at the threshold is -0.7 to 1.9 ps at the slow corners.
