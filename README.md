@@ -18,7 +18,7 @@ RANGE selects an LO of 0.4 to 0.8 GHz (low) or 0.8 to 1.2 GHz (high), and the 4-
 
 ## Results
 
-Figures from the CI run of commit e3ace08 in a clean clone (`.ci/run`). The core (two banks, the eight final inverters and the decoupling) is drawn, and the whole-filter benches simulate its extracted netlist with C_B quasi-static; the clock path and the coupling are schematics with junction areas and estimated wire loads. The model rows come from the harmonic-transfer model with its elements from block simulations at each corner, C_B's channel resistance included. The datasheet (doc/datasheet.md) gives every row with its source and run.
+Figures from the CI run of commit e3ace08 in a clean clone (`.ci/run`), whose benches fed the IP through a pad. From commit fb02622 on they feed it through the stated package (see Supply), which gives 19.60, 17.31, 18.84 and 19.12 dB of rejection and 5.60, 5.31, 5.36 and 5.95 dB of il_1000 at tt, ss_hot, ss_cold and ff_hot (runs/supply.md). The core (two banks, the eight final inverters and the decoupling) is drawn, and the whole-filter benches simulate its extracted netlist with C_B quasi-static; the clock path and the coupling are schematics with junction areas and estimated wire loads. The model rows come from the harmonic-transfer model with its elements from block simulations at each corner, C_B's channel resistance included. The datasheet (doc/datasheet.md) gives every row with its source and run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ The bond loop (0.5 nH) and the 200 pF of on-chip decoupling resonate near 500 MH
 To damp that resonance each decoupling capacitor reaches VSS through a 1.6 ohm rsil resistor, so the two branches together give about half of sqrt(L/C) of the loop.
 If you change the package or the decoupling, keep the total series resistance near 0.5 x sqrt(L_loop / C_dec), where L_loop is the bond inductance divided by the supply pins plus that divided by the ground pins, and C_dec is the whole decoupling. Each of k equal decoupling units then takes k times that resistance.
 
-The whole-filter benches feed the IP through a pad's 0.1 ohm from an ideal source until the drawn core contains the two snubber resistors, because the core drawn so far ties the decoupling straight to VSS.
+The whole-filter benches feed the IP through this package, since the drawn core contains both snubber resistors.
 Set `DAWNOTCH_SUPPLY=package` or `DAWNOTCH_SUPPLY=pad` in the environment of a bench or `signoff sim` run to choose the feed. runs/supply.md compares the two.
 
 ## Sub-bands
