@@ -1,8 +1,8 @@
 # Supply and package
 
-The stated package model is four supply and four ground bond wires of 1 nH and 0.1 ohm each, in parallel (`BOND_HENRY`, `BOND_OHM`, `SUPPLY_PINS` and `GROUND_PINS` in dawnotch/tb.py, `tb.supply_lines(package=True)`). The RF ports, the clock source and the supply source are referred to the bench ground, so the return current of C_B reaches the bench through VDD, the on-chip decoupling and the ground wires. On chip, two pMOS decoupling capacitors of 8,198.4 um by 1 um (about 100 pF each) sit at the ends of the bank rows. From commit d396556 on, the schematic core (spice/core.sp) ties each of their gates to VSS through an rsil resistor of 1.6 ohm (XRd1 and XRd2), and the drawn core does not have them yet.
+The stated package model is four supply and four ground bond wires of 1 nH and 0.1 ohm each, in parallel (`BOND_HENRY`, `BOND_OHM`, `SUPPLY_PINS` and `GROUND_PINS` in dawnotch/tb.py, `tb.supply_lines(package=True)`). The RF ports, the clock source and the supply source are referred to the bench ground, so the return current of C_B reaches the bench through VDD, the on-chip decoupling and the ground wires. On chip, two pMOS decoupling capacitors of 8,198.4 um by 1 um (about 100 pF each) sit at the two ends of the bank rows, each made of both banks' units at that end. Each reaches VSS through its own rsil resistor of 1.6 ohm (XRd1 at the left end with node DAMP1, XRd2 at the right end with DAMP2), in the schematic from commit d396556 on and in the drawn core from commit d057b1a on.
 
-The whole-filter benches feed the IP through a pad's 0.1 ohm from an ideal source by default (`tb.PACKAGE = False`). `DAWNOTCH_SUPPLY=package` or `DAWNOTCH_SUPPLY=pad` in the environment chooses the feed of a run, also under `signoff sim`.
+The whole-filter benches feed the IP through the package by default (`tb.PACKAGE = True`, from commit fb02622 on). `DAWNOTCH_SUPPLY=package` or `DAWNOTCH_SUPPLY=pad` in the environment chooses the feed of a run, also under `signoff sim`. The pad feed is an ideal source through 0.1 ohm.
 
 ## The ring
 
@@ -28,23 +28,58 @@ The bench's settling limit is 5 % of the supply (60 mV at tt). The ring moves th
 
 ## Damping
 
-The total series resistance of the decoupling is set to half of the loop's characteristic impedance, R = 0.5 sqrt(L_loop / C_dec), with L_loop = BOND_HENRY x (1/SUPPLY_PINS + 1/GROUND_PINS) = 0.5 nH and C_dec = 200 pF, which gives 0.79 ohm. Each of the k equal decoupling units takes k x R, here 1.6 ohm for each 100 pF unit. A full sqrt(L/C) damps the ring a little faster but almost doubles the ripple within a period, as the table shows. When the decoupling grows, R falls as 1 / sqrt(C_dec). The switch width does not enter R, because the decoupling sets the capacitance of the loop.
+The total series resistance of the decoupling is set to half of the loop's characteristic impedance, R = 0.5 sqrt(L_loop / C_dec), with L_loop = BOND_HENRY x (1/SUPPLY_PINS + 1/GROUND_PINS) = 0.5 nH and C_dec = 200 pF, which gives 0.79 ohm. Each of the k equal decoupling units takes k x R, here 1.6 ohm for each 100 pF unit. A full sqrt(L/C) damps the ring a little faster but almost doubles the ripple within a period, as the table above shows. When the decoupling grows, R falls as 1 / sqrt(C_dec). The switch width does not enter R, because the decoupling sets the capacitance of the loop.
 
-Each resistor is rsil, w = 20 um and l = 3.3 um (7 ohm per square and 4.5 ohm um at each end, 1.60 ohm). For another value, l = (R - 9 / w) x w / 7 in um. With the rsil resistors of commit d396556 the same deck gave 18.0 mV at 10 ns at ss_cold, 0.6 GHz, and 1.1 mV at 10 ns at tt, 1.0 GHz.
+Each resistor is rsil, w = 20 um and l = 3.3 um (7 ohm per square and 4.5 ohm um at each end, 1.60 ohm). For another value, l = (R - 9 / w) x w / 7 in um. With the rsil resistors of commit d396556 the schematic gates deck gave 18.0 mV at 10 ns at ss_cold, 0.6 GHz, and 1.1 mV at 10 ns at tt, 1.0 GHz.
+
+### Drawn snubber
+
+The layout (layout/core.tcl) places each rsil just beyond its row end, between the banks. The gates of the eight decoupling units at that end rise through their metal 3 to 5 plates to TopMetal1 strips over the units, which join on a 24 um strip of TopMetal1 and TopMetal2 between the banks that runs to the resistor's upper end. The lower end drops to metal 4 and 5 and joins the VSS rail between the banks at its end. `make layout` reports the path of each row end at commit d057b1a:
+
+| Part of the path | ohm |
+|---|---|
+| rsil, 20 um by 3.3 um | 1.604 |
+| wiring from the farthest unit's gate plates to the VSS rail, via cuts included | 0.208 |
+| poly gates of the row end's 192 decoupling fingers | 0.130 |
+| each row end | 1.941 |
+| both row ends in parallel | 0.971 |
+
+The whole path is 23 % above the 0.79 ohm of the sizing rule, between the 0.8 and 1.6 ohm decks of the ring tables, which both damped the ring. The extraction is capacitance only, so the benches see the rsil alone, 0.80 ohm for both ends. The schematic keeps l = 3.3 um, since the drawn strip gives the 1.60 ohm that the schematic states. `signoff run signoff/core.toml --only drc,lvs --out build/sim-hR/drc` at commit d057b1a gave zero DRC errors and an LVS match, and the planted fault tests/faults/core_via.patch, applied to a copy of commit 6ae4f7e outside the project, still made LVS fail (27 nets in the layout against 26 in the schematic).
+
+The decoupling and its snubbers lie about 1 mm from the supply columns at the core's middle, and the rails between them are not counted above (doc/failures/decoupling-rails.md).
 
 ## Filter bench
 
-Both runs below used the schematic core of commit d396556, with the snubber, and were started with `signoff sim signoff/dawnotch.toml filter --schematic --corner tt,ss_hot,ss_cold,ff_hot -j 1 --out build/sim-hS/NAME`, with DAWNOTCH_SUPPLY set to package or pad. Each run was pinned to one core (taskset), so its four whole-filter transients shared that core.
+Both runs used the extracted core of commit 6ae4f7e (the layout of commit d057b1a, merged by `make core-netlist`) and ran one after the other:
 
-| Supply | Corner | il_600 (dB) | il_1000 (dB) | rejection (dB) | model_gap_600 (dB) | model_gap_1000 (dB) | Longest run (CPU s) |
-|---|---|---|---|---|---|---|---|
-| pad (ideal source through 0.1 ohm) | tt | 4.708 | 5.293 | 21.933 | 0.096 | 0.150 | 242.2 |
-| package | ss_hot | 4.946 | 5.064 | 17.187 | 0.134 | 0.256 | 248.2 |
+```
+DAWNOTCH_SUPPLY=package signoff sim signoff/dawnotch.toml filter model --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/sim-hR/package
+DAWNOTCH_SUPPLY=pad signoff sim signoff/dawnotch.toml filter model --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/sim-hR/pad
+```
 
-Each run reached only its first corner, pad at tt and package at ss_hot, before both were stopped for lack of time, so the two rows do not compare the feeds at one corner. The other corners of both feeds were not run. With the package at ss_hot the block simulations settled (gates periodic within 13.3 mV at 0.6 GHz and 2.2 mV at 1.0 GHz, against the 54 mV limit), which is where the bench stopped before. The filter bench gives no bandwidth figure (bw comes from the model bench, which was not run). The CPU times are inflated by the four transients sharing one core. They show that the package costs about as much CPU as the pad, but not whether a transient stays under 3 CPU minutes when it has a core of its own (the extracted core took 106.8 s through the pad at commit b7caba7).
+Each was pinned to two cores (taskset), so the filter bench's four whole-filter transients of two corners at a time (eight ngspice runs) shared those two cores, and other jobs ran on the machine at the same time (load average 4 to 11 on 8 cores). The gate column gives the block simulations' largest change of the switch gates from one period to the next at 0.6 and 1.0 GHz, against 5 % of the supply. The last column is the longest whole-filter transient of the corner.
 
-The extracted core (drawn without the snubber) was not run with either feed in this work. The latest figures of the extracted core through the pad at every corner are those of commit 84a5bb7 in signoff/pending (rejection 21.39 dB at tt, 18.72 at ss_hot, 20.30 at ss_cold and 20.67 at ff_hot).
+| Supply | Corner | il_600 (dB) | il_1000 (dB) | rejection (dB) | bw_600 (MHz) | bw_1000 (MHz) | model_gap_600 (dB) | model_gap_1000 (dB) | gates periodic within (mV) | longest transient (CPU s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| package | tt | 4.824 | 5.599 | 19.596 | 10.824 | 12.148 | 0.074 | 0.197 | 2.4 and 8.5 | 178.1 |
+| package | ss_hot | 5.038 | 5.312 | 17.310 | 10.956 | 12.138 | 0.119 | 0.260 | 2.6 and 2.0 | 164.8 |
+| package | ss_cold | 4.871 | 5.363 | 18.836 | 10.909 | 12.043 | 0.140 | 0.293 | 10.8 and 10.1 | 158.5 |
+| package | ff_hot | 5.113 | 5.948 | 19.124 | 10.732 | 12.085 | 0.044 | 0.176 | 13.0 and 0.2 | 170.2 |
+| pad | tt | 4.861 | 5.580 | 21.413 | 10.847 | 12.185 | 0.093 | 0.157 | 2.4 and 7.7 | 208.7 |
+| pad | ss_hot | 5.081 | 5.273 | 18.730 | 10.980 | 12.164 | 0.144 | 0.205 | 2.7 and 5.5 | 195.7 |
+| pad | ss_cold | 4.902 | 5.320 | 20.309 | 10.927 | 12.068 | 0.156 | 0.235 | 9.8 and 7.4 | 213.9 |
+| pad | ff_hot | 5.152 | 5.916 | 20.690 | 10.748 | 12.121 | 0.073 | 0.120 | 3.0 and 2.8 | 238.8 |
+
+The bench ran and settled through the package at every corner, so the benches now feed the IP through the package by default and the pending row supply_package is gone. The longest transient through the package took 178.1 CPU s at tt, under the 3 CPU minutes, but with little margin. These CPU figures are inflated by the sharing, because the pad run, under the same conditions, took 195.7 to 238.8 CPU s, while the extracted core of commit b7caba7 took 106.8 CPU s through the pad on a core of its own. Whether a transient through the package stays under 3 CPU minutes on a core of its own was not run.
+
+The package costs rejection. At every corner it lies 1.4 to 1.8 dB below the pad's (19.60 against 21.41 dB at tt, 17.31 against 18.73 dB at ss_hot), while the losses and the model gaps move by less than 0.1 dB and the bandwidths by less than 0.05 MHz. The gates settled through both feeds, so the ring is not the cause. The likely cause is the return current of C_B through the bond wires, which moves the stopband as ../shared/tool-notes.md describes, but no run here separates it. The rejection row, missed already, is missed by more with the package as the default feed. The pad figures agree with the extracted core of commit 84a5bb7 in signoff/pending (21.39, 18.72, 20.30 and 20.67 dB) within 0.03 dB, so the snubbers cost nothing through the pad.
+
+bw_600 and bw_1000 come from the model bench, whose block simulations feed the IP in the same way.
+
+Earlier, the schematic core of commit d396556 was run through the pad at tt (rejection 21.93 dB) and through the package at ss_hot (17.19 dB), each stopped after its first corner (`signoff sim signoff/dawnotch.toml filter --schematic`, -j 1, out build/sim-hS).
 
 ## What is still needed
 
-The layout must draw XRd1 and XRd2 (rsil, w = 20 um, l = 3.3 um, one between each decoupling capacitor's gate and VSS) and move the decoupling gates off VSS. After that, `signoff sim signoff/dawnotch.toml filter --corner tt,ss_hot,ss_cold,ff_hot` with DAWNOTCH_SUPPLY=package must run at every corner before `tb.PACKAGE` becomes True.
+The rails from the supply's entry to the decoupling at the row ends must be strapped and counted (doc/failures/decoupling-rails.md). No bench sees them, because the extraction is capacitance only.
+
+The rejection row in signoff/pending still gives the pad figures of commit 84a5bb7. With the package as the default feed, its figures are those of the package rows above (17.31 dB at ss_hot the worst).
