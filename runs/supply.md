@@ -72,7 +72,7 @@ Each was pinned to two cores (taskset), so the filter bench's four whole-filter 
 
 The bench ran and settled through the package at every corner, so the benches now feed the IP through the package by default and the pending row supply_package is gone. The longest transient through the package took 178.1 CPU s at tt, under the 3 CPU minutes, but with little margin. These CPU figures are inflated by the sharing, because the pad run, under the same conditions, took 195.7 to 238.8 CPU s, while the extracted core of commit b7caba7 took 106.8 CPU s through the pad on a core of its own. Whether a transient through the package stays under 3 CPU minutes on a core of its own was not run.
 
-The package costs rejection. At every corner it lies 1.5 to 1.8 dB below the pad's (19.60 against 21.41 dB at tt, 17.31 against 18.73 dB at ss_hot), while the losses, the bandwidths and the model gaps move by 0.1 dB or less. The ring is damped, so the cause is the return current of C_B through the bond wires (the stopband shift that the kit and tool notes describe), and the rejection row, missed already, is now missed by more with the default feed. The pad figures agree with the extracted core of commit 84a5bb7 in signoff/pending (21.39, 18.72, 20.30 and 20.67 dB) within 0.03 dB, so the snubbers cost nothing through the pad.
+The package costs rejection. At every corner it lies 1.4 to 1.8 dB below the pad's (19.60 against 21.41 dB at tt, 17.31 against 18.73 dB at ss_hot), while the losses and the model gaps move by less than 0.1 dB and the bandwidths by less than 0.05 MHz. The gates settled through both feeds, so the ring is not the cause. The likely cause is the return current of C_B through the bond wires, which moves the stopband as ../shared/tool-notes.md describes, but no run here separates it. The rejection row, missed already, is missed by more with the package as the default feed. The pad figures agree with the extracted core of commit 84a5bb7 in signoff/pending (21.39, 18.72, 20.30 and 20.67 dB) within 0.03 dB, so the snubbers cost nothing through the pad.
 
 bw_600 and bw_1000 come from the model bench, whose block simulations feed the IP in the same way.
 
@@ -81,3 +81,5 @@ Earlier, the schematic core of commit d396556 was run through the pad at tt (rej
 ## What is still needed
 
 The rails from the supply's entry to the decoupling at the row ends must be strapped and counted (doc/failures/decoupling-rails.md). No bench sees them, because the extraction is capacitance only.
+
+The rejection row in signoff/pending still gives the pad figures of commit 84a5bb7. With the package as the default feed, its figures are those of the package rows above (17.31 dB at ss_hot the worst).
