@@ -139,7 +139,7 @@ Each block is a hand-written SPICE subcircuit in `spice/`, on sg13_lv devices.
 | coupling | Cc1, Cc and Cc2 with RANGE sections and binary BAND sections of Cc1 and Cc2, section switches on the port side (the Cc range section's between its two halves), section nodes biased to the select that is high while they are off, DC bias |
 | dawnotch | top level |
 
-The drawn core measures 2083.8 by 134.0 um (0.279 mm2), with two decoupling capacitors of about 100 pF at the ends of the bank rows. The MIM of the IP is the coupling's 166,199 um2 and the 200 um2 of the clock buffer's two coupling capacitors, 166,399 um2 against the 174,800 um2 of MIM.gR.
+The drawn core measures 2129.3 by 134.0 um (0.285 mm2 by the LVS run of commit d057b1a), with two decoupling capacitors of about 100 pF at the ends of the bank rows, each behind its snubber resistor. The MIM of the IP is the coupling's 166,199 um2 and the 200 um2 of the clock buffer's two coupling capacitors, 166,399 um2 against the 174,800 um2 of MIM.gR.
 
 ![core layout](doc/layout-core.png)
 

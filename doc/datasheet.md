@@ -253,7 +253,7 @@ These are model figures with the network of this design held and the switch cond
 | Coupling MIM | 166,199 of plate | design/bands.toml |
 | Clock path (clkbuf, divider, phasegen, predrv) | not estimated | schematic |
 
-The drawn core measures 2083.8 by 134.0 um.
+The drawn core measures 2129.3 by 134.0 um (285,243 um2 in the LVS run of commit d057b1a), and the table above gives the area of CI e3ace08, before the snubbers.
 The coupling is a schematic, so its area is not drawn, and the wiring between its units is not counted.
 C_B holds no MIM, since it is built of pMOS capacitors alone.
 The MIM of the IP is therefore the coupling's 166,199 um2 and the 200 um2 of the two coupling capacitors of the clock buffer, 166,399 um2 against the kit's limit of 174,800 um2 (MIM.gR).
