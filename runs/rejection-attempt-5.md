@@ -50,7 +50,7 @@ The loss columns include the drains. Without them the loss at ff_hot would stay 
 
 ## Power against width
 
-The drive chain sets how wide the switches can be within the power row (16 mW at a 1.2 GHz LO, tt). The chains widened in runs/drive-chain.md (schematic core, power bench at tt) draw 15.72 mW for 300 um with the last predriver stage and the final inverters scaled, which opened the gap at ss to 25 to 28 ps, 18.95 mW for 400 um the same way and 20.54 mW for 400 um with the whole predriver scaled, which kept the gap. Between those points a chain that keeps the gap passes 16 mW at about 300 um, and 350 um needs about 18 mW. The gate-charging floor alone is 4.98 mW per 200 um, so only a chain at 1.3 times the floor (the plan's aim, never reached by a built chain) would allow 350 um.
+The drive chain sets how wide the switches can be within the power row (16 mW at a 1.2 GHz LO, tt). The chains widened in runs/drive-chain.md (schematic core, power bench at tt) draw 15.72 mW for 300 um with the last predriver stage and the final inverters scaled, which opened the gap at ss to 25 to 28 ps, 18.95 mW for 400 um the same way and 20.54 mW for 400 um with the whole predriver scaled, which kept the gap. Between those points a chain that keeps the gap passes 16 mW at about 300 um, and 350 um about 18 mW, an interpolation between the recorded chains that no run made. The gate-charging floor alone is 4.98 mW per 200 um, so only a chain at 1.3 times the floor (the plan's aim, never reached by a built chain) would allow 350 um.
 
 ## The network searched again at each width
 
@@ -70,7 +70,7 @@ The drive chain sets how wide the switches can be within the power row (16 mW at
 
 No search found 22 dB at ss_hot. The best ss_hot figure of a point that holds every searched row is 20.44 dB, at 300 um. The points that reach 21.4 to 22.4 dB at 300 to 380 um lose 6.59 to 6.93 dB at the LO at ff_hot, and 23.07 dB at 450 um comes with 7.21 dB and a zero outside its window.
 
-The two studies above give the cause. ss_hot loses 2.8 dB against tt to its switch, and with the network held it needs about 1.75 times the conductance (350 um) to reach 22 dB. The drains of that switch put 0.38 pF more at each of N1 and N2, and there the loss at the LO at ff_hot is 6.89 dB, beyond the 6.5 dB of il_1000. A smaller C_B, another Lp or other coupling moves the zero, the band and the loss together, and the searches did not find a setting that gives the loss back without giving up the depth at ss_hot. Before the loss row is reached, the power row stops the width near 300 um: the chain for 300 um switches that keeps the gap draws 15.41 mW of the 16 mW on the schematic (runs/drive-chain.md, section "Study: 300 um switches"), and a chain for 350 um about 18 mW.
+The two studies above give the cause. ss_hot loses 2.8 dB against tt to its switch, and with the network held it needs about 1.75 times the conductance (350 um) to reach 22 dB. The drains of that switch put 0.38 pF more at each of N1 and N2, and there the loss at the LO at ff_hot is 6.89 dB, beyond the 6.5 dB of il_1000. A smaller C_B, another Lp or other coupling moves the zero, the band and the loss together, and the searches did not find a setting that gives the loss back without giving up the depth at ss_hot. Before the loss row is reached, the power row stops the width near 300 um: the chain for 300 um switches that keeps the gap draws 15.41 mW of the 16 mW on the schematic (runs/drive-chain.md, section "Study: 300 um switches"), and a chain for 350 um about 18 mW by interpolation between the recorded 300 and 400 um chains, not by a run.
 
 The row is therefore out of reach in this network at the present drive efficiency: 22 dB at ss_hot needs a switch conductance whose drain capacitance at N1 and N2 breaks il_1000 at ff_hot, and whose gate charge breaks the power row. These are searches and not a proof. Each relaxes the problem (no channel rule, no ss_cold, the rows' own limits with no margin for the transistors), so a point with every row held can do no better than the relaxed best, but differential evolution finds that best only as far as its candidates reach. The MIM proxy is the one held limit that is not a row.
 
