@@ -40,12 +40,12 @@ SUPPLY_VARIABLE = "DAWNOTCH_SUPPLY"
 PAD_OHM = 0.1
 OUTPUT = "rfout.txt"
 
-# A 5 ps step limit with a truncation error factor of 14 and a relative tolerance of 1e-3, stopping
-# at 200 ns, fitted the gains at the LO and at LO + 60 MHz within 0.005 dB of a run at 2 ps, 250 ns
-# and the configuration's tolerances, in 0.42 times its CPU. Stopping at 150 ns moved the gains at
-# the LO and at the deepest point by 0.004 and 0.031 dB against 200 ns, in 0.71 times the CPU
-# (runs/cpu-time.md).
-STEP = 5e-12
+# An 8 ps step limit with a truncation error factor of 14 and a relative tolerance of 1e-3, stopping
+# at 150 ns, fits the gains at the LO and at LO + 60 MHz within 0.010 and 0.072 dB of a run at
+# 2 ps with a truncation factor of 7 and a tolerance of 1e-4, in 0.72 times the Newton iterations
+# of a 5 ps limit, which keeps a transient through the package within 3 CPU minutes. Stopping at
+# 130 ns instead leaves the LO's gain 0.1 dB short of settled (runs/cpu-time.md).
+STEP = 8e-12
 TRTOL = 14.0
 RELTOL = 1e-3
 

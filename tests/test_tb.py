@@ -132,7 +132,7 @@ def test_clock_and_transient(monkeypatch):
     step, stop, start, limit = (float(field) for field in fields[1:-1])
     assert stop == pytest.approx(tb.STOP)
     assert stop - start == pytest.approx(52 / 0.6e9, rel=1e-9)
-    assert step == limit == pytest.approx(5e-12)
+    assert step == limit == pytest.approx(8e-12)
     assert "set num_threads=1" in text and "save v(rfout)" in text
     assert element(text, "Vsupply") == ["Vsupply", "supply", "0", "{vdd}"]
     assert element(text, ".ic") == [".ic", "v(vdd)={vdd}", "v(vss)=0"]
@@ -329,7 +329,7 @@ def test_own_mode_prints_each_tone(project, fake, capsys):
                     "--core", "schematic"]) == 0
     out = capsys.readouterr().out
     assert re.search(r"tone +1000\.000 MHz: source +-30\.00 dBm, S21 +-1\.938 dB at +-30\.00 deg, output +-31\.938 dBm", out)
-    folder = project / "build" / "tb" / "schematic_hi_1000mhz_5ps_150ns_trtol14_reltol0.001"
+    folder = project / "build" / "tb" / "schematic_hi_1000mhz_8ps_150ns_trtol14_reltol0.001"
     assert (folder / "tones_minus" / "deck.sp").is_file()
     assert (folder / "tones_plus" / ".spiceinit").read_text().startswith("* kit start-up")
 
@@ -340,7 +340,7 @@ def test_own_mode_takes_the_extracted_core(project, fake, capsys):
     netlist.parent.mkdir(parents=True)
     netlist.write_text(".subckt core N1 N2 G0 G1 G2 G3 VDD VSS\n.ends core\n")
     assert tb.main(["--lo", "1.0e9", "--range", "hi", "--tones", "1.0e9:-30", "--root", str(project)]) == 0
-    deck = (project / "build" / "tb" / "extracted_hi_1000mhz_5ps_150ns_trtol14_reltol0.001" / "tones_plus" / "deck.sp").read_text()
+    deck = (project / "build" / "tb" / "extracted_hi_1000mhz_8ps_150ns_trtol14_reltol0.001" / "tones_plus" / "deck.sp").read_text()
     includes = [Path(path).name for path in re.findall(r"(?m)^\.include (\S+)$", deck)]
     assert includes == ["core_merged.spice", "bank.sp", "dawnotch.sp", "stimulus.sp"]
 

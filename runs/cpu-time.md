@@ -46,6 +46,33 @@ The 0.6 GHz pair therefore fits its single tone over 25 periods, which resolve t
 The same transient with the merged extracted core in place of the schematic core took the same CPU over its first 20 ns (47 s against 49 s), so the extraction adds nothing noticeable once the fingers are merged.
 Signoff's own extraction writes every finger as a device (544 MOS fingers in the core); one 150 ns run of the core alone took 9 to 10 CPU minutes with it, against under one minute with the fingers merged.
 
+## Step limit through the package
+
+With the supply fed through the package (commit 00419cb, extracted core of that commit built by `make core-netlist`), one run of `python3 -m dawnotch.tb --lo 1.0e9 --range hi --tones 1.0e9:-30,1.06e9:-30` took 198.7 CPU s at the 5 ps step limit with four other simulations on the 8 cores, over the 3 CPU minutes of a whole-circuit transient. The runs below vary the options of that command at tt, the first row being the reference. The machine carried 5 to 16 simulations of other work at the time, so the CPU column is inflated by the sharing and compares only roughly. The Newton iterations are counted by ngspice (`rusage all`) over the first 40 ns of the same deck run on its own, and they do not depend on the load.
+
+| step limit (ps) | stop (ns) | trtol | reltol | S21 at the LO (dB) | S21 at LO + 60 MHz (dB) | iterations in 40 ns | CPU of the longer run (s) |
+|---|---|---|---|---|---|---|---|
+| 2 | 150 | 7 | 1e-4 | -5.594 | -24.805 | | 472.6 |
+| 5 | 150 | 14 | 1e-4 | -5.589 | -24.768 | | 301.5 |
+| 5 | 150 | 14 | 1e-3 | -5.600 | -24.833 | 27,847 | 234.8 |
+| 5 | 150 | 14 | 2e-3 | -5.601 | -24.837 | 27,077 | 200.2 |
+| 6 | 150 | 14 | 1e-3 | -5.605 | -24.850 | 24,730 | 214.9 |
+| 7 | 150 | 14 | 1e-3 | -5.608 | -24.864 | | 210.1 |
+| 8 | 150 | 14 | 1e-3 | -5.604 | -24.877 | 19,928 | 173.6 |
+| 10 | 150 | 14 | 1e-3 | -5.614 | -24.921 | 17,310 | 186.3 |
+| 5 | 130 | 14 | 1e-3 | -5.697 | -24.914 | | 182.7 |
+
+Each ngspice time point costs about the same, and at 5 ps every point lies on the step limit, so the cost follows the iterations. The relative tolerance hardly changes them. The 8 ps limit takes 0.72 times the iterations of 5 ps and stays within 0.010 dB of the reference at the LO and 0.072 dB at LO + 60 MHz, where it reads a little more attenuation than the reference. At 10 ps 199 of 4,309 time points were rejected and the LO + 60 MHz gain moved by 0.116 dB. Stopping at 130 ns leaves the LO's gain 0.1 dB short of its settled value. The whole-circuit benches therefore use 8 ps from the commit after 00419cb on, with the stop times unchanged. Through a pad (`DAWNOTCH_SUPPLY=pad`) the same deck takes 26,527 iterations in 40 ns at 5 ps, so the package adds 5 %.
+
+The iip3 bench at tt (`python3 -m dawnotch.tb --bench iip3` on the header and netlist that `signoff sim signoff/dawnotch.toml iip3 --corner tt` wrote, 200 ns) gave these figures, both under a load of 10 to 15 simulations:
+
+| step limit (ps) | iip3_dbm | gain_lo_db | im3_out_dbm | im3_drift_db | cpu_s |
+|---|---|---|---|---|---|
+| 5 | 32.10 | -5.600 | -81.79 | 0.87 | 300.4 |
+| 8 | 31.94 | -5.604 | -81.49 | 1.19 | 226.0 |
+
+The IM3 product's drift between the two halves of its fit window grows from 0.87 to 1.19 dB at 8 ps, and the stretch row moves by 0.15 dB. The CPU figures of the longest transients on a machine without other work are those of the next CI run.
+
 ## CI total
 
 In the CI run of commit ec75abe in a clean clone (8 cores, with other simulations running beside it), the 36 whole-circuit transients of tb, filter and iip3 took 183 CPU minutes (270 to 336 CPU s each), and the whole run 51 minutes of wall time. The phases, zeros, noise and power benches, the layout build, extraction, DRC, LVS and the planted faults come on top, so the total is near or over the 200 CPU minutes of the budget; it stands in signoff/pending as cpu_budget.
