@@ -54,7 +54,7 @@ The zero window is missed by the low range at ff_hot, at a 0.4 GHz LO.
 The rejection row is out of reach in this network (runs/rejection-attempt-5.md): ss_hot loses to its switch, a switch wide enough to win the depth back breaks il_1000 at ff_hot through its drain capacitance at N1 and N2, and its drive chain breaks the power row first.
 The core configuration ended SIGNOFF PASS (DRC, LVS, the noise figure and its via fault) and the filter configuration SIGNOFF OPEN. All four planted faults were caught. Every unmet row and budget stands in `signoff/pending` with its reason.
 
-The supply power grows almost in proportion to the LO: 3.86, 5.75 and 7.64 mW at 0.4, 0.6 and 0.8 GHz in the low range, and 7.64, 9.52 and 11.39 mW at 0.8, 1.0 and 1.2 GHz in the high range (`make power-sweep` at tt, commit ab7a5a0, on the former drive chain and core, runs/power-lo.md). The power bench of this build gives 11.35 mW at 1.2 GHz, of which the clock path takes 2.30 mW and the drive chain 8.99 mW (`signoff sim signoff/dawnotch.toml power --corner tt`, commit e3ace08).
+The supply power grows almost in proportion to the LO: 3.85, 5.74 and 7.62 mW at 0.4, 0.6 and 0.8 GHz in the low range, and 7.62, 9.50 and 11.34 mW at 0.8, 1.0 and 1.2 GHz in the high range (`make power-sweep` at tt, commit 0e8f63f, runs/power-lo.md). The power bench gives 11.35 mW at 1.2 GHz, of which the clock path takes 2.30 mW and the drive chain 8.99 mW (`signoff sim signoff/dawnotch.toml power --corner tt`, commit e3ace08).
 
 ## Getting started
 

@@ -186,14 +186,14 @@ Both ends of the range boundary (0.8 GHz in the low range at BAND 15 and in the 
 
 | LO (GHz) | RANGE | BAND | Power (mW) |
 |---|---|---|---|
-| 0.4 | low | 0 | 3.86 |
-| 0.6 | low | 11 | 5.75 |
-| 0.8 | low | 15 | 7.64 |
-| 0.8 | high | 0 | 7.64 |
-| 1.0 | high | 10 | 9.52 |
-| 1.2 | high | 15 | 11.39 |
+| 0.4 | low | 0 | 3.85 |
+| 0.6 | low | 10 | 5.74 |
+| 0.8 | low | 15 | 7.62 |
+| 0.8 | high | 0 | 7.62 |
+| 1.0 | high | 9 | 9.50 |
+| 1.2 | high | 15 | 11.34 |
 
-These figures come from `make power-sweep` at commit ab7a5a0 (tt), on the former drive chain and core, which also writes runs/power-lo.md and the plot. It was not rerun on this build, whose power bench gives 11.35 mW at 1.2 GHz (CI e3ace08).
+These figures come from `make power-sweep` at commit 0e8f63f (tt, extracted core, supply through the package), which also writes runs/power-lo.md and the plot.
 The specification limits the power only at 1.2 GHz (16 mW at most, tt).
 
 ![Supply power against the LO at tt](power-lo.png)
