@@ -15,6 +15,10 @@ from dawnotch import tb, tonefit
 
 POWERS_DBM = (-16.0, -10.0, -4.0)
 WORKERS = 3
+
+# The long run keeps the 5 ps step limit, because the 8 ps limit of the CI benches lifts the
+# numerical floor of the products to about -100 dBm, where the low input powers sit (runs/iip3.md).
+STEP = 5e-12
 LIMITS = Path("signoff/dawnotch.limits.toml")
 CONFIGURATION = Path("signoff/dawnotch.toml")
 NETLIST = Path("build/layout/core_merged.spice")
@@ -113,7 +117,7 @@ def points(root, corners, options, pdk_root, powers=POWERS_DBM):
     chosen = []
     for corner in corners:
         setup = tb.Setup(lo=tb.LO_BENCH, range_name="hi", lp=lp, band=band, includes=includes,
-                         header=corner_header(corner, options, pdk_root))
+                         header=corner_header(corner, options, pdk_root), step=STEP)
         folder = Path(root) / "build" / "iip3" / corner["name"]
         _, (tones, frequencies) = tb.small_plan(setup.lo)
         chosen.append(Point(corner["name"], "small", setup, tuple(tones), tuple(frequencies), folder))
@@ -144,7 +148,7 @@ def earlier_run(path):
     missing = [key for key in keys if key not in run]
     if missing:
         raise tb.BenchError(f"{path} has no {', '.join(missing)}")
-    return {key: run[key] for key in keys}
+    return {key: run[key] for key in (*keys, "workers", "step_ps") if key in run}
 
 
 def simulate_all(chosen, workers=WORKERS):
@@ -282,7 +286,9 @@ def write_markdown(path, run, results, corners):
         "2 f1 - f2 lands on the LO. The product is referred to the input through the small-signal gain at the LO, "
         "which a pair of -30 dBm runs gives at the same corner.",
         f"Each two-tone point is a pair of {run['stop_ns']:g} ns transients with inverted tones, ramped up over "
-        f"{run['ramp_ns']:g} ns, on the extracted core. The fit takes the last 50 LO periods. "
+        f"{run['ramp_ns']:g} ns, on the extracted core"
+        + (f", with a step limit of {run['step_ps']:g} ps" if "step_ps" in run else "")
+        + ". The fit takes the last 50 LO periods. "
         "The drift is the product's level in the second half of that window less its level in the first half, "
         "so a product that still rings from the tones' start shows a drift of several dB.",
         "Each corner's model header is built from its [[corner]] table line for line as signoff writes it for a "
@@ -290,7 +296,7 @@ def write_markdown(path, run, results, corners):
         "",
         f"The runs were simulated by `make iip3` at commit {run['commit']}, with input powers of {powers} dBm per tone "
         f"at every corner of the specification. The {run['runs']} ngspice runs took {run['cpu_s'] / 60:.0f} CPU "
-        f"minutes ({run['cpu_max_s']:.0f} CPU s for the longest run), {WORKERS} at a time. "
+        f"minutes ({run['cpu_max_s']:.0f} CPU s for the longest run), {run.get('workers', WORKERS)} at a time. "
         f"The iip3 bench in CI runs the {tb.IIP3_INPUT_DBM:g} dBm point at tt alone.",
         "",
         "## Results",
@@ -340,6 +346,7 @@ def main(argv=None):
     parser.add_argument("--root", default=".", help="project folder (default: the working folder)")
     parser.add_argument("--corner", action="append", help="run this corner only (repeatable; default: every corner)")
     parser.add_argument("--record", default=str(RECORD), help="record path without suffix (default %(default)s)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="simulations at a time (default %(default)s)")
     parser.add_argument("--refit", action="store_true",
                         help="rewrite the record from the runs in build/iip3, with the commit and CPU of its TOML")
     arguments = parser.parse_args(argv)
@@ -357,14 +364,15 @@ def main(argv=None):
             corners = [corner for corner in corners if corner["name"] in arguments.corner]
         options = spice_options(root / CONFIGURATION)
         chosen = points(root, corners, options, pdk_root)
-        tb.progress(f"{len(chosen) * 2} runs at {', '.join(corner['name'] for corner in corners)}, {WORKERS} at a time")
+        tb.progress(f"{len(chosen) * 2} runs at {', '.join(corner['name'] for corner in corners)}, "
+                    f"{max(1, arguments.workers)} at a time")
 
         record = root / arguments.record
         if arguments.refit:
             run = earlier_run(record.with_suffix(".toml"))
             results = figures(chosen, read_all(chosen))
         else:
-            records, cpu = simulate_all(chosen)
+            records, cpu = simulate_all(chosen, max(1, arguments.workers))
             results = figures(chosen, records)
             setup = next(point.setup for point in chosen if point.setup.ramp > 0)
             run = {
@@ -373,6 +381,8 @@ def main(argv=None):
                 "runs": len(cpu),
                 "cpu_s": sum(cpu.values()),
                 "cpu_max_s": max(cpu.values()),
+                "workers": max(1, arguments.workers),
+                "step_ps": setup.step * 1e12,
                 "stop_ns": setup.stop * 1e9,
                 "ramp_ns": setup.ramp * 1e9,
             }
