@@ -19,10 +19,11 @@ set decap_per_half 4
 set resistor_width 0.5
 set resistor_length 3.7
 
-# Size each row end's snubber at 1.6 ohm, so that both in parallel give half of sqrt(0.5 nH / 200 pF).
-# The 20 um width holds the rsil's contact ends to 0.45 ohm of it.
+# Size each bank's snubber at a row end so that, with the supply straps, the decoupling's own
+# wiring and its poly gates, both row ends together give half of sqrt(0.5 nH / 200 pF). The report
+# gives the length that meets it. The 20 um width holds the rsil's contact ends to 0.45 ohm.
 set snubber_width 20.0
-set snubber_length 3.3
+set snubber_length 2.25
 
 # Fingers are drawn fewer and wider than the schematic's ng. Magic extracts every finger
 # as a device and LVS compares total width, so this keeps the simulated netlist small.
@@ -491,46 +492,116 @@ foreach sx {-1 1} {
     }
 }
 
-# Draw the snubber of each row end beyond the rails
-# Both banks' decoupling units at a row end share one rsil (XRd1 on the left, XRd2 on the
-# right). Their gates rise to TopMetal1 strips over the units, which join on a strip between
-# the banks that also carries TopMetal2, since every unit's current runs along it.
+# Strap the supply from the core's middle to the decoupling at both row ends
+# VSS runs between the banks and VDD along both outer edges, each on TopMetal1 and TopMetal2
+# tied by TopVia2 along its whole length. The storage bands hold TopMetal2 over the banks up to
+# cap_end, and the switches' landings hold TopMetal1 near the middle, so the straps step around them.
+# TopMetal2 keeps 5 um from the bands, which the recommended rule TM2.bR asks beside a wide line.
+set tm1_space 1.64
+set tm2_space 2.0
+set tm2_wide_space 5.0
+set band_inner [expr {$bank_y - $band_half}]
+set band_outer [expr {$bank_y + $band_half}]
+set landing_reach 0.0
+foreach node {0 1 2 3} {
+    lassign [storage_band $node] low high
+    set landing_reach [expr {max($landing_reach, $pad_top + 0.45, $high)}]
+}
+set landing_clear [expr {$tm1_end + $tm1_space}]
+set vss_tm1 [expr {$band_inner - $tm1_space}]
+set vss_tm1_middle [expr {$bank_y - $landing_reach - $tm1_space}]
+set vss_tm2 [expr {$band_inner - $tm2_wide_space}]
+set vdd_tm1 [expr {$band_outer + $tm1_space}]
+set vdd_tm1_middle [expr {$bank_y + $landing_reach + $tm1_space}]
+set vdd_tm2 [expr {$band_outer + $tm2_wide_space}]
+set vdd_rail_low [expr {$bank_y + $vdd_low}]
+set vdd_rail_high [expr {$bank_y + $vdd_high}]
+set vdd_m5_high [expr {$bank_y + $vss_low - 0.5}]
+set column_gap [expr {$xn + 1.2 + 0.3}]
+set decap_first [expr {$channel + $pcap_space + $pcap_half * ($pcap_unit + $pcap_space)}]
+set decap_last [expr {$row_end - $pcap_space}]
+
+# Size the snubber pads beyond the row ends, one snubber for each bank's decoupling there
 set snubber_x [expr {$row_end + 2.25 + $snubber_width / 2.0}]
 set snubber_reach [expr {$snubber_width / 2.0 - 0.07}]
+set snubber_end [expr {$snubber_x + $snubber_reach}]
 set pad_inner [expr {$snubber_length / 2.0 + 0.06}]
 set via_inner [expr {$pad_inner + 0.9}]
 set pad_outer [expr {$pad_inner + 9.3}]
-set strip_half 12.0
-set decap_first [expr {$channel + $pcap_space + $pcap_half * ($pcap_unit + $pcap_space)}]
+set snubber_y $band_inner
 set decap_reach [expr {$pcap_unit / 2.0 - 0.5}]
-set damp_top [expr {$bank_y + $band_half}]
+set damp_left [expr {$row_end - $pcap_space - 0.5 + $tm1_space}]
+set damp_low $band_inner
+set damp_high [expr {$band_inner + 29.7}]
+
+# Run VSS between the banks out to the snubbers' lower ends, tied to the rail at the middle
+# Contact areas are drawn whole or a cut space apart, so that no cut lands on a seam.
+set frame {0 0 1 1}
+set vss_rail [expr {$bank_y - $vss_low}]
+set via6_middle [expr {$landing_clear - 1.0}]
+rect m6 -$landing_clear -$vss_tm1_middle $landing_clear $vss_tm1_middle
+rect m7 -$snubber_end -$vss_tm2 $snubber_end $vss_tm2
+rect via6 -$via6_middle -[expr {min($vss_tm1_middle, $vss_tm2)}] $via6_middle [expr {min($vss_tm1_middle, $vss_tm2)}]
+rect via5 -$channel -$vss_rail $channel $vss_rail
 foreach sx {-1 1} {
     set frame [list 0 0 $sx 1]
-    place $snubber_cell $snubber_x 0
+    rect m6 $landing_clear -$vss_tm1 $snubber_end $vss_tm1
+    rect via6 $landing_clear -[expr {min($vss_tm1, $vss_tm2)}] $snubber_end [expr {min($vss_tm1, $vss_tm2)}]
+}
 
-    # Rise from every unit's gate plates and join on the strip between the banks
-    for {set j $pcap_half} {$j < $units} {incr j} {
-        set x [expr {$channel + $pcap_space + $pcap_unit / 2.0 + $j * ($pcap_unit + $pcap_space)}]
-        foreach {left right} [list [expr {$x - $decap_reach}] [expr {$x - 1.0}] [expr {$x + 1.0}] [expr {$x + $decap_reach}]] {
-            rect m6 $left -$damp_top $right $damp_top
+foreach sy {-1 1} {
+    set frame [list 0 0 1 $sy]
+
+    # Run VDD along the outer edge out to both row ends
+    rect m6 -$landing_clear $vdd_tm1_middle $landing_clear $core_top
+    rect m7 -$row_end $vdd_tm2 $row_end $core_top
+    rect via6 -$via6_middle [expr {max($vdd_tm1_middle, $vdd_tm2)}] $via6_middle $core_top
+
+    # Tie the outer VDD rail up to the strap at the middle
+    # Metal 4 stops short of the VSS supply columns, which cross the rail there.
+    set inner [expr {$xn - 1.5}]
+    stack {m4 via3} -$inner $vdd_rail_low $inner $vdd_rail_high
+    rect via4 -$inner $vdd_rail_low $inner $vdd_rail_high
+    rect m5 -$channel $vdd_rail_low $channel $vdd_m5_high
+    rect via5 -$channel [expr {$vdd_tm1_middle + 0.32}] $channel $vdd_m5_high
+
+    foreach sx {-1 1} {
+        set frame [list 0 0 $sx $sy]
+        rect m6 $landing_clear $vdd_tm1 $row_end $core_top
+        rect via6 $landing_clear [expr {max($vdd_tm1, $vdd_tm2)}] $row_end $core_top
+        stack {m4 via3} $column_gap $vdd_rail_low $channel $vdd_rail_high
+        rect via4 $column_gap $vdd_rail_low $channel $vdd_rail_high
+
+        # Tie the rail up to the strap along the decoupling
+        stack {m4 via3} $cap_end $vdd_rail_low $row_end $vdd_rail_high
+        rect via4 $cap_end $vdd_rail_low $row_end $vdd_rail_high
+        rect m5 $cap_end $vdd_rail_low $row_end $vdd_m5_high
+        rect via5 $cap_end $vdd_rail_low [expr {$row_end - 0.35}] $vdd_m5_high
+
+        # Rise from every decoupling unit's gate plates to the TopMetal2 plate of its snubber net
+        for {set j $pcap_half} {$j < $units} {incr j} {
+            set x [expr {$channel + $pcap_space + $pcap_unit / 2.0 + $j * ($pcap_unit + $pcap_space)}]
+            foreach {left right} [list [expr {$x - $decap_reach}] [expr {$x - 1.0}] [expr {$x + 1.0}] [expr {$x + $decap_reach}]] {
+                rect m6 $left $band_inner $right $band_outer
+                rect via6 [expr {max($left, $cap_end + $tm2_space)}] $damp_low $right $damp_high
+            }
+        }
+        rect m7 [expr {$cap_end + $tm2_space}] $damp_low $snubber_end $damp_high
+        rect m6 $damp_left $band_inner $snubber_end $band_outer
+        rect via6 $damp_left $damp_low $snubber_end $damp_high
+
+        # Place the snubber and bring its ends up to the plate and down to the VSS strap
+        place $snubber_cell $snubber_x $snubber_y
+        set left [expr {$snubber_x - $snubber_reach}]
+        foreach end {1 -1} {
+            set near [expr {$snubber_y + $end * $pad_inner}]
+            set via [expr {$snubber_y + $end * $via_inner}]
+            set far [expr {$snubber_y + $end * $pad_outer}]
+            rect m2 $left $near $snubber_end $far
+            stack {m3 m4 m5 via2 via3 via4} $left $via $snubber_end $far
+            rect via5 [expr {$left + 0.35}] [expr {$via + $end * 0.35}] [expr {$snubber_end - 0.35}] [expr {$far - $end * 0.35}]
         }
     }
-    set snubber_end [expr {$snubber_x + $snubber_reach}]
-    rect m6 [expr {$decap_first + 0.5}] -$strip_half $snubber_end $strip_half
-    rect m7 [expr {$decap_first + 2.5}] -$strip_half $snubber_end $strip_half
-    rect via6 [expr {$decap_first + 2.5}] -$strip_half $snubber_end $strip_half
-
-    # Bring the upper terminal up to the strip
-    set left [expr {$snubber_x - $snubber_reach}]
-    rect m2 $left $pad_inner $snubber_end $pad_outer
-    stack {m3 m4 m5 via2 via3 via4} $left $via_inner $snubber_end $pad_outer
-    rect via5 [expr {$left + 0.35}] [expr {$via_inner + 0.35}] [expr {$snubber_end - 0.35}] [expr {$pad_outer - 0.35}]
-
-    # Take the lower terminal down to the end of the shared VSS rail
-    rect m2 $left -$pad_outer $snubber_end -$pad_inner
-    stack {m3 m4 m5 via2 via3 via4} $left -$pad_outer $snubber_end -$via_inner
-    stack {m4 m5 via4} [expr {$row_end - 1.0}] -$pad_outer $left -$via_inner
-    rect m5 [expr {$row_end - 1.0}] -$pad_outer [expr {$row_end + 1.0}] 0.0
 }
 set core_end [expr {$snubber_x + $snubber_width / 2.0 + 0.5}]
 
@@ -538,8 +609,10 @@ set core_end [expr {$snubber_x + $snubber_width / 2.0 + 0.5}]
 set frame {0 0 1 1}
 pin N1 m3 0 $bank_y
 pin N2 m3 0 -$bank_y
-pin VDD m3 0 [expr {$bank_y + ($vdd_low + $vdd_high) / 2.0}]
-pin VSS m5 0 0
+foreach sy {-1 1} {
+    pin VDD m7 0 [expr {$sy * ($vdd_tm2 + $core_top) / 2.0}]
+}
+pin VSS m7 0 0
 foreach name {G0 G2 G1 G3} x [list -$gate_outer -$gate_inner $gate_outer $gate_inner] {
     pin $name m2 [expr {$x + ($x < 0 ? -0.5 : 0.5)}] [expr {-$core_top + 0.5}]
 }
@@ -567,16 +640,23 @@ layout.write(sys.argv[2])
 file delete $raw
 puts "core: wrote $output"
 
+# Collect the report lines, printed and written beside the GDS
+set report_lines {}
+proc report {line} {
+    puts $line
+    lappend ::report_lines $line
+}
+
 # Report area and device count
 set width [expr {2 * $core_end}]
 set height [expr {2 * $core_top}]
-puts [format "core_area_mm2 = %.4f (%.1f x %.1f um)" [expr {$width * $height / 1e6}] $width $height]
+report [format "core_area_mm2 = %.4f (%.1f x %.1f um)" [expr {$width * $height / 1e6}] $width $height]
 set devices [expr {8 * ($switch_fingers + $nmos_fingers + $pmos_fingers + 1) \
-    + 2 * 4 * ($mim_per_node + $pcap_per_node * $pcap_fingers) + 2 * 2 * $decap_per_half * $pcap_fingers + 2}]
-puts "devices_drawn = $devices (every finger counted)"
-puts [format "pcap_drawn_um = %.2f per node (schematic %.2f)" \
+    + 2 * 4 * ($mim_per_node + $pcap_per_node * $pcap_fingers) + 2 * 2 * $decap_per_half * $pcap_fingers + 4}]
+report "devices_drawn = $devices (every finger counted)"
+report [format "pcap_drawn_um = %.2f per node (schematic %.2f)" \
     [expr {$pcap_per_node * $pcap_fingers * $pcap_finger}] [expr {$pcap_per_node * $pcap_width}]]
-puts [format "decap_drawn_um = %.2f per row end, gates on VSS through its snubber" [expr {2 * $decap_per_half * $pcap_fingers * $pcap_finger}]]
+report [format "decap_drawn_um = %.2f per row end, each bank's half on VSS through its own snubber" [expr {2 * $decap_per_half * $pcap_fingers * $pcap_finger}]]
 
 # Report wiring resistance of each switch path
 # The RF side runs through the metal 3 to 5 fill from the middle of the four switches to
@@ -602,10 +682,10 @@ foreach node {0 1 2 3} {
     set storage($node) [expr {$storage_wire + $via}]
     set path [expr {$rf_wire + $storage($node)}]
     set worst [expr {max($worst, $path)}]
-    puts [format "switch %d: %.3f ohm (RF side %.3f on metal 3 to 5, storage side %.3f on the landing and TopMetal1, via cuts %.3f)" \
+    report [format "switch %d: %.3f ohm (RF side %.3f on metal 3 to 5, storage side %.3f on the landing and TopMetal1, via cuts %.3f)" \
         $node $path $rf_wire $storage_wire $via]
 }
-puts [format "wiring_ohm = %.3f (worst switch path)" $worst]
+report [format "wiring_ohm = %.3f (worst switch path)" $worst]
 
 # Report each path from a switch's storage strap to every capacitor unit of its node
 # Past the landing the current runs along the node's TopMetal2 band and drops through the
@@ -630,36 +710,94 @@ foreach node {0 1 2 3} side {-1 1 -1 1} {
             lappend paths [format "%.0f:%.3f" $x $ohm]
         }
     }
-    puts "node $node units (x um:ohm): [join $paths { }]"
+    report "node $node units (x um:ohm): [join $paths { }]"
 }
-puts [format "unit_path_ohm = %.3f (worst storage strap to unit, TopMetal2 band %.2f um wide)" $worst_unit $band_width]
+report [format "unit_path_ohm = %.3f (worst storage strap to unit, TopMetal2 band %.2f um wide)" $worst_unit $band_width]
 
 # Report the poly gate resistance that the simulation adds to each C_B
 set gate_ohm [expr {7.0 * $pcap_finger / $pcap_length / 12.0 / ($pcap_fingers * $pcap_per_node)}]
-puts [format "pcap_gate_ohm = %.3f (poly gates contacted at both ends, per node)" $gate_ohm]
+report [format "pcap_gate_ohm = %.3f (poly gates contacted at both ends, per node)" $gate_ohm]
 
-# Report the snubber path of each row end, from the farthest unit's gates to the VSS rail
-# The rsil is taken at the kit's 7 ohm per square and 4.5 ohm um at each end. The poly gates
-# of the decoupling are in series too, so they are given apart.
+# Report the supply path of each row end, from the VDD and VSS pins to its decoupling
+# The pins lie on the TopMetal2 straps at the middle. VDD drops to each outer rail along the
+# decoupling, whose units draw it along the strap, so that part counts a third of its length.
+# VSS runs between the banks to both snubbers' lower ends. TopMetal1 and TopMetal2 share each
+# strap's current, since TopVia2 ties them all along.
+proc strap_ohm {length tm1 tm2} {
+    return [expr {$length / ($tm1 / $::sheet(m6) + $tm2 / $::sheet(m7))}]
+}
+
+set rail_height [expr {$vdd_high - $vdd_low}]
+set vdd_strap [expr {[strap_ohm $landing_clear [expr {$core_top - $vdd_tm1_middle}] [expr {$core_top - $vdd_tm2}]] \
+    + [strap_ohm [expr {$decap_first - $landing_clear + ($decap_last - $decap_first) / 3.0}] \
+        [expr {$core_top - $vdd_tm1}] [expr {$core_top - $vdd_tm2}]]}]
+set drop [expr {$row_end - $cap_end}]
+set vdd_drop [expr {[via_ohm via5 [expr {$drop - 0.35}] [expr {$vdd_m5_high - $vdd_rail_low}]] + [via_ohm via4 $drop $rail_height] \
+    + [via_ohm via3 $drop $rail_height]}]
+set rail_vdd [expr {($vdd_strap + $vdd_drop) / 2.0}]
+
+set vss_strap [expr {[strap_ohm $landing_clear [expr {2 * $vss_tm1_middle}] [expr {2 * $vss_tm2}]] \
+    + [strap_ohm [expr {$snubber_x - $landing_clear}] [expr {2 * $vss_tm1}] [expr {2 * $vss_tm2}]]}]
+set pad_width [expr {2 * $snubber_reach}]
+set pad_height [expr {$pad_outer - $via_inner}]
+set pad_stack [expr {[via_ohm via5 [expr {$pad_width - 0.7}] [expr {$pad_height - 0.7}]] \
+    + [via_ohm via4 $pad_width $pad_height] + [via_ohm via3 $pad_width $pad_height] + [via_ohm via2 $pad_width $pad_height]}]
+set rail_vss [expr {$vss_strap + $pad_stack / 2.0}]
+set rails [expr {$rail_vdd + $rail_vss}]
+report [format "rail_vdd_ohm = %.3f per row end (two outer edges in parallel, each with straps %.3f and its drop to the rail %.3f)" \
+    $rail_vdd $vdd_strap $vdd_drop]
+report [format "rail_vss_ohm = %.3f per row end (strap %.3f, both snubbers' lower pad stacks %.3f)" \
+    $rail_vss $vss_strap [expr {$pad_stack / 2.0}]]
+report [format "rails_ohm = %.3f (VDD plus VSS per row end)" $rails]
+
+# Report the middle's stacks from the straps down to the rails, which feed the final stage
+set vdd_middle [expr {1.0 / (1.0 / [via_ohm via3 [expr {$xn - 1.5}] $rail_height] + 1.0 / [via_ohm via3 [expr {$channel - $column_gap}] $rail_height]) \
+    + 1.0 / (1.0 / [via_ohm via4 [expr {$xn - 1.5}] $rail_height] + 1.0 / [via_ohm via4 [expr {$channel - $column_gap}] $rail_height]) \
+    + [via_ohm via5 $channel [expr {$vdd_m5_high - $vdd_tm1_middle - 0.32}]]}]
+set vss_middle [via_ohm via5 $channel [expr {2 * $vss_rail}]]
+report [format "middle stacks: VDD %.3f ohm to each outer rail, VSS %.3f ohm to the middle rail, each side of the middle" $vdd_middle $vss_middle]
+
+# Report the snubber branch of each bank at each row end, from the VDD rail through its units to the VSS strap
+# The rsil is taken at the kit's 7 ohm per square and 4.5 ohm um at each end. The units' source
+# and drain strips take VDD from the outer rail alone, through a via1, a metal 2 strap and its via2
+# cuts and then along the finger's metal 1, fed from one end. Their gates rise in parallel, and the
+# TopMetal2 plate is counted from their middle.
+set end [expr {$pcap_finger / 2.0}]
+set sd_strip [expr {[via_ohm via1 0.2 0.35] + [wire_ohm {m2} [expr {$vdd_low + 0.2 - $end - 1.1}] 0.2] \
+    + [via_ohm via2 0.2 [expr {$rail_height - 0.4}]] + [wire_ohm {m1} [expr {2 * $end}] 0.3] / 3.0}]
+set decap_sd [expr {$sd_strip / ($decap_per_half * ($pcap_fingers + 1))}]
 set rsil_width [expr {$snubber_width + 0.01}]
 set rsil_ohm [expr {(7.0 * $snubber_length + 2 * 4.5) / $rsil_width}]
 set piece [expr {$decap_reach - 1.0}]
 set plate [expr {$band_half - 1.0}]
-set rise [expr {[via_ohm via4 $piece $plate] / 4 + [via_ohm via5 [expr {$piece - 0.7}] [expr {2 * $band_half - 0.7}]] / 2 \
-    + [wire_ohm {m6} [expr {$bank_y - $strip_half}] [expr {2 * $piece}]] \
-    + [via_ohm via6 [expr {2 * $decap_reach}] [expr {2 * $strip_half}]]}]
-set run [wire_ohm {m6 m7} [expr {$snubber_x - $decap_first - $pcap_unit / 2.0}] [expr {2 * $strip_half}]]
-set pad_width [expr {2 * $snubber_reach}]
-set pad_height [expr {$pad_outer - $via_inner}]
-set pads [expr {[via_ohm via5 [expr {$pad_width - 0.7}] [expr {$pad_height - 0.7}]] \
-    + 2 * ([via_ohm via4 $pad_width $pad_height] + [via_ohm via3 $pad_width $pad_height] + [via_ohm via2 $pad_width $pad_height]) \
-    + [wire_ohm {m4 m5} [expr {$snubber_x - $row_end}] $pad_height]}]
+set rise [expr {([via_ohm via4 $piece $plate] / 4 + [via_ohm via5 [expr {$piece - 0.7}] [expr {2 * $band_half - 0.7}]] / 2 \
+    + [via_ohm via6 $piece [expr {$damp_high - $damp_low}]] / 2) / $decap_per_half}]
+set middle [expr {$channel + $pcap_space + $pcap_unit / 2.0 + ($pcap_half + ($decap_per_half - 1) / 2.0) * ($pcap_unit + $pcap_space)}]
+set run [wire_ohm {m7} [expr {$snubber_x - $middle}] [expr {$damp_high - $damp_low}]]
+set pads [expr {[via_ohm via6 [expr {$snubber_end - $damp_left}] [expr {$damp_high - $damp_low}]] + $pad_stack}]
 set snubber_wire [expr {$rise + $run + $pads}]
-set decap_gate [expr {7.0 * $pcap_finger / $pcap_length / 12.0 / (2 * $decap_per_half * $pcap_fingers)}]
-set snubber_total [expr {$rsil_ohm + $snubber_wire + $decap_gate}]
-puts [format "snubber: %.3f ohm a row end (rsil %.3f at %.2f x %.2f um, wiring %.3f on TopMetal1 and TopMetal2 with its via stacks, decoupling poly gates %.3f)" \
-    $snubber_total $rsil_ohm $snubber_width $snubber_length $snubber_wire $decap_gate]
-puts [format "snubber_ohm = %.3f (both row ends in parallel %.3f, against half of sqrt(0.5 nH / 200 pF) = 0.791)" \
-    $snubber_total [expr {$snubber_total / 2.0}]]
+set decap_gate [expr {7.0 * $pcap_finger / $pcap_length / 12.0 / ($decap_per_half * $pcap_fingers)}]
+set unseen [expr {$decap_sd + $snubber_wire + $decap_gate}]
+set branch [expr {$rsil_ohm + $unseen}]
+report [format "snubber: %.3f ohm a branch (rsil %.3f at %.2f x %.2f um, source and drain straps %.3f, gate wiring %.3f on TopMetal1 and TopMetal2 with its via stacks, poly gates %.3f)" \
+    $branch $rsil_ohm $snubber_width $snubber_length $decap_sd $snubber_wire $decap_gate]
+report [format "snubber_wiring_ohm = %.3f (a branch's drawn wiring and poly gates, left out of the extraction)" $unseen]
+
+# Report each row end's series resistance against the sizing rule
+# Both row ends together must give half of sqrt(L / C) of the 0.5 nH bond loop with 200 pF,
+# so each row end takes twice that, and its two branches lie in parallel behind its rails.
+set target [expr {2 * 0.5 * sqrt(0.5e-9 / 200e-12)}]
+set series [expr {$rails + $branch / 2.0}]
+set length [expr {((2 * ($target - $rails) - $unseen) * $rsil_width - 2 * 4.5) / 7.0}]
+report [format "snubber_ohm = %.3f per row end (rails %.3f, two branches in parallel %.3f), target %.3f" \
+    $series $rails [expr {$branch / 2.0}] $target]
+report [format "snubber_length_um = %.3f meets the target at %.2f um width (drawn %.2f)" $length $snubber_width $snubber_length]
+
+# Write the report beside the GDS for the supply ring study
+set handle [open [file rootname $output]_report.txt w]
+puts -nonewline $handle [join $report_lines "\n"]
+puts $handle ""
+close $handle
+puts "core: wrote [file rootname $output]_report.txt"
 
 quit -noprompt

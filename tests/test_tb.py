@@ -417,7 +417,7 @@ def test_decoupling_reaches_vss_through_a_snubber():
     text = (Path(__file__).parents[1] / "spice" / "core.sp").read_text()
     capacitors = re.findall(r"(?m)^XMd\d+ VDD (\S+) VDD VDD sg13_lv_pmos ", text)
     resistors = set(re.findall(r"(?m)^XRd\d+ (\S+) VSS VSS rsil ", text))
-    assert len(capacitors) == 2
+    assert len(capacitors) == 4
     for gate in capacitors:
         assert gate != "VSS" and gate in resistors
 
@@ -429,5 +429,5 @@ def test_supply_ring_deck_can_drop_the_snubber(tmp_path):
     root = Path(__file__).parents[1]
     bare = (supply_ring.core_copy(root, tmp_path / "bare", snubber=False) / "core.sp").read_text()
     damped = (supply_ring.core_copy(root, tmp_path / "damped", snubber=True) / "core.sp").read_text()
-    assert re.findall(r"(?m)^XMd\d+ VDD (\S+)", bare) == ["VSS", "VSS"] and "XRd" not in bare
-    assert re.findall(r"(?m)^XMd\d+ VDD (\S+)", damped) == ["DAMP1", "DAMP2"]
+    assert re.findall(r"(?m)^XMd\d+ VDD (\S+)", bare) == ["VSS"]*4 and not re.search(r"(?m)^XRd", bare)
+    assert re.findall(r"(?m)^XMd\d+ VDD (\S+)", damped) == ["DAMP1", "DAMP2", "DAMP3", "DAMP4"]
