@@ -123,3 +123,11 @@ def test_ring_ignores_numerical_noise():
     frequency, quality = supply_ring.ring(time, signal)
     assert frequency == pytest.approx(460e6, rel=0.02)
     assert quality == pytest.approx(np.pi*460e6*1.1e-9, rel=0.05)
+
+
+def test_deck_starts_the_decoupling_charged_behind_its_straps(tmp_path, monkeypatch):
+    monkeypatch.setenv("DAWNOTCH_SUPPLY", "package")
+    text = supply_ring.deck(ROOT, tmp_path, 0.6e9, 40e-9, True, supply_ring.Rails(0.3, 0.4, 0.5))
+    assert ".ic v(xdut.xcore.vdd_left)={vdd} v(xdut.xcore.vdd_right)={vdd}" in text.splitlines()
+    bare = supply_ring.deck(ROOT, tmp_path, 0.6e9, 40e-9, True, supply_ring.Rails(0, 0.4, 0.5))
+    assert "xcore.vdd_left" not in bare
