@@ -94,10 +94,10 @@ Lp is 27.7 nH with a Q of 20 at the LO, one value for every range and code (desi
 
 C_B returns its signal current through VDD, so the supply is part of the stopband, and the IP is specified in a package of four supply and four ground bond wires of 1 nH and 0.1 ohm each.
 The bond loop (0.5 nH) and the 200 pF of on-chip decoupling resonate near 500 MHz, inside the low range's LO span.
-To damp that resonance each decoupling capacitor reaches VSS through a 1.6 ohm rsil resistor, so the two branches together give about half of sqrt(L/C) of the loop.
-If you change the package or the decoupling, keep the total series resistance near 0.5 x sqrt(L_loop / C_dec), where L_loop is the bond inductance divided by the supply pins plus that divided by the ground pins, and C_dec is the whole decoupling. Each of k equal decoupling units then takes k times that resistance.
+To damp that resonance each bank's half of the decoupling at each row end reaches VSS through its own rsil resistor. With the top-metal supply straps from the pins and the decoupling's own wiring in series, each row end gives 1.58 ohm, so both together give about half of sqrt(L/C) of the loop.
+If you change the package or the decoupling, keep the total series resistance near 0.5 x sqrt(L_loop / C_dec), where L_loop is the bond inductance divided by the supply pins plus that divided by the ground pins, and C_dec is the whole decoupling. Each of k equal decoupling units then takes k times that resistance, counted with the supply straps, the drawn wiring and the poly gates that `make layout` reports.
 
-The whole-filter benches feed the IP through this package, since the drawn core contains both snubber resistors.
+The whole-filter benches feed the IP through this package, since the drawn core contains the snubber resistors. The extraction is capacitance only, so the benches see the four rsil resistors alone, 0.31 ohm for the whole decoupling against 0.79 ohm on chip.
 Set `DAWNOTCH_SUPPLY=package` or `DAWNOTCH_SUPPLY=pad` in the environment of a bench or `signoff sim` run to choose the feed. runs/supply.md compares the two.
 
 ## Sub-bands
@@ -139,7 +139,7 @@ Each block is a hand-written SPICE subcircuit in `spice/`, on sg13_lv devices.
 | coupling | Cc1, Cc and Cc2 with RANGE sections and binary BAND sections of Cc1 and Cc2, section switches on the port side (the Cc range section's between its two halves), section nodes biased to the select that is high while they are off, DC bias |
 | dawnotch | top level |
 
-The drawn core measures 2129.3 by 134.0 um (0.285 mm2 by the LVS run of commit d057b1a), with two decoupling capacitors of about 100 pF at the ends of the bank rows, each behind its snubber resistor. The MIM of the IP is the coupling's 166,199 um2 and the 200 um2 of the clock buffer's two coupling capacitors, 166,399 um2 against the 174,800 um2 of MIM.gR.
+The drawn core measures 2129.3 by 134.0 um (0.285 mm2), with about 200 pF of decoupling at the ends of the bank rows, each bank's half of a row end behind its own snubber resistor. VDD and VSS are strapped on TopMetal1 and TopMetal2 from their pins on TopMetal2 at the core's middle to the decoupling. The MIM of the IP is the coupling's 166,199 um2 and the 200 um2 of the clock buffer's two coupling capacitors, 166,399 um2 against the 174,800 um2 of MIM.gR.
 
 ![core layout](doc/layout-core.png)
 

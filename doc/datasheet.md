@@ -44,7 +44,7 @@ The banks and their final inverters form the drawn core; the clock path and the 
 
 Nothing is trimmed.
 The benches feed the IP through the stated package, four supply and four ground bond wires of 1 nH and 0.1 ohm each.
-The bond loop and the 200 pF of on-chip decoupling ring near 500 MHz, and a 1.6 ohm rsil in series with each 100 pF decoupling capacitor damps that ring (runs/supply.md).
+The bond loop and the 200 pF of on-chip decoupling ring near 500 MHz, and an rsil in series with each 50 pF quarter of the decoupling damps that ring, together with the supply straps and the drawn wiring (runs/supply.md).
 The figures of CI e3ace08 below were taken with the supply fed through a pad's 0.1 ohm, before the snubbers were drawn.
 The figures below are taken at four corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C), with the kit's worst-case passives at the slow corners and best-case passives at ff_hot.
 

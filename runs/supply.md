@@ -80,6 +80,42 @@ Earlier, the schematic core of commit d396556 was run through the pad at tt (rej
 
 ## What is still needed
 
-The rails from the supply's entry to the decoupling at the row ends must be strapped and counted (doc/failures/decoupling-rails.md). No bench sees them, because the extraction is capacitance only.
+The rails from the supply's entry to the decoupling at the row ends are strapped and counted from commit a0eb786 on (Supply straps, below), but they miss their goal of 0.3 ohm a row end. No bench sees them, because the extraction is capacitance only.
 
 The rejection row in signoff/pending still gives the pad figures of commit 84a5bb7. With the package as the default feed, its figures are those of the package rows above (17.31 dB at ss_hot the worst).
+
+## Supply straps
+
+The decoupling lies at the row ends, about 1 mm from the supply pins at the core's middle (Decoupling behind the supply rails, in doc/failures). From commit a0eb786 on, VDD and VSS run on TopMetal1 and TopMetal2 from their pins on TopMetal2 at the middle to the decoupling, VSS between the banks and VDD along both outer edges. Each bank's four decoupling units at a row end (50 pF) have their own rsil beyond the row end, XRd1 to XRd4 in spice/core.sp. `make layout` at commit a0eb786 reports:
+
+| Part of the path | ohm |
+|---|---|
+| VDD straps, pins to one row end's decoupling, both outer edges in parallel | 0.292 |
+| VSS strap, pins to one row end's two snubbers | 0.410 |
+| supply straps of a row end, VDD plus VSS | 0.701 |
+| rsil of a branch, 20 um by 2.25 um | 1.237 |
+| a branch's source and drain straps from the outer VDD rail | 0.176 |
+| a branch's gate wiring on TopMetal1 and TopMetal2 with its via stacks | 0.087 |
+| poly gates of a branch's 96 decoupling fingers | 0.259 |
+| each branch | 1.759 |
+| each row end, straps and both branches in parallel | 1.581 |
+| both row ends in parallel | 0.791 |
+
+The straps miss the goal of 0.3 ohm a row end. The rsil was shortened from 3.3 to 2.25 um so that each row end gives sqrt(L_loop / C_dec) of the 200 pF with the straps, the wiring and the poly gates counted, and both together give the 0.79 ohm of the sizing rule. The extraction is capacitance only, so the benches see the four rsil resistors alone, 0.31 ohm in all.
+
+`signoff run signoff/core.toml --only drc,lvs --out build/h1/drclvs2` on the layout of commit a0eb786 gave no DRC error and an LVS match (285,240 um2).
+
+### The ring with the straps
+
+`python3 -m dawnotch.supply_ring` (commit 2c944a3) now puts each row end's decoupling behind the straps and each branch behind its drawn wiring and poly gates, as `build/layout/core_report.txt` from `make layout` gives them, or as `--rails VDD,VSS,WIRING` states them. The decoupling starts charged behind its straps, and the ring's frequency and Q are fitted to the period-averaged supply after 4 ns. Each deck is the gates deck at tt, BAND code 10 at a 0.6 GHz LO, through the package, 40 ns on the schematic core. The earlier core was run from an export of commit 00419cb (`git archive 00419cb`) with `--root` naming it, and its rails are the 7 ohm of VDD and 23 ohm of VSS of the failure note with its 0.338 ohm of wiring and poly gates.
+
+| Core | Command options | Ring | Q | Gate s1_0 change at 10 ns (mV) | Ripple within a period at 37 ns (mV) |
+|---|---|---|---|---|---|
+| commit 00419cb, as the benches saw it | `--root EXPORT --rails 0,0,0` | 460 MHz | 1.7 | 23.0 | 19.6 |
+| commit 00419cb, with its rails | `--root EXPORT --rails 7,23,0.338` | none below the LO | | 11.7 | 186.3 |
+| commit a0eb786, with its straps | (the layout report) | 464 MHz | 1.7 | 20.7 | 19.3 |
+| commit a0eb786, as the benches see it | `--rails 0,0,0` | 486 MHz | 3.9 | 25.5 | 9.4 |
+
+Before the straps, the decoupling stood behind 30 ohm and hardly took part. The period-averaged supply then showed no ring below the LO, and the ripple within a period grew almost tenfold, since the drive chain's current at the LO found no charge nearby. The period average cannot resolve a ring above the LO, so whether the loop rang there with the core's own capacitance was not measured. With the straps the ring is back near 500 MHz with the Q of about 2 that the sizing rule aims for, as the benches saw it before. The benches now see a Q of about 4, because they lack the straps and the wiring, and at tt the gates still settle well within the 60 mV of the settling limit.
+
+The filter and model benches were not rerun on the extracted core of commit a0eb786, so their settling at the other corners with the lower bench damping is not recorded here.

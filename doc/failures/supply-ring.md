@@ -11,3 +11,5 @@ The bond loop (0.25 nH of supply and 0.25 nH of ground wires) and the 200 pF of 
 ## Fix
 
 Each decoupling capacitor reaches VSS through an rsil resistor of 1.6 ohm (XRd1 and XRd2 in spice/core.sp), so the two branches together give about half of the characteristic impedance sqrt(L/C) of the loop. The ring then decays within about 5 ns, and at 10 ns the gates move by no more than without the package. The drawn core must draw the two resistors before the benches can feed the IP through the package by default (runs/supply.md).
+
+The supply straps that were drawn later take part of that resistance, and each bank's half of a row end's decoupling now has its own rsil of 1.24 ohm (Decoupling behind the supply rails).
