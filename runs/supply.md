@@ -103,7 +103,7 @@ The decoupling lies at the row ends, about 1 mm from the supply pins at the core
 
 The straps miss the goal of 0.3 ohm a row end. The rsil was shortened from 3.3 to 2.25 um so that each row end gives sqrt(L_loop / C_dec) of the 200 pF with the straps, the wiring and the poly gates counted, and both together give the 0.79 ohm of the sizing rule. The extraction is capacitance only, so the benches see the four rsil resistors alone, 0.31 ohm in all.
 
-`signoff run signoff/core.toml --only drc,lvs --out build/h1/drclvs2` on the layout of commit a0eb786 gave no DRC error and an LVS match (285,240 um2).
+`signoff run signoff/core.toml --only drc,lvs --out build/h1/drclvs2` on the layout of commit a0eb786 gave no DRC error and an LVS match (285,240 um2). `signoff run signoff/core.toml --out build/h1/core_full` at commit 95d51f1 (the same layout) ended SIGNOFF PASS, with the noise figure at 3.76 dB and the planted fault tests/faults/core_via.patch caught by LVS.
 
 ### The ring with the straps
 
