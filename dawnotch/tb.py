@@ -323,7 +323,9 @@ def dut_lines(range_name, band, lo):
     ]
 
 
-def deck(title, setup, tones, sign):
+def deck(title, setup, tones, sign, initial=(), watched=()):
+    """One run of a pair. initial holds (node, volts) starting values, and each watched node's least and
+    greatest voltage in the record go to watched.txt."""
     lines = [f"* {title}", *setup.header, *(f".include {path}" for path in setup.includes), ""]
 
     # filter under test
@@ -351,6 +353,11 @@ def deck(title, setup, tones, sign):
         "",
     ]
 
+    # starting values
+    if initial:
+        lines += ["* starting values of the run (uic)",
+                  ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in initial), ""]
+
     # transient and record
     start = setup.stop - (setup.periods + MARGIN_PERIODS) / setup.lo
     lines += [
@@ -360,8 +367,15 @@ def deck(title, setup, tones, sign):
         "set wr_vecnames",
         "set numdgt=12",
         "set norefvalue",
-        "save v(rfout)",
+        "save v(rfout)" + "".join(f" v({node})" for node in watched),
         f"tran {setup.step:.6g} {setup.stop:.6g} {start:.12g} {setup.step:.6g} uic",
+    ]
+    if watched:
+        lines.append("echo \"node least greatest\" > watched.txt")
+        for node in watched:
+            lines += [f"let least = vecmin(v({node}))", f"let greatest = vecmax(v({node}))",
+                      f"echo \"{node} $&least $&greatest\" >> watched.txt"]
+    lines += [
         "linearize v(rfout)",
         f"wrdata {OUTPUT} v(rfout)",
         ".endc",
