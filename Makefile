@@ -4,11 +4,12 @@ LO ?= 1.0e9
 RANGE ?= hi
 TONES ?= 1.0e9:-30,1.06e9:-30
 CORE ?= extracted
+CHANGES ?= hi:15-lo:15 lo:0-lo:15 hi:0-hi:15
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: tb iip3 zeros sizing search bands test install-python layout layout-picture core-netlist extract logic flow model-sweep power-sweep
+.PHONY: tb iip3 zeros sizing search bands test install-python layout layout-picture core-netlist extract logic flow model-sweep power-sweep band-change
 
 # Python packages of the benches, model and tests
 install-python:
@@ -72,3 +73,7 @@ flow:
 # Model over every sub-band at every corner: runs/model-sweep.md and the datasheet's plots
 model-sweep: install-python
 	$(PYTHON) -m dawnotch.model_sweep $(foreach corner,$(CORNER),--corner $(corner))
+
+# Blocker runs from the section nodes' state at ready after each change, every corner unless CORNER names some
+band-change: install-python
+	$(PYTHON) -m dawnotch.band_change $(foreach change,$(CHANGES),--change $(change)) $(foreach corner,$(CORNER),--corner $(corner)) $(if $(RECORD),--record $(RECORD))

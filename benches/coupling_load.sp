@@ -13,7 +13,7 @@ Vrfin rfin 0 dc 0 ac 1
 Vn1 n1 0 dc 0 ac 1
 Vn2 n2 0 dc 0 ac 1
 Vrfout rfout 0 dc 0 ac 1
-Xdut rfin n1 n2 rfout range band0 band1 band2 band3 vdd 0 coupling
+Xdut rfin n1 n2 rfout range band0 band1 band2 band3 vdd vdd 0 coupling
 
 .control
 set num_threads=1

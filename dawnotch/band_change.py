@@ -17,6 +17,7 @@ SETTLE = 320e-9
 CHANGE_AT = 1e-9
 EDGE = 100e-12
 SETTLE_STEP = 0.2e-9
+RELEASE = 1e-9
 WORKERS = 3
 LIMITS = Path("signoff/dawnotch.limits.toml")
 CONFIGURATION = Path("signoff/dawnotch.toml")
@@ -121,9 +122,10 @@ def select_levels(code, vdd):
     return [vdd if node == "vdd" else 0.0 for node in nodes]
 
 
-def settling_deck(change, header, coupling, bank, nodes, vdd, lp, lo, ready, settle=SETTLE):
-    """Coupling alone from the old code's operating point through settle after the change. Both bank nodes
-    carry their bank with every switch on, which is how the clocked bank loads them over microseconds."""
+def settling_deck(change, header, coupling, bank, nodes, vdd, lp, lo, settle=SETTLE):
+    """Coupling alone from the old code's operating point until READY has risen, settle after the change.
+    Both bank nodes carry their bank with every switch on, which is how the clocked bank loads them over
+    microseconds."""
     lines = [f"* dawnotch band change settling, {change}", *header, f".include {coupling}", f".include {bank}", ""]
 
     # selects step at CHANGE_AT
@@ -131,12 +133,9 @@ def settling_deck(change, header, coupling, bank, nodes, vdd, lp, lo, ready, set
     names = ["range", "band0", "band1", "band2", "band3"]
     for name, old, new in zip(names, select_levels(change.old, vdd), select_levels(change.new, vdd)):
         lines.append(f"V{name} {name} 0 pwl(0 {old:g} {CHANGE_AT:.6g} {old:g} {CHANGE_AT + EDGE:.6g} {new:g})")
-    pins = " ".join(names)
-    if ready:
-        lines.append(f"Vready ready 0 pwl(0 {vdd:g} {CHANGE_AT:.6g} {vdd:g} {CHANGE_AT + EDGE:.6g} 0 "
-                     f"{CHANGE_AT + settle:.6g} 0 {CHANGE_AT + settle + EDGE:.6g} {vdd:g})")
-        pins += " ready"
-    lines += [f"Xdut rfin n1 n2 rfout {pins} vdd 0 coupling", ""]
+    lines += [f"Vready ready 0 pwl(0 {vdd:g} {CHANGE_AT:.6g} {vdd:g} {CHANGE_AT + EDGE:.6g} 0 "
+              f"{CHANGE_AT + settle:.6g} 0 {CHANGE_AT + settle + EDGE:.6g} {vdd:g})",
+              f"Xdut rfin n1 n2 rfout {' '.join(names)} ready vdd 0 coupling", ""]
 
     # ports, Lp and banks
     lines += [
@@ -155,7 +154,7 @@ def settling_deck(change, header, coupling, bank, nodes, vdd, lp, lo, ready, set
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({probe})" for probe in probes),
-        f"tran {SETTLE_STEP:.6g} {CHANGE_AT + settle:.6g} 0 {SETTLE_STEP:.6g}",
+        f"tran {SETTLE_STEP:.6g} {CHANGE_AT + settle + RELEASE:.6g} 0 {SETTLE_STEP:.6g}",
         "let last = length(time) - 1",
         f"echo \"node before settled\" > {SETTLED}",
     ]
@@ -270,7 +269,9 @@ def prepare(root, changes, corners, pdk_root, settle=SETTLE):
     root = Path(root)
     coupling_text = (root / COUPLING).read_text()
     nodes = section_nodes(coupling_text)
-    ready = "ready" in coupling_ports(coupling_text)
+    ports = coupling_ports(coupling_text)
+    if ports[9:10] != ["ready"]:
+        raise tb.BenchError(f"the coupling's tenth port is {ports[9] if len(ports) > 9 else 'missing'}, not READY")
     includes = tb.extracted_includes(root)
     storage = storage_nodes(Path(includes[0]).read_text())
     options = iip3.spice_options(root / CONFIGURATION)
@@ -290,7 +291,7 @@ def prepare(root, changes, corners, pdk_root, settle=SETTLE):
             (settling_folder / "run.log").unlink(missing_ok=True)
             (settling_folder / "deck.sp").write_text(settling_deck(
                 change, header, (root / COUPLING).resolve(), (root / BANK).resolve(), nodes, corner["vdd"], lp, lo,
-                ready, settle))
+                settle))
             tb.write_spiceinit(settling_folder)
             tb.progress(f"{change} at {corner['name']}: settling {settle * 1e9:g} ns")
             code, _ = tb.simulate(SimpleNamespace(folder=settling_folder))

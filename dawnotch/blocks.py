@@ -186,7 +186,7 @@ def coupling_lines(settings_list):
     ]
     for driven in PORTS:
         nodes = [f"k{driven}{port}" for port in PORTS]
-        lines.append(f"Xk{driven} {' '.join(nodes)} range band0 band1 band2 band3 vdd 0 coupling")
+        lines.append(f"Xk{driven} {' '.join(nodes)} range band0 band1 band2 band3 vdd vdd 0 coupling")
         for port in PORTS:
             lines.append(f"Vk{driven}{port} k{driven}{port} 0 dc 0 ac {1 if port == driven else 0}")
     control = []

@@ -396,7 +396,7 @@ def core_deck(title, header, includes, on):
 
 def coupling_deck(title, header, includes, lo=LO_BENCH, band=0):
     """Four copies of the coupling for its admittance matrix and a fifth behind noiseless ports for its noise."""
-    pins = " ".join(["vdd", *tb.band_nodes(band)])
+    pins = " ".join(["vdd", *tb.band_nodes(band), "vdd"])
     lines = [f"* {title}", *header, *(f".include {path}" for path in includes), ""]
     lines += ["Vdd vdd 0 {vdd}", "", f"* admittance copies, RANGE high, BAND code {band}, each driven at one port"]
     for column in range(len(PORTS)):

@@ -128,8 +128,8 @@ def deck(setup, top=None):
 
     # filter, supply through the package
     lines += [
-        f"* EN tied high, RANGE to the supply for hi and to ground for lo, BAND code {setup.band}",
-        f"Xdut rfin rfout ckp ckn {tb.dut_pins(setup)} vdd vdd vss dawnotch",
+        f"* EN and READY tied high, RANGE to the supply for hi and to ground for lo, BAND code {setup.band}",
+        f"Xdut rfin rfout ckp ckn {tb.dut_pins(setup)} vdd vdd vdd vss dawnotch",
         "* The run skips the operating point (uic), which converges only through ngspice's transient",
         "* fallback. VDD starts charged, because a ramp would couple through the pMOS capacitors.",
         *tb.supply_lines(),

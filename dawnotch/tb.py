@@ -313,8 +313,8 @@ def supply_lines(package=None):
 def dut_lines(range_name, band, lo):
     """The filter with its supply and clock source, as every whole-circuit run has them."""
     return [
-        f"* EN tied high, RANGE to the supply for hi and to ground for lo, BAND code {band}",
-        f"Xdut rfin rfout ckp ckn {RANGE_NODES[range_name]} {' '.join(band_nodes(band))} vdd vdd vss dawnotch",
+        f"* EN and READY tied high, RANGE to the supply for hi and to ground for lo, BAND code {band}",
+        f"Xdut rfin rfout ckp ckn {RANGE_NODES[range_name]} {' '.join(band_nodes(band))} vdd vdd vdd vss dawnotch",
         "* The run skips the operating point (uic), which can fail to converge with the latches, the",
         "* self-biased buffer and the pMOS capacitors. VDD starts charged, because a ramp would couple",
         "* through the pMOS capacitors and leave every storage node near VDD for microseconds.",

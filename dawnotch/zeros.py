@@ -138,7 +138,7 @@ def coupling_deck(header, netlist, table):
     ]
     for copy, driven in ((1, "n1"), (2, "n2")):
         ports = [f"c{copy}{port}" for port in ("rfin", "n1", "n2", "rfout")]
-        lines.append(f"Xcopy{copy} {' '.join(ports)} range band0 band1 band2 band3 vdd 0 coupling")
+        lines.append(f"Xcopy{copy} {' '.join(ports)} range band0 band1 band2 band3 vdd vdd 0 coupling")
         for port in ("rfin", "n1", "n2", "rfout"):
             lines.append(f"V{copy}{port} c{copy}{port} 0 dc 0 ac {1 if port == driven else 0}")
     lines += ["", ".control", "set num_threads=1"]

@@ -1,5 +1,5 @@
 * coupling
-.subckt coupling RFIN N1 N2 RFOUT RANGE BAND0 BAND1 BAND2 BAND3 VDD VSS
+.subckt coupling RFIN N1 N2 RFOUT RANGE BAND0 BAND1 BAND2 BAND3 READY VDD VSS
 
 * Sizes come from python3 -m dawnotch.bands, which also writes the LO span of every code. Code 0
 * has every section on and serves the lowest LO of its range. Top plates sit on N1 and N2, and
@@ -142,9 +142,10 @@ XRb2 N2 VSS VSS rhigh w=0.5u l=60u
 * Section nodes go to the select that is high while the section is off, so an off section sits at
 * the supply and reverse-biases its switch junction. An off node follows N1 or N2 through its
 * capacitor, so each resistor puts its own conductance there: about 190 kOhm keeps the sum within
-* 0.1 mS. After a change of RANGE or BAND a node takes up to 40 us (five time constants with the
-* 39.5 pF halves of Cc) to reach the supply, far longer than the settling count of ctrl. Until then
-* its junction is less reverse-biased, but the switch stays off.
+* 0.1 mS. These resistors need microseconds to move a node, far longer than the settling count of
+* ctrl. A port-side node that turns on discharges through its own switch within nanoseconds. One
+* that turns off still sits near 0 V when ready is asserted, and the blocker runs from that state
+* held the gain drop at every corner (runs/band-change.md).
 XRx1r P1R RANGE VSS rhigh w=0.5u l=60u
 XRx0a P0A RANGE VSS rhigh w=0.5u l=60u
 XRx0b P0B RANGE VSS rhigh w=0.5u l=60u
@@ -165,6 +166,15 @@ XRx2l0 P2L0 LOWB0 VSS rhigh w=0.5u l=60u
 XRx2l1 P2L1 LOWB1 VSS rhigh w=0.5u l=60u
 XRx2l2 P2L2 LOWB2 VSS rhigh w=0.5u l=60u
 XRx2l3 P2L3 LOWB3 VSS rhigh w=0.5u l=60u
+
+* Tie of the Cc range section to RANGE while READY is low. Its switch lies between the halves, so
+* halves that turn on cannot discharge through it, and with both near the supply the switch has no
+* gate drive until the resistors bring them down, about 10 us later. The tie pulls the N1 half down,
+* the switch then empties the other half, and both are within a millivolt of 0 V at ready. In
+* operation node and RANGE sit at one level, so the tie carries no current.
+XMyn READYB READY VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMyp READYB READY VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMt0an P0A READYB RANGE VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * wire estimates: RF routing of N1 and N2 across the banks
 Cw1 N1 VSS 0.15p

@@ -1,5 +1,5 @@
 * dawnotch top level
-.subckt dawnotch RFIN RFOUT CKP CKN RANGE BAND0 BAND1 BAND2 BAND3 EN VDD VSS
+.subckt dawnotch RFIN RFOUT CKP CKN RANGE BAND0 BAND1 BAND2 BAND3 EN READY VDD VSS
 
 * clock path
 Xclkbuf CKP CKN EN CK CKB VDD VSS clkbuf
@@ -12,5 +12,5 @@ Xpredrv3 P3 G3 VDD VSS predrv
 
 * signal path
 Xcore N1 N2 G0 G1 G2 G3 VDD VSS core
-Xcoupling RFIN N1 N2 RFOUT RANGE BAND0 BAND1 BAND2 BAND3 VDD VSS coupling
+Xcoupling RFIN N1 N2 RFOUT RANGE BAND0 BAND1 BAND2 BAND3 READY VDD VSS coupling
 .ends dawnotch

@@ -391,10 +391,10 @@ def test_core_deck_with_every_path_off():
 
 def test_coupling_deck_has_range_high_and_three_points():
     text = noise.coupling_deck("t", (), ())
-    assert "Xc0 c00 c01 c02 c03 vdd 0 0 0 0 vdd 0 coupling" in text
-    assert "Xcn q0 q1 q2 q3 vdd 0 0 0 0 vdd 0 coupling" in text
+    assert "Xc0 c00 c01 c02 c03 vdd 0 0 0 0 vdd vdd 0 coupling" in text
+    assert "Xcn q0 q1 q2 q3 vdd 0 0 0 0 vdd vdd 0 coupling" in text
     coded = noise.coupling_deck("t", (), (), band=9)
-    assert "Xc3 c30 c31 c32 c33 vdd vdd 0 0 vdd vdd 0 coupling" in coded
+    assert "Xc3 c30 c31 c32 c33 vdd vdd 0 0 vdd vdd vdd 0 coupling" in coded
     assert "ac lin 3 999000000 1001000000" in text
     for model in noise.POLY_MODELS:
         assert f"X{model} k{model} 0 0 {model}" in text

@@ -20,7 +20,7 @@ def test_deck_takes_lp_and_band_from_the_setup():
     assert re.search(r"(?m)^Lp rfin lp 1.2e-08$", text)
     resistance = float(re.search(r"(?m)^Rlp lp rfout (\S+)$", text)[1])
     assert resistance == pytest.approx(2*3.141592653589793*1.2e9*12e-9/20)
-    assert re.search(r"(?m)^Xdut rfin rfout ckp ckn vdd vdd 0 vdd 0 vdd vdd vss dawnotch$", text)
+    assert re.search(r"(?m)^Xdut rfin rfout ckp ckn vdd vdd 0 vdd 0 vdd vdd vdd vss dawnotch$", text)
     assert "fclk=2400000000" in text
 
 
@@ -95,7 +95,7 @@ def test_split_deck_replaces_the_top_level_and_measures_each_group(tmp_path):
                                includes=(top, other), band=5), TOP)
     assert f".include {other}" in text and f".include {top}" not in text
     assert text.count(".subckt dawnotch") == 1
-    assert re.search(r"(?m)^Xdut rfin rfout ckp ckn vdd vdd 0 vdd 0 vdd vdd vss dawnotch$", text)
+    assert re.search(r"(?m)^Xdut rfin rfout ckp ckn vdd vdd 0 vdd 0 vdd vdd vdd vss dawnotch$", text)
     for group in ("clock", "drive", "signal"):
         assert f"let {group}_supply = v(vdd)*i(v.xdut.v{group})*1e3" in text
         assert f'echo "{group}_mw = $&{group}"' in text
@@ -197,7 +197,7 @@ def test_sweep_reads_each_run(project, fake_ngspice, tmp_path):
     assert found == pytest.approx({("lo", 0.4e9): 2.0, ("lo", 0.6e9): 3.0, ("lo", 0.8e9): 4.0,
                                    ("hi", 0.8e9): 4.0, ("hi", 1.0e9): 5.0, ("hi", 1.2e9): 6.0})
     deck = (tmp_path / "runs" / "lo_800mhz" / "deck.sp").read_text()
-    assert re.search(r"(?m)^Xdut rfin rfout ckp ckn 0 0 vdd 0 0 vdd vdd vss dawnotch$", deck)
+    assert re.search(r"(?m)^Xdut rfin rfout ckp ckn 0 0 vdd 0 0 vdd vdd vdd vss dawnotch$", deck)
     assert "core_merged.spice" in deck and "spice/core.sp" not in deck
 
 

@@ -116,10 +116,10 @@ def test_lp_resistor_gives_q_of_20(lo):
 
 
 @pytest.mark.parametrize("range_name, node", [("hi", "vdd"), ("lo", "0")])
-def test_range_and_enable_pins(range_name, node):
+def test_range_enable_and_ready_pins(range_name, node):
     text = tb.deck("pins", simple_setup(range_name=range_name), [Tone(1.0e9, -30)], 1)
-    assert element(text, "Xdut") == ["Xdut", "rfin", "rfout", "ckp", "ckn", node, "0", "0", "0", "0", "vdd", "vdd", "vss",
-                                     "dawnotch"]
+    assert element(text, "Xdut") == ["Xdut", "rfin", "rfout", "ckp", "ckn", node, "0", "0", "0", "0", "vdd", "vdd", "vdd",
+                                     "vss", "dawnotch"]
     assert element(text, "Rload") == ["Rload", "rfout", "0", "50"]
 
 
@@ -393,7 +393,7 @@ def test_supply_through_the_package():
     assert elements["Lground"] == ["ground_wire", "0", "2.5e-10"]
     assert elements["Rground"] == ["vss", "ground_wire", "0.025"]
     dut = next(line for line in tb.dut_lines("hi", 3, 1e9) if line.startswith("Xdut"))
-    assert dut.endswith(" vdd vdd vss dawnotch")
+    assert dut.endswith(" vdd vdd vdd vss dawnotch")
 
 
 def test_supply_variable_chooses_the_feed(monkeypatch):

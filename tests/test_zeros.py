@@ -191,7 +191,7 @@ def test_coupling_deck_covers_every_setting():
     assert text.count("ac lin 1 ") == 10
     assert "alterparam select_range=0" in text and "alterparam select_range=1" in text
     assert "alterparam select_band2=1" in text
-    assert re.search(r"(?m)^Xcopy1 c1rfin c1n1 c1n2 c1rfout range band0 band1 band2 band3 vdd 0 coupling$", text)
+    assert re.search(r"(?m)^Xcopy1 c1rfin c1n1 c1n2 c1rfout range band0 band1 band2 band3 vdd vdd 0 coupling$", text)
 
 
 def test_band_setting_prints_span(capsys):
@@ -225,7 +225,7 @@ def bench_folder(tmp_path, monkeypatch):
     run.mkdir()
     (run/"header.spice").write_text("* tt\n")
     (run/"cells.spice").write_text(".subckt bank N S0 S1 S2 S3 VDD VSS\n.ends\n"
-                                   ".subckt coupling RFIN N1 N2 RFOUT RANGE BAND0 BAND1 BAND2 BAND3 VDD VSS\n.ends\n")
+                                   ".subckt coupling RFIN N1 N2 RFOUT RANGE BAND0 BAND1 BAND2 BAND3 READY VDD VSS\n.ends\n")
     for name, file in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
         monkeypatch.setenv(name, str(run/file))
     monkeypatch.setenv("SIGNOFF_DIR", str(run))

@@ -86,6 +86,7 @@ Run the tests:
 | RANGE | input | high selects the 0.8 to 1.2 GHz range |
 | BAND0 to BAND3 | input | sub-band code, BAND0 the least significant bit, static while the filter runs |
 | EN | input | low stops the clock buffer and holds every switch off |
+| READY | input | ready of ctrl; low ties the Cc range section to RANGE, so that it reaches its bias before ready is asserted |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 Lp is 27.7 nH with a Q of 20 at the LO, one value for every range and code (design/network.toml).
@@ -136,7 +137,7 @@ Each block is a hand-written SPICE subcircuit in `spice/`, on sg13_lv devices.
 | predrv | one per phase: an inverter, a stage that holds the rising edge on an RC that follows the switch threshold, and a 29.5/44 um last stage |
 | core | eight final inverters and two banks, drawn (layout/core.tcl) |
 | bank | four 200 um switches, each to C_B of pMOS capacitors (12,297.6 um by 1 um in 288 fingers, 151 pF and 0.21 ohm at the LO at tt) |
-| coupling | Cc1, Cc and Cc2 with RANGE sections and binary BAND sections of Cc1 and Cc2, section switches on the port side (the Cc range section's between its two halves), section nodes biased to the select that is high while they are off, DC bias |
+| coupling | Cc1, Cc and Cc2 with RANGE sections and binary BAND sections of Cc1 and Cc2, section switches on the port side (the Cc range section's between its two halves), section nodes biased to the select that is high while they are off, a tie of the Cc range section to RANGE while READY is low, DC bias |
 | dawnotch | top level |
 
 The drawn core measures 2129.3 by 134.0 um (0.285 mm2 by the LVS run of commit d057b1a), with two decoupling capacitors of about 100 pF at the ends of the bank rows, each behind its snubber resistor. The MIM of the IP is the coupling's 166,199 um2 and the 200 um2 of the clock buffer's two coupling capacitors, 166,399 um2 against the 174,800 um2 of MIM.gR.
@@ -148,6 +149,7 @@ The drawn core measures 2129.3 by 134.0 um (0.285 mm2 by the LVS run of commit d
 ctrl (rtl/ctrl.sv) is synthesisable SystemVerilog on the kit's standard cells.
 It brings RANGE, BAND and EN into the 50 MHz configuration clock through two-flop synchronisers and asserts ready once the synchronised settings have been still for 16 cycles (320 ns) with en_q high.
 Any change of a synchronised input restarts the count, so ready is low while en_q is low and for 16 cycles after a change of range or band.
+ready also drives READY of the filter, which uses those 16 cycles to bring the Cc range section to its bias (doc/failures/range-section-settling.md).
 The active-low reset is asynchronous and clears every register.
 
 | Port | Direction | Function |

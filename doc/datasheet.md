@@ -29,6 +29,7 @@ The banks and their final inverters form the drawn core; the clock path and the 
 | RANGE | input | high selects the 0.8 to 1.2 GHz range, low the 0.4 to 0.8 GHz range |
 | BAND0 to BAND3 | input | sub-band code, BAND0 the least significant bit |
 | EN | input | low stops the clock buffer and holds every switch off |
+| READY | input | ready of the control logic; low while the filter settles after a change |
 | VDD, VSS | supply | core supply and ground |
 
 ## Operating conditions
@@ -75,6 +76,7 @@ The spans come from design/bands.toml, which `make bands` writes, and `make zero
 | 15 | 800.0 only | 1165.1 to 1200.0 |
 
 After a change of RANGE, BAND or EN, wait for ready from the control logic (see Control logic) before you use the output.
+Connect ready to READY of the filter. While it is low, the filter ties the Cc range section to RANGE, which the section's own bias resistors would take about 10 us to do.
 
 ## Performance
 
@@ -271,7 +273,7 @@ It brings the asynchronous settings RANGE, BAND and EN into a 50 MHz configurati
 | rst_n | input | asynchronous reset, active low |
 | range, band[3:0], en | input | asynchronous settings |
 | range_q, band_q[3:0], en_q | output | settings after the synchronisers, to RANGE, BAND0 to BAND3 and EN of the filter |
-| ready | output | the filter is enabled and has settled |
+| ready | output | the filter is enabled and has settled, to READY of the filter |
 
 Each input passes through a two-flop synchroniser, so an output follows its input two clock cycles later.
 ready is en_q AND a count of 16 cycles (320 ns).
