@@ -313,8 +313,8 @@ def supply_lines(package=None):
 def dut_lines(range_name, band, lo):
     """The filter with its supply and clock source, as every whole-circuit run has them."""
     return [
-        f"* EN tied high, RANGE to the supply for hi and to ground for lo, BAND code {band}",
-        f"Xdut rfin rfout ckp ckn {RANGE_NODES[range_name]} {' '.join(band_nodes(band))} vdd vdd vss dawnotch",
+        f"* EN and READY tied high, RANGE to the supply for hi and to ground for lo, BAND code {band}",
+        f"Xdut rfin rfout ckp ckn {RANGE_NODES[range_name]} {' '.join(band_nodes(band))} vdd vdd vdd vss dawnotch",
         "* The run skips the operating point (uic), which can fail to converge with the latches, the",
         "* self-biased buffer and the pMOS capacitors. VDD starts charged, because a ramp would couple",
         "* through the pMOS capacitors and leave every storage node near VDD for microseconds.",
@@ -323,7 +323,9 @@ def dut_lines(range_name, band, lo):
     ]
 
 
-def deck(title, setup, tones, sign):
+def deck(title, setup, tones, sign, initial=(), watched=()):
+    """One run of a pair. initial holds (node, volts) starting values, and each watched node's least and
+    greatest voltage in the record go to watched.txt."""
     lines = [f"* {title}", *setup.header, *(f".include {path}" for path in setup.includes), ""]
 
     # filter under test
@@ -351,6 +353,11 @@ def deck(title, setup, tones, sign):
         "",
     ]
 
+    # starting values
+    if initial:
+        lines += ["* starting values of the run (uic)",
+                  ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in initial), ""]
+
     # transient and record
     start = setup.stop - (setup.periods + MARGIN_PERIODS) / setup.lo
     lines += [
@@ -360,8 +367,15 @@ def deck(title, setup, tones, sign):
         "set wr_vecnames",
         "set numdgt=12",
         "set norefvalue",
-        "save v(rfout)",
+        "save v(rfout)" + "".join(f" v({node})" for node in watched),
         f"tran {setup.step:.6g} {setup.stop:.6g} {start:.12g} {setup.step:.6g} uic",
+    ]
+    if watched:
+        lines.append("echo \"node least greatest\" > watched.txt")
+        for node in watched:
+            lines += [f"let least = vecmin(v({node}))", f"let greatest = vecmax(v({node}))",
+                      f"echo \"{node} $&least $&greatest\" >> watched.txt"]
+    lines += [
         "linearize v(rfout)",
         f"wrdata {OUTPUT} v(rfout)",
         ".endc",
