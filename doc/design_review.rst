@@ -109,7 +109,7 @@ The table keeps each failing case, its severity, the fix, and the test or run of
      - Section bias resistors and select pull-downs put 0.76 mS at N1 and 0.69 mS at N2.
      - Blocks il_1000
      - Section nodes go through about 190 kOhm to the select that is high while the section is off, and the select pull-downs are at least a fifth of the switch that they hold. An off node sits within 43 mV of the supply at ff_hot.
-     - The coupling_load bench (rows coupling_g_n1 and coupling_g_n2, 0.05 to 0.07 mS) and ``runs/coupling-load.md``.
+     - The coupling_load bench (rows coupling_g_n1 and coupling_g_n2, 0.05 to 0.07 mS) and ``runs/coupling-load.md``. The resistors need microseconds to move a node, so ``python3 -m dawnotch.band_change`` runs the blocker bench from the state at ready after a change of BAND or RANGE (``runs/band-change.md``). The Cc range section missed there and is now tied to RANGE while READY is low.
    * - R17
      - The 5 um channels of the pMOS capacitors put about 3 ohm in series with C_B, which every quasi-static bench missed.
      - Rejection and nf
@@ -123,8 +123,8 @@ The table keeps each failing case, its severity, the fix, and the test or run of
    * - R19
      - C_B returns through VDD, and every bench fed the IP from an ideal supply.
      - Every stopband figure
-     - Two drawn decoupling capacitors of about 100 pF each sit at the ends of the bank rows. The stated package (four supply and four ground bond wires of 1 nH and 0.1 ohm) rings near 200 MHz with the capacitance on VDD, so the benches keep the pad feed until the decoupling is damped (listed as supply_package).
-     - ``runs/supply.md`` and ``tb.supply_lines`` with its tests.
+     - About 200 pF of drawn decoupling sits at the ends of the bank rows, each part in series with a drawn rsil snubber, and top-metal straps carry VDD and VSS to it from the pins at the core's middle. The stated package (four supply and four ground bond wires of 1 nH and 0.1 ohm) rings near 500 MHz with it, and the snubbers, straps and wiring give each row end sqrt(L/C). The whole-filter benches feed the IP through that package. The straps give 0.70 ohm to each row end against a goal of 0.3 ohm (listed as decoupling_rails), and the benches see the rsil alone, because the extraction is capacitance only.
+     - ``runs/supply.md`` (filter and model benches through the package and through a pad at every corner, the supply ring with the straps), ``python3 -m dawnotch.supply_ring``, ``tb.supply_lines`` with its tests, and the report of ``make layout``.
    * - R20
      - The third attempt used planning figures, and the drive chain toward its floor was never built.
      - Rejection
@@ -144,4 +144,4 @@ The table keeps each failing case, its severity, the fix, and the test or run of
      - Records disagreed with the runs, and some commands did not do what they said.
      - Trust in the records
      - Each pending row names the run of its figure. The drive power comes from the power bench's split by supply. ``make sizing`` writes under build/, ``make extract`` runs the core's DRC and LVS, ``layout/picture.py`` draws the layout picture, .ci/run checks every tool that it uses, and the README says which core ``make tb`` simulates and which zero ``make zeros`` holds.
-     - ``signoff/pending``, ``runs/drive-chain.md``, ``runs/cpu-time.md``.
+     - ``signoff/pending``, ``runs/drive-chain.md``, ``runs/cpu-time.md``. The step limit and tolerances of the whole-circuit decks were checked again on this design through the package (``runs/cpu-time.md``, Step limit through the package): 8 ps stays within 0.010 dB of a 2 ps run at the LO, and a relative tolerance of 1e-4 moves the figures by 0.011 dB at the LO.
