@@ -16,9 +16,6 @@ from dawnotch import tb, tonefit
 POWERS_DBM = (-16.0, -10.0, -4.0)
 WORKERS = 3
 
-# The long run keeps the 5 ps step limit, because the 8 ps limit of the CI benches lifts the
-# numerical floor of the products to about -100 dBm, where the low input powers sit (runs/iip3.md).
-STEP = 5e-12
 LIMITS = Path("signoff/dawnotch.limits.toml")
 CONFIGURATION = Path("signoff/dawnotch.toml")
 NETLIST = Path("build/layout/core_merged.spice")
@@ -117,7 +114,7 @@ def points(root, corners, options, pdk_root, powers=POWERS_DBM):
     chosen = []
     for corner in corners:
         setup = tb.Setup(lo=tb.LO_BENCH, range_name="hi", lp=lp, band=band, includes=includes,
-                         header=corner_header(corner, options, pdk_root), step=STEP)
+                         header=corner_header(corner, options, pdk_root))
         folder = Path(root) / "build" / "iip3" / corner["name"]
         _, (tones, frequencies) = tb.small_plan(setup.lo)
         chosen.append(Point(corner["name"], "small", setup, tuple(tones), tuple(frequencies), folder))
