@@ -189,7 +189,7 @@ The flow bench took 108 CPU s in that run. With the planted fault (tests/faults/
 | `make layout-picture` | draws the core and writes doc/layout-core.png |
 | `make power-sweep` | whole filter at tt with the extracted core at six LOs, writing runs/power-lo.md and doc/power-lo.png |
 | `make model-sweep [CORNER=tt]` | the model at both ends of every sub-band at every corner (or the named ones), writing runs/model-sweep.md and the datasheet's responses and notch map (84 CPU minutes at commit 9ba14bb, after `make core-netlist`) |
-| `make iip3` | the ramped two-tone pair at every corner and three input powers, writing runs/iip3.md (about 143 CPU minutes, after `make core-netlist`) |
+| `make iip3` | the ramped two-tone pair at every corner and three input powers, writing runs/iip3.md (89 CPU minutes at the 8 ps step limit at commit 0e8f63f, after `make core-netlist`) |
 | `make band-change CHANGES="hi:15-lo:15 ..." [CORNER=tt]` | the blocker run from the coupling's state when ready is asserted after each change of RANGE and BAND, at every corner or the named ones, with its results in build/band_change (after `make core-netlist`; recorded in runs/band-change.md) |
 | `make test` | unit and known-answer tests |
 | `make logic` | the control logic's testbench and reset test in Icarus (build/logic) |
