@@ -71,7 +71,7 @@ The iip3 bench at tt (`python3 -m dawnotch.tb --bench iip3` on the header and ne
 | 5 | 32.10 | -5.600 | -81.79 | 0.87 | 300.4 |
 | 8 | 31.94 | -5.604 | -81.49 | 1.19 | 226.0 |
 
-The IM3 product's drift between the two halves of its fit window grows from 0.87 to 1.19 dB at 8 ps, and the stretch row moves by 0.15 dB. The CPU figures of the longest transients on a machine without other work are those of the next CI run.
+The IM3 product's drift between the two halves of its fit window grows from 0.87 to 1.19 dB at 8 ps, and the stretch row moves by 0.15 dB. In the clean-clone CI run of commit bd62bc1 (8 cores, up to 14 simulations at once), the longest transient of each bench and corner took 201 to 229 CPU s (tb), 193 to 235 CPU s (filter), 202 CPU s (iip3 at tt, 200 ns) and 175 CPU s (power), by the cpu_s figure that each bench prints. Those are over 3 CPU minutes. Whether the rise against the 124 CPU s of the CI run of commit e3ace08 comes from the load or from the design was not separated, and a run on a machine without other work was not made.
 
 ## CI total
 
