@@ -43,8 +43,8 @@ OUTPUT = "rfout.txt"
 # An 8 ps step limit with a truncation error factor of 14 and a relative tolerance of 1e-3, stopping
 # at 150 ns, fits the gains at the LO and at LO + 60 MHz within 0.010 and 0.072 dB of a run at
 # 2 ps with a truncation factor of 7 and a tolerance of 1e-4, in 0.72 times the Newton iterations
-# of a 5 ps limit, which keeps a transient through the package within 3 CPU minutes. Stopping at
-# 130 ns instead leaves the LO's gain 0.1 dB short of settled (runs/cpu-time.md).
+# of a 5 ps limit. Stopping at 130 ns instead leaves the LO's gain 0.1 dB short of settled
+# (runs/cpu-time.md).
 STEP = 8e-12
 TRTOL = 14.0
 RELTOL = 1e-3

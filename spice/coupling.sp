@@ -171,7 +171,9 @@ XRx2l3 P2L3 LOWB3 VSS rhigh w=0.5u l=60u
 * halves that turn on cannot discharge through it, and with both near the supply the switch has no
 * gate drive until the resistors bring them down, about 10 us later. The tie pulls the N1 half down,
 * the switch then empties the other half, and both are within a millivolt of 0 V at ready. In
-* operation node and RANGE sit at one level, so the tie carries no current.
+* operation node and RANGE sit at one level, so the tie carries no current. At 4 um the tie brought
+* both halves within a millivolt of 0 V by ready at tt and ff_hot while adding 2.6 fF at N1 at tt
+* (runs/band-change.md). The READY inverter drives that one gate, so it is minimum size.
 XMyn READYB READY VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMyp READYB READY VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMt0an P0A READYB RANGE VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

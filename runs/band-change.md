@@ -48,7 +48,7 @@ The change of RANGE misses. At ready the Cc range section's halves were still at
 
 ## After
 
-The coupling now ties the N1 half of the Cc range section to RANGE through a 4 um nMOS while READY, driven by ready, is low (doc/failures/range-section-settling.md). In the settling step both halves reach 0.5 mV (ss_cold) to 0.7 mV (ff_hot) at ready. N1 and the storage nodes are then 22 mV (ff_hot) to 73 mV (ss_cold) below 0 V, since the halves' charge passes to the banks, and the runs below start from that.
+The coupling now ties the N1 half of the Cc range section to RANGE through a 4 um nMOS while READY, driven by ready, is low (doc/failures/range-section-settling.md). In the settling step both halves reach 0.5 mV (tt) and 0.7 mV (ff_hot) at ready, and N1 is then 59 mV (tt) and 22 mV (ff_hot) below 0 V, since the halves' charge passes to the banks (runs/band-change-after.txt and runs/band-change-after-nodes.txt). The runs below start from that state. The settling step was not recorded at ss_hot and ss_cold.
 
 Commit 048e7fa, `python3 -m dawnotch.band_change --change hi:15-lo:15 --corner tt --corner ff_hot --record after` (8 ngspice runs, 28 CPU minutes, runs/band-change-after.txt).
 
