@@ -145,3 +145,8 @@ The table keeps each failing case, its severity, the fix, and the test or run of
      - Trust in the records
      - Each pending row names the run of its figure. The drive power comes from the power bench's split by supply. ``make sizing`` writes under build/, ``make extract`` runs the core's DRC and LVS, ``layout/picture.py`` draws the layout picture, .ci/run checks every tool that it uses, and the README says which core ``make tb`` simulates and which zero ``make zeros`` holds.
      - ``signoff/pending``, ``runs/drive-chain.md``, ``runs/cpu-time.md``. The step limit and tolerances of the whole-circuit decks were checked again on this design through the package (``runs/cpu-time.md``, Step limit through the package): 8 ps stays within 0.010 dB of a 2 ps run at the LO, and a relative tolerance of 1e-4 moves the figures by 0.011 dB at the LO.
+   * - R24
+     - The README gave one CI run's tb gain drops (-0.86 dB at ss_cold) as the filter's, but they come from a zero-volt start.
+     - Trust in the records
+     - Stated as taken before the operating state.
+     - The README's results paragraph.

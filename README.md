@@ -18,7 +18,7 @@ RANGE selects an LO of 0.4 to 0.8 GHz (low) or 0.8 to 1.2 GHz (high), and the 4-
 
 ## Results
 
-Figures from the CI run of commit e3ace08 in a clean clone (`.ci/run`), whose benches fed the IP through a pad. From commit fb02622 on they feed it through the stated package (see Supply). The clean-clone CI run of commit bd62bc1, with the package, the supply straps and the READY tie, gave 4.86, 5.07, 4.90 and 5.14 dB of il_600, 5.61, 5.33, 5.38 and 5.97 dB of il_1000, 20.48, 18.07, 19.50 and 19.99 dB of rejection and -0.10, -0.01, -0.86 and -0.15 dB of gain drop at tt, ss_hot, ss_cold and ff_hot, and 11.36 mW at 1.2 GHz; the table below has not yet been rewritten from that run. The core (two banks, the eight final inverters and the decoupling) is drawn, and the whole-filter benches simulate its extracted netlist with C_B quasi-static; the clock path and the coupling are schematics with junction areas and estimated wire loads. The model rows come from the harmonic-transfer model with its elements from block simulations at each corner, C_B's channel resistance included. The datasheet (doc/datasheet.md) gives every row with its source and run.
+Figures from the CI run of commit e3ace08 in a clean clone (`.ci/run`), whose benches fed the IP through a pad. From commit fb02622 on they feed it through the stated package (see Supply). The clean-clone CI run of commit bd62bc1, with the package, the supply straps and the READY tie, gave 4.86, 5.07, 4.90 and 5.14 dB of il_600, 5.61, 5.33, 5.38 and 5.97 dB of il_1000, 20.48, 18.07, 19.50 and 19.99 dB of rejection at tt, ss_hot, ss_cold and ff_hot, and 11.36 mW at 1.2 GHz. Its gain-drop figures (-0.10, -0.01, -0.86 and -0.15 dB) are taken within 150 ns of a start with every node but VDD at 0 V, before the filter reaches its operating state. The table below has not yet been rewritten from that run. The core (two banks, the eight final inverters and the decoupling) is drawn, and the whole-filter benches simulate its extracted netlist with C_B quasi-static; the clock path and the coupling are schematics with junction areas and estimated wire loads. The model rows come from the harmonic-transfer model with its elements from block simulations at each corner, C_B's channel resistance included. The datasheet (doc/datasheet.md) gives every row with its source and run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
