@@ -28,7 +28,8 @@ def progress(text):
 
 
 def capacitor_sizes(bank_text):
-    """Sizes of path 0's pMOS capacitor in the bank schematic, without rfmode."""
+    """Sizes of path 0's pMOS capacitor in the bank schematic as the merged core netlist writes the drawn
+    fingers: one finger's width and junctions, m copies, and no rfmode."""
     found = CAPACITOR.search(bank_text)
     if found is None:
         raise ImpedanceError("no pMOS capacitor XP0 from VDD to B0 in the bank schematic")
@@ -40,7 +41,17 @@ def capacitor_sizes(bank_text):
     for name in ("w", "l", "ng", "ad", "as", "pd", "ps"):
         if name not in sizes:
             raise ImpedanceError(f"XP0 has no {name}")
-    return " ".join(f"{name}={text}" for name, text in sizes.items() if name != "rfmode")
+    try:
+        fingers = round(extracted.value(sizes["ng"], "XP0"))
+        if fingers < 1:
+            raise ImpedanceError(f"XP0 has ng={sizes['ng']}")
+        per_finger = {name: extracted.value(sizes[name], "XP0")/fingers for name in ("w", "ad", "as", "pd", "ps")}
+    except extracted.ExtractedError as error:
+        raise ImpedanceError(str(error)) from None
+    kept = " ".join(f"{name}={text}" for name, text in sizes.items()
+                    if name not in ("rfmode", "ng", "m", "w", "ad", "as", "pd", "ps"))
+    junctions = " ".join(f"{name}={per_finger[name]:.6g}" for name in ("ad", "as", "pd", "ps"))
+    return f"w={per_finger['w']:.6g} {kept} m={fingers} {junctions}"
 
 
 def corners(limits_text):

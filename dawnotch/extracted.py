@@ -33,14 +33,17 @@ def is_capacitor(model, drain, gate, source, bulk):
 
 
 def merge_fingers(text, model_file=None):
-    """Merge parallel MOS fingers of a flat netlist into one device each.
+    """Merge parallel MOS fingers of a flat netlist into one instance each.
 
     Magic writes every finger as a device of its own. Fingers with the same model, length, width,
-    gate and bulk, between the same two nets, become one device with ng fingers, their widths and
-    junction areas and perimeters summed. A pMOS with source, drain and bulk on one net is a
-    capacitor. With model_file, each capacitor gets rfmode=1 and the netlist includes the file
-    inside the subcircuit, where its pMOS definition shadows the kit's in ngspice. Returns the
-    netlist and the device counts before and after."""
+    gate and bulk, between the same two nets, become one instance of one finger's width with m set
+    to their count and each junction area and perimeter the fingers' mean, which the kit's
+    subcircuit passes on as mult. Writing them as one wide device with ng fingers would not do,
+    because the kit's lv cards divide the outer fringe capacitance by ng, so such a device carries
+    the fringe of one finger. A pMOS with source, drain and bulk on one net is a capacitor. With
+    model_file, each capacitor gets rfmode=1 and the netlist includes the file inside the
+    subcircuit, where its pMOS definition shadows the kit's in ngspice. Returns the netlist and
+    the device counts before and after."""
     kept, groups, order = [], {}, []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -58,6 +61,9 @@ def merge_fingers(text, model_file=None):
         for name in ("w", "l", *SUMMED):
             if name not in parameters:
                 raise ExtractedError(f"{where}: {model} without {name}")
+        for name in ("w", "l"):
+            if value(parameters[name], where) <= 0:
+                raise ExtractedError(f"{where}: {name}={parameters[name]} is not a size")
         ends = tuple(sorted((drain, source)))
         key = (model, ends, gate, bulk, parameters["l"], parameters["w"])
         swapped = drain != ends[0]
@@ -83,12 +89,13 @@ def merge_fingers(text, model_file=None):
     for index, key in enumerate(order):
         model, (drain, source), gate, bulk, length, width = key
         group = groups[key]
-        total = value(width, f"device {index}")*group["count"]
+        count = group["count"]
         extra = "".join(f" {name}={text}" for name, text in group["extra"].items() if name != "rfmode")
         if model_file is not None and is_capacitor(model, drain, gate, source, bulk):
             extra += " rfmode=1"
-        devices.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={total:.6g} l={length} ng={group['count']} "
-                       f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}{extra}")
+        junctions = " ".join(f"{name}={group[name] / count:.6g}" for name in ("ad", "as", "pd", "ps"))
+        devices.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={width} l={length} m={count} "
+                       f"{junctions}{extra}")
     header = next((i for i, line in enumerate(kept) if line.lower().startswith(".subckt")), None)
     if header is None:
         raise ExtractedError("no .subckt line")
@@ -147,8 +154,9 @@ def shadow_pmos(module, parameter_file):
                                rf_branch, flags=re.MULTILINE)
     if count != 3:
         raise ExtractedError(f"{PMOS_SUBCKT}: expected three RF devices, found {count}")
-    gate = ("    * drawn poly gate: fingers contacted at both ends, a twelfth of each finger's squares\n"
-            f"    Rgate g gate '{POLY_OHM_SQUARE:g}*w/(12*ng*ng*l)'\n")
+    gate = ("    * drawn poly gate: fingers contacted at both ends, a twelfth of each finger's squares. Divide by m\n"
+            "    * here, because the kit passes m to the MOS model alone.\n"
+            f"    Rgate g gate '{POLY_OHM_SQUARE:g}*w/(12*ng*ng*l*m)'\n")
     return head + separator + gate + rf_branch + "\n"
 
 

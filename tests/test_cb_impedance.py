@@ -36,7 +36,15 @@ def write_point(path, frequency, impedances):
 
 def test_sizes_without_rfmode():
     sizes = cb_impedance.capacitor_sizes(BANK)
-    assert sizes.startswith("w=12297.6u l=1u ng=288") and "rfmode" not in sizes
+    assert "rfmode" not in sizes and "ng" not in sizes
+    parameters = dict(field.split("=") for field in sizes.split())
+    # 288 fingers of 42.7 um, each with its share of the junctions
+    assert parameters["l"] == "1u" and parameters["m"] == "288"
+    assert float(parameters["w"]) == pytest.approx(42.7e-6)
+    assert float(parameters["ad"]) == pytest.approx(2336.5e-12/288)
+    assert float(parameters["ps"]) == pytest.approx(13096.3e-6/288)
+    with pytest.raises(cb_impedance.ImpedanceError, match="not a number"):
+        cb_impedance.capacitor_sizes(BANK.replace("ng=288", "ng=many"))
     with pytest.raises(cb_impedance.ImpedanceError, match="no pMOS capacitor"):
         cb_impedance.capacitor_sizes(BANK.replace("XP0", "XQ0"))
     with pytest.raises(cb_impedance.ImpedanceError, match="has no l"):

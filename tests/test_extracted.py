@@ -24,13 +24,23 @@ def test_parallel_fingers_become_one_device():
     switch = next(fields for fields in devices(text) if fields[5] == "sg13_lv_nmos")
     assert switch[1:5] == ["B", "S", "N1", "VSS"]
     parameters = dict(field.split("=") for field in switch[6:])
-    assert float(parameters["w"]) == pytest.approx(20e-6)
-    assert parameters["ng"] == "2" and parameters["l"] == "0.13u"
-    # the merged drain is net B, where the first finger has its source and the second its drain
-    assert float(parameters["ad"]) == pytest.approx(1.9e-12 + 3.4e-12)
-    assert float(parameters["as"]) == pytest.approx(1.9e-12 + 1.9e-12)
-    assert float(parameters["pd"]) == pytest.approx(10.38e-6 + 20.68e-6)
-    assert float(parameters["ps"]) == pytest.approx(10.38e-6 + 10.38e-6)
+    # one finger's width, m copies: the kit divides the fringe capacitance by ng, not by m
+    assert parameters["w"] == "10u" and parameters["l"] == "0.13u"
+    assert parameters["m"] == "2" and "ng" not in parameters
+    # the merged drain is net B, where the first finger has its source and the second its drain;
+    # each copy takes the fingers' mean
+    assert float(parameters["ad"]) == pytest.approx((1.9e-12 + 3.4e-12)/2)
+    assert float(parameters["as"]) == pytest.approx((1.9e-12 + 1.9e-12)/2)
+    assert float(parameters["pd"]) == pytest.approx((10.38e-6 + 20.68e-6)/2)
+    assert float(parameters["ps"]) == pytest.approx((10.38e-6 + 10.38e-6)/2)
+
+
+def test_fingers_of_other_widths_stay_apart():
+    wide = "X9 B S N1 VSS sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=20u l=0.13u pre_layout=0"
+    text, fingers, count = extracted.merge_fingers(NETLIST.replace(".ends core", wide + "\n.ends core"))
+    assert (fingers, count) == (4, 3)
+    switches = sorted((fields[6], fields[8]) for fields in devices(text) if fields[5] == "sg13_lv_nmos")
+    assert switches == [("w=10u", "m=2"), ("w=20u", "m=1")]
 
 
 def test_other_lines_stay():
@@ -121,9 +131,10 @@ def test_shadow_pmos_adds_the_drawn_gate():
     resistor = next(line.split() for line in text.splitlines() if line.strip().startswith("Rgate"))
     assert resistor[1:3] == ["g", "gate"]
 
-    # the layout's figure: 12297.6 um in 288 fingers of 1 um is 0.086 ohm
-    w, ng, l = 12297.6e-6, 288, 1e-6
-    assert eval(resistor[3].strip("'"), {"w": w, "ng": ng, "l": l}) == pytest.approx(0.0864, abs=1e-3)
+    # the layout's figure: 12297.6 um in 288 fingers of 1 um is 0.086 ohm, written either way
+    for w, ng, m in ((12297.6e-6, 288, 1), (42.7e-6, 1, 288)):
+        assert eval(resistor[3].strip("'"), {"w": w, "ng": ng, "l": 1e-6, "m": m}) == pytest.approx(0.0864, abs=1e-3)
+    assert eval(resistor[3].strip("'"), {"w": 42.7e-6, "ng": 1, "l": 1e-6, "m": 1}) == pytest.approx(24.9, abs=0.1)
     with pytest.raises(extracted.ExtractedError, match="three RF devices"):
         extracted.shadow_pmos(MODULE.replace("d g s b sg13g2_lv_pmos_psp_rf", "d g s b other", 1), "/p.lib")
     with pytest.raises(extracted.ExtractedError, match="no subcircuit"):
