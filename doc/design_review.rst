@@ -63,7 +63,7 @@ The table keeps each failing case, its severity, the fix, and the test or run of
    * - C1
      - The planned C_B cannot meet 6.5 dB at the LO within the MIM limit.
      - Blocks il_600, il_1000, nf
-     - C_B is pMOS capacitors (gate on the storage node, channel on VDD), about 151 pF a path, and since the sub-band coupling C_B holds no MIM at all. The nMOS capacitor of the suggested fix leaks ten times more through the gate, and that current would lift N1 by tens of millivolts at ff_hot. The MIM limit is met, but the loss rows depend on what else loads N1 and N2 (R15 to R17).
+     - C_B is pMOS capacitors (gate on the storage node, channel on VDD), about 154 pF a path, and since the sub-band coupling C_B holds no MIM at all. The nMOS capacitor of the suggested fix leaks ten times more through the gate, and that current would lift N1 by tens of millivolts at ff_hot. The MIM limit is met, but the loss rows depend on what else loads N1 and N2 (R15 to R17).
      - ``runs/il-attempt-1.md`` and the filter bench at every corner (il_600 and il_1000, see R15).
    * - C2
      - The zero leaves the 40 to 80 MHz window over much of each range, and no row saw it.
@@ -113,7 +113,7 @@ The table keeps each failing case, its severity, the fix, and the test or run of
    * - R17
      - The 5 um channels of the pMOS capacitors put about 3 ohm in series with C_B, which every quasi-static bench missed.
      - Rejection and nf
-     - C_B is 12,297.6 um by 1 um in 288 fingers, 0.20 to 0.26 ohm at the LO. The block simulations measure it on a non-quasi-static copy of one C_B whose model has the card's gate resistance removed and the drawn poly resistance added, and the model carries it in series with C_B, noise included. The whole-filter benches still simulate C_B quasi-static, because signoff's rewrite of the core netlist drops the shadowing model (listed with a reason that starts with tool).
+     - C_B is 12,297.6 um by 1 um in 288 fingers, 0.19 to 0.24 ohm at the LO. The block simulations measure it on a non-quasi-static copy of one C_B whose model has the card's gate resistance removed and the drawn poly resistance added, and the model carries it in series with C_B, noise included. The whole-filter benches still simulate C_B quasi-static, because signoff's rewrite of the core netlist drops the shadowing model (listed with a reason that starts with tool).
      - ``runs/cb-impedance.md`` (every corner, both models), ``tests/test_blocks.py`` and ``tests/test_model.py`` (series resistance read back and felt in the stopband).
    * - R18
      - The storage bands are fed through metal 3, 0.1 to 2.8 ohm to the units, and the report named a band that carries no current.
@@ -150,3 +150,8 @@ The table keeps each failing case, its severity, the fix, and the test or run of
      - Trust in the records
      - Stated as taken before the operating state.
      - The README's results paragraph.
+   * - R25
+     - The finger merge wrote ng-finger devices, which the kit's cards give one finger's fringe, so power figures read 14 to 16 % low.
+     - Power records
+     - One instance with m per group.
+     - The fingers bench, rows merge_gate_c and merge_node_c.

@@ -8,8 +8,8 @@ XM2 N S2 B2 VSS sg13_lv_nmos w=200u l=0.13u ng=40 ad=38p as=39.5p pd=215.2u ps=2
 XM3 N S3 B3 VSS sg13_lv_nmos w=200u l=0.13u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u
 
 * baseband capacitors, pMOS alone: the coupling of the sub-bands needs all the MIM that MIM.gR allows
-* 12297.6 um x 1 um gives about 151 pF at tt, the sized C_B. The 1 um channel keeps its series
-* resistance at the LO near 0.21 ohm in the kit's non-quasi-static model (rfmode=1 with the card's gate
+* 12297.6 um x 1 um gives about 154 pF at tt as drawn, the sized C_B. The 1 um channel keeps its series
+* resistance at the LO near 0.19 ohm in the kit's non-quasi-static model (rfmode=1 with the card's gate
 * resistance zeroed, python3 -m dawnotch.cb_impedance), and 42.7 um fingers keep the poly gate near
 * 0.09 ohm. The instances stay quasi-static here, because every bench would otherwise add the card's
 * 55 to 60 ohm gate resistance. Drawn as twelve units of 24 fingers a path.

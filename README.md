@@ -34,7 +34,7 @@ Figures from the CI run of commit e3ace08 in a clean clone (`.ci/run`), whose be
 | function, LO over LO + 60 MHz (dB) | 15 at least | 21.30 | 18.49 | 20.22 | 20.59 | tb |
 | gain_drop, -5 dBm blocker at LO + 60 MHz (dB) | 1 at most | -0.10 | -0.01 | 0.01 | -0.13 | tb |
 | nf at a 1.0 GHz LO (dB), an estimate | 8 at most | 3.77 | | | | noise (core) |
-| power at a 1.2 GHz LO (mW) | 16 at most | 11.35 | | | | power |
+| power at a 1.2 GHz LO (mW) | 16 at most | 13.17 | | | | power (commit 6343ca7) |
 | startup (ns) | 20 at most | 2 | 3 | 5 | 2 | phases |
 | phase_order, failing power-up states | 0 | 0 | 0 | 0 | 0 | phases |
 | gap at the switch threshold (ps) | 0 at least | 16.97 | 11.73 | 11.78 | 23.96 | phases |
@@ -54,7 +54,7 @@ The zero window is missed by the low range at ff_hot, at a 0.4 GHz LO.
 The rejection row is out of reach in this network (runs/rejection-attempt-5.md): ss_hot loses to its switch, a switch wide enough to win the depth back breaks il_1000 at ff_hot through its drain capacitance at N1 and N2, and its drive chain breaks the power row first.
 The core configuration ended SIGNOFF PASS (DRC, LVS, the noise figure and its via fault) and the filter configuration SIGNOFF OPEN. All four planted faults were caught. Every unmet row and budget stands in `signoff/pending` with its reason.
 
-The supply power grows almost in proportion to the LO: 3.85, 5.74 and 7.62 mW at 0.4, 0.6 and 0.8 GHz in the low range, and 7.62, 9.50 and 11.34 mW at 0.8, 1.0 and 1.2 GHz in the high range (`make power-sweep` at tt, commit 0e8f63f, runs/power-lo.md). The power bench gives 11.35 mW at 1.2 GHz, of which the clock path takes 2.30 mW and the drive chain 8.99 mW (`signoff sim signoff/dawnotch.toml power --corner tt`, commit e3ace08).
+The supply power grows almost in proportion to the LO: 4.47, 6.66 and 8.85 mW at 0.4, 0.6 and 0.8 GHz in the low range, and 8.85, 11.02 and 13.16 mW at 0.8, 1.0 and 1.2 GHz in the high range (`make power-sweep` at tt, commit 1d9316d, runs/power-lo.md). The power bench gives 13.17 mW at 1.2 GHz, of which the clock path takes 2.30 mW and the drive chain 10.82 mW (`signoff sim signoff/dawnotch.toml power --corner tt`, commit 6343ca7).
 
 ## Getting started
 
@@ -136,7 +136,7 @@ Each block is a hand-written SPICE subcircuit in `spice/`, on sg13_lv devices.
 | phasegen | four static AND gates, the 25 % phases P0 to P3 |
 | predrv | one per phase: an inverter, a stage that holds the rising edge on an RC that follows the switch threshold, and a 29.5/44 um last stage |
 | core | eight final inverters and two banks, drawn (layout/core.tcl) |
-| bank | four 200 um switches, each to C_B of pMOS capacitors (12,297.6 um by 1 um in 288 fingers, 151 pF and 0.21 ohm at the LO at tt) |
+| bank | four 200 um switches, each to C_B of pMOS capacitors (12,297.6 um by 1 um in 288 fingers, 154 pF and 0.19 ohm at the LO at tt) |
 | coupling | Cc1, Cc and Cc2 with RANGE sections and binary BAND sections of Cc1 and Cc2, section switches on the port side (the Cc range section's between its two halves), section nodes biased to the select that is high while they are off, a tie of the Cc range section to RANGE while READY is low, DC bias |
 | dawnotch | top level |
 
@@ -195,6 +195,6 @@ The flow bench took 108 CPU s in that run. With the planted fault (tests/faults/
 | `make logic` | the control logic's testbench and reset test in Icarus (build/logic) |
 | `make flow` | the control logic through the stock OpenROAD flow, timed at the slow and fast corners (build/flow) |
 | `signoff run signoff/dawnotch.toml` | every row at the corners tt, ss_hot, ss_cold and ff_hot |
-| `signoff run signoff/core.toml` | DRC, LVS and the noise figure of the drawn core |
+| `signoff run signoff/core.toml` | DRC, LVS and the noise figure of the drawn core, and its merged netlist against the extracted fingers |
 
 The harmonic-transfer model (dawnotch/model.py) solves the whole filter over 40 harmonics of the LO. The model bench and the filter bench give it its elements from their own block simulations at each corner (dawnotch/blocks.py), and the noise bench folds the measured path noise through it. `signoff/pending` lists every row that is not met.

@@ -17,7 +17,7 @@ The signal path is passive, and only the clock path draws current.
 ```
 
 The clock buffer squares the differential 2xLO clock, the divider makes I and Q at the LO, and four AND gates form the 25 % phases that drive the eight switches of the two banks.
-Each bank has four 200 um nMOS switches, each into a storage capacitor C_B of pMOS capacitors with 1 um channels (151 pF and 0.21 ohm at the LO a path at tt).
+Each bank has four 200 um nMOS switches, each into a storage capacitor C_B of pMOS capacitors with 1 um channels (154 pF and 0.19 ohm at the LO a path at tt).
 The banks and their final inverters form the drawn core; the clock path and the coupling are schematics.
 
 ## Ports
@@ -88,7 +88,8 @@ Every figure names its source and the run that made it.
 | Run | Command | Corners | Commit |
 |---|---|---|---|
 | CI e3ace08 | `bash .ci/run` in a clean clone, which runs `signoff run` on every configuration | tt, ss_hot, ss_cold, ff_hot | e3ace08 |
-| power sweep | `make power-sweep`, outside CI, on the former drive chain and core | tt | ab7a5a0 |
+| power bench | `signoff sim signoff/dawnotch.toml power --corner tt`, outside CI | tt | 6343ca7 |
+| power sweep | `make power-sweep`, outside CI | tt | 1d9316d |
 | iip3 run | `make iip3`, outside CI, on the former coupling, drive chain and core | every corner | b5d481e |
 
 ### Rows of the specification
@@ -108,7 +109,7 @@ Every figure names its source and the run that made it.
 | channel_band_1000, worst drop below the peak over the same span (dB) | 3 at most | 5.90 | 5.57 | 5.61 | 6.32 | model | unmet |
 | nf at a 1.0 GHz LO (dB), an estimate | 8 at most, tt | 3.77 | | | | extracted core, .noise with each path held on, folded through the model | met |
 | gain_drop, -5 dBm blocker at LO + 60 MHz, 1.0 GHz LO (dB) | 1 at most | -0.10 | -0.01 | 0.01 | -0.13 | extracted | met |
-| power at a 1.2 GHz LO, clock buffer included (mW) | 16 at most, tt | 11.35 | | | | extracted (clock path 2.30, drive chain 8.99) | met |
+| power at a 1.2 GHz LO, clock buffer included (mW) | 16 at most, tt | 13.17 | | | | extracted, power bench (clock path 2.30, drive chain 10.82) | met |
 | function_tt, gain at the LO over LO + 60 MHz, 1.0 GHz LO (dB) | 15 at least, tt | 21.30 | | | | extracted | met |
 | function, the same at every corner (dB) | 15 at least | 21.30 | 18.49 | 20.22 | 20.59 | extracted | met |
 | startup, supply ramp to four correct phases (ns) | 20 at most | 2 | 3 | 5 | 2 | schematic clock path, extracted core | met |
@@ -174,11 +175,11 @@ The following rows and budgets are not met, and each stands in signoff/pending w
 - The channel rule is missed at both LOs and every corner. The searches of the fourth and fifth attempts meet it on the model only when the upper zero is let go (5.84 dB worst), and hold it at 9.72 dB at best with the zero in its window, so the zero window binds it.
 - zero_window_low is missed at ff_hot in the low range (36.2 MHz at a 0.4 GHz LO). The MIM corners alone spread the upper zero there by a factor of about 2.2, wider than the window, so no code can hold it without trimming. The high range holds the window at every corner.
 - The coupling adds 0.42 to 0.47 pF at N1 and N2 against 0.35 pF, the 0.15 pF wire estimate included. A smaller switch budget makes the sub-band coupling need more MIM than MIM.gR allows.
-- The whole-filter benches simulate C_B quasi-static, because signoff's rewrite of the core netlist drops the non-quasi-static model without the card's gate resistance. The block simulations measure C_B's 0.20 to 0.26 ohm on a copy of one C_B, so the model, the filter bench's model figures and the noise figure see it.
+- The whole-filter benches simulate C_B quasi-static, because signoff's rewrite of the core netlist drops the non-quasi-static model without the card's gate resistance. The block simulations measure C_B's 0.19 to 0.24 ohm on a copy of one C_B, so the model, the filter bench's model figures and the noise figure see it.
 - The storage paths have 0.20 to 1.79 ohm of wiring against 0.1 ohm, and the switch paths 0.102 to 0.109 ohm.
 - The two tones of the iip3 bench are ramped up over 125 ns. At tt and ff_hot the product at -16 dBm lies on a numerical floor (runs/iip3.md).
 - The gap at half supply is 13.4 to 40.6 ps against 5 to 12 ps, and at a 0.6 GHz LO the gap at the threshold is -0.7 to 1.9 ps at the slow corners.
-- The drive chain takes 8.99 mW at a 1.2 GHz LO, 1.81 times the gate-charging floor against 1.3. The power row itself is met.
+- The drive chain takes 10.82 mW at a 1.2 GHz LO, 2.17 times the gate-charging floor against 1.3. The power row itself is met.
 
 ## Power against the LO
 
@@ -188,14 +189,14 @@ Both ends of the range boundary (0.8 GHz in the low range at BAND 15 and in the 
 
 | LO (GHz) | RANGE | BAND | Power (mW) |
 |---|---|---|---|
-| 0.4 | low | 0 | 3.85 |
-| 0.6 | low | 10 | 5.74 |
-| 0.8 | low | 15 | 7.62 |
-| 0.8 | high | 0 | 7.62 |
-| 1.0 | high | 9 | 9.50 |
-| 1.2 | high | 15 | 11.34 |
+| 0.4 | low | 0 | 4.47 |
+| 0.6 | low | 10 | 6.66 |
+| 0.8 | low | 15 | 8.85 |
+| 0.8 | high | 0 | 8.85 |
+| 1.0 | high | 9 | 11.02 |
+| 1.2 | high | 15 | 13.16 |
 
-These figures come from `make power-sweep` at commit 0e8f63f (tt, extracted core, supply through the package), which also writes runs/power-lo.md and the plot.
+These figures come from `make power-sweep` at commit 1d9316d (tt, extracted core, supply through the package), which also writes runs/power-lo.md and the plot.
 The specification limits the power only at 1.2 GHz (16 mW at most, tt).
 
 ![Supply power against the LO at tt](power-lo.png)

@@ -34,7 +34,20 @@ The schematic core gives gaps about 6 ps (ff_hot) to 9 ps (ss) smaller than the 
 
 ## Power
 
-From `signoff sim signoff/dawnotch.toml power --corner tt --out build/sim-hC/power-tt` at commit b7942e7, extracted core, 1.2 GHz LO. The bench puts the clock path, the drive chain and the coupling each on a 0 V ammeter in its own copy of the top level.
+From `signoff sim signoff/dawnotch.toml power --corner tt` at commit 6343ca7, extracted core with each group of fingers merged into one instance with m, supply through the stated package, 1.2 GHz LO. The bench puts the clock path, the drive chain and the coupling each on a 0 V ammeter in its own copy of the top level.
+
+| Supply | Power (mW) |
+|---|---|
+| Clock path (clkbuf, divider, phasegen) | 2.30 |
+| Drive chain (predrv, final inverters, switch gates) | 10.82 |
+| Coupling | 0.02 |
+| Total | 13.17 |
+
+The gate-charging floor of eight 200 um switches (1.8 fF per um at 1.2 V and 1.2 GHz) is 4.98 mW, and the drive chain spends 2.17 times that, against the aim of 1.3 times. At tt the fingers bench (`signoff sim signoff/core.toml fingers`, same commit) gives 268 to 276 fF at each G net, the inputs of two final inverters, and 334 to 432 fF at each switch gate with its inverter's drains, with every switch off and on. The rest of the chain's power was not split further. The 40 ps edge at ss_hot holds the final inverters at 40/72 um, so a smaller chain needs either a slower edge or another way of driving the switches.
+
+The runs below were made on a merged core that wrote each group of fingers as one device with ng fingers, which the kit's cards give the outer fringe of one finger (doc/failures/merged-finger-fringe.md), so their drive-chain figures are low. They are kept for the comparison of the two chains.
+
+From `signoff sim signoff/dawnotch.toml power --corner tt --out build/sim-hC/power-tt` at commit b7942e7, extracted core, 1.2 GHz LO.
 
 | Supply | Power (mW) |
 |---|---|
@@ -43,7 +56,7 @@ From `signoff sim signoff/dawnotch.toml power --corner tt --out build/sim-hC/pow
 | Coupling | 0.00 |
 | Total | 11.82 |
 
-The chain of commit fc3a8ec, run the same way in a scratch copy with this bench (build/sim-hC/power-old-tt), gave 2.33, 9.51 and 11.86 mW, so the new chain draws the same drive power. The gate-charging floor of eight 200 um switches (1.8 fF per um at 1.2 V and 1.2 GHz) is 4.98 mW, and the drive chain spends 1.91 times that. The aim of 1.3 times is not met. Most of the excess is the input and drain capacitance of the final inverters, which the 40 ps edge at ss_hot holds at 40/72 um. A smaller chain needs either a slower edge or another way of driving the switches.
+The chain of commit fc3a8ec, run the same way in a scratch copy with this bench (build/sim-hC/power-old-tt), gave 2.33, 9.51 and 11.86 mW, so the new chain draws the same drive power.
 
 ## Wider switches
 
