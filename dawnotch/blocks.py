@@ -162,7 +162,7 @@ def gates_deck(env, setting):
         "set wr_vecnames",
         "set numdgt=8",
         f"save {' '.join(gates)}",
-        f"tran {period/SAMPLES:.9g} {stop:.12g} {stop - 2*period:.12g} {MAX_STEP:.6g} uic",
+        f"tran {period/SAMPLES:.9g} {stop:.12g} {stop - 2*period:.12g} {MAX_STEP:.6g}",
         "linearize",
         f"wrdata gates.txt {' '.join(gates)}",
         ".endc",

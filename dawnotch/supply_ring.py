@@ -210,7 +210,7 @@ def deck(root, folder, lo, stop, snubber, rails=None):
         lines.append(line)
 
         # start the decoupling charged behind its straps, as the deck starts it on the supply
-        if line.startswith(".ic ") and rails is not None and rails.vdd > 0:
+        if line.startswith(".ic v(vdd)") and rails is not None and rails.vdd > 0:
             lines.append(".ic " + " ".join(f"v(xdut.xcore.vdd_{end})={{vdd}}" for end in ROW_ENDS))
     return "\n".join(lines) + "\n"
 

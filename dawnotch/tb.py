@@ -310,14 +310,21 @@ def supply_lines(package=None):
     ]
 
 
+def divider_state():
+    """Starting state of the divider's latches, one of its four legal states."""
+    return ".ic " + " ".join(f"v(xdut.xdivider.{latch}.{side})={level}" for latch in ("xl1", "xl2")
+                             for side, level in (("a", "{vdd}"), ("ab", "0")))
+
+
 def dut_lines(range_name, band, lo):
     """The filter with its supply and clock source, as every whole-circuit run has them."""
     return [
         f"* EN and READY tied high, RANGE to the supply for hi and to ground for lo, BAND code {band}",
         f"Xdut rfin rfout ckp ckn {RANGE_NODES[range_name]} {' '.join(band_nodes(band))} vdd vdd vdd vss dawnotch",
-        "* The run skips the operating point (uic), which can fail to converge with the latches, the",
-        "* self-biased buffer and the pMOS capacitors. VDD starts charged, because a ramp would couple",
-        "* through the pMOS capacitors and leave every storage node near VDD for microseconds.",
+        "* Start from the DC operating point with the divider's latches held in one legal state. From",
+        "* every node at 0 V the section nodes of the coupling and the storage nodes stay away from their",
+        "* operating values for microseconds, and at ss_cold that start read the loss at the LO 1 dB low.",
+        divider_state(),
         *supply_lines(),
         f"Xclock ckp ckn 0 benchclock fclk={2 * lo:.12g} amp={CLOCK_AMPLITUDE:g}",
     ]
@@ -355,7 +362,7 @@ def deck(title, setup, tones, sign, initial=(), watched=()):
 
     # starting values
     if initial:
-        lines += ["* starting values of the run (uic)",
+        lines += ["* starting values of the run, which skips the operating point (uic)",
                   ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in initial), ""]
 
     # transient and record
@@ -368,7 +375,7 @@ def deck(title, setup, tones, sign, initial=(), watched=()):
         "set numdgt=12",
         "set norefvalue",
         "save v(rfout)" + "".join(f" v({node})" for node in watched),
-        f"tran {setup.step:.6g} {setup.stop:.6g} {start:.12g} {setup.step:.6g} uic",
+        f"tran {setup.step:.6g} {setup.stop:.6g} {start:.12g} {setup.step:.6g}" + (" uic" if initial else ""),
     ]
     if watched:
         lines.append("echo \"node least greatest\" > watched.txt")

@@ -113,13 +113,17 @@ def test_bad_settled_values_fail(tmp_path, body, message):
         band_change.read_settled(path, NODES)
 
 
+def element_fields(text, name):
+    return next(line.split() for line in text.splitlines() if line.split()[:1] == [name])
+
+
 # Whole filter
 
 def test_deck_starts_from_the_settled_state():
     decks = band_change.decks(point())
     assert sorted(run.name for run in decks) == ["blocker_minus", "blocker_plus", "small_minus", "small_plus"]
     text = next(text for run, text in decks.items() if run.name == "blocker_plus")
-    initial = re.search(r"(?m)^\.ic (v\(xdut\..*)$", text)[1].split()
+    initial = re.search(r"(?m)^\.ic (v\(xdut\.xcoupling\..*)$", text)[1].split()
     values = dict(item[2:].split(")=") for item in initial)
     assert float(values["xdut.xcoupling.p0a"]) == pytest.approx(1.15)
     assert float(values["xdut.xcoupling.p1l3"]) == pytest.approx(0.01)
@@ -127,7 +131,8 @@ def test_deck_starts_from_the_settled_state():
     assert float(values["xdut.xcore.xbank2_b3"]) == pytest.approx(-0.05)
     assert len(values) == len(NODES) + 10
     assert re.search(r"(?m)^Xdut rfin rfout ckp ckn 0 vdd vdd vdd vdd vdd vdd vdd vss dawnotch$", text)
-    assert text.index(".ic v(xdut.") < text.index(".control")
+    assert text.index(".ic v(xdut.xcoupling.") < text.index(".control")
+    assert element_fields(text, "tran")[-1] == "uic"
     assert 'echo "xdut.xcoupling.p0a $&least $&greatest" >> watched.txt' in text
 
 

@@ -127,15 +127,18 @@ def test_clock_and_transient(monkeypatch):
     monkeypatch.delenv(tb.SUPPLY_VARIABLE, raising=False)
     text = tb.deck("clock", simple_setup(0.6e9), [Tone(0.6e9, -30)], 1)
     assert element(text, "Xclock") == ["Xclock", "ckp", "ckn", "0", "benchclock", "fclk=1200000000", "amp=0.6"]
+    # the run starts from the operating point with the divider in one legal state
     fields = element(text, "tran")
-    assert fields[-1] == "uic"
-    step, stop, start, limit = (float(field) for field in fields[1:-1])
+    assert "uic" not in fields
+    step, stop, start, limit = (float(field) for field in fields[1:])
     assert stop == pytest.approx(tb.STOP)
     assert stop - start == pytest.approx(52 / 0.6e9, rel=1e-9)
     assert step == limit == pytest.approx(8e-12)
     assert "set num_threads=1" in text and "save v(rfout)" in text
     assert element(text, "Vsupply") == ["Vsupply", "supply", "0", "{vdd}"]
-    assert element(text, ".ic") == [".ic", "v(vdd)={vdd}", "v(vss)=0"]
+    starts = [line.split() for line in text.splitlines() if line.startswith(".ic ")]
+    assert starts == [[".ic", "v(xdut.xdivider.xl1.a)={vdd}", "v(xdut.xdivider.xl1.ab)=0", "v(xdut.xdivider.xl2.a)={vdd}",
+                       "v(xdut.xdivider.xl2.ab)=0"], [".ic", "v(vdd)={vdd}", "v(vss)=0"]]
 
 
 # Includes
