@@ -128,7 +128,7 @@ The table keeps each failing case, its severity, the fix, and the test or run of
    * - R20
      - The third attempt used planning figures, and the drive chain toward its floor was never built.
      - Rejection
-     - A new predriver holds the rising edge on an RC that follows the switch threshold (gap at the threshold 11.6 ps at ss_cold, 23.9 ps at ff_hot, 8.3 ps or more under mismatch). The fourth attempt searched the harmonic-transfer model on the measured parameters of each corner. Its prediction of 22 dB at 300 um gave every corner the tt coupling. The fifth attempt moves each corner's coupling as measured (the MIM corner), finds the ss_hot loss in the switch, and shows that a switch wide enough to win it back breaks il_1000 at ff_hot through its drains and the power row through its chain (15.41 mW on the schematic at 300 um). Rejection stays listed as out of reach in this network, on searches rather than a proof.
+     - A new predriver holds the rising edge on an RC that follows the switch threshold (gap at the threshold 10.1 ps at ss_cold, 20.3 ps at ff_hot and 5.3 ps or more under mismatch in the CI run of commit aa4cc01, -1.3 ps at the ss_bcs crossing). The fourth attempt searched the harmonic-transfer model on the measured parameters of each corner. Its prediction of 22 dB at 300 um gave every corner the tt coupling. The fifth attempt moves each corner's coupling as measured (the MIM corner), finds the ss_hot loss in the switch, and shows that a switch wide enough to win it back breaks il_1000 at ff_hot through its drains and the power row through its chain (15.41 mW on the schematic at 300 um). Rejection stays listed as out of reach in this network, on searches rather than a proof.
      - ``runs/drive-chain.md``, ``runs/rejection-attempt-4.md``, ``runs/rejection-attempt-5.md``, the phases and filter benches at every corner, tests/test_search.py.
    * - R21
      - The response had no notch in the window at ff_hot, where the deepest point sat on the 40 MHz edge.

@@ -18,41 +18,42 @@ RANGE selects an LO of 0.4 to 0.8 GHz (low) or 0.8 to 1.2 GHz (high), and the 4-
 
 ## Results
 
-Figures from the CI run of commit e3ace08 in a clean clone (`.ci/run`), whose benches fed the IP through a pad. From commit fb02622 on they feed it through the stated package (see Supply). The clean-clone CI run of commit bd62bc1, with the package, the supply straps and the READY tie, gave 4.86, 5.07, 4.90 and 5.14 dB of il_600, 5.61, 5.33, 5.38 and 5.97 dB of il_1000, 20.48, 18.07, 19.50 and 19.99 dB of rejection at tt, ss_hot, ss_cold and ff_hot, and 11.36 mW at 1.2 GHz. Its gain-drop figures (-0.10, -0.01, -0.86 and -0.15 dB) are taken within 150 ns of a start with every node but VDD at 0 V, before the filter reaches its operating state. The table below has not yet been rewritten from that run. The core (two banks, the eight final inverters and the decoupling) is drawn, and the whole-filter benches simulate its extracted netlist with C_B quasi-static; the clock path and the coupling are schematics with junction areas and estimated wire loads. The model rows come from the harmonic-transfer model with its elements from block simulations at each corner, C_B's channel resistance included. The datasheet (doc/datasheet.md) gives every row with its source and run.
+Figures from the CI run of commit aa4cc01 in a clean clone (`.ci/run`). The core (two banks, the eight final inverters and the decoupling) is drawn, and the whole-filter benches simulate its extracted netlist, with each group of fingers merged into one instance with m and C_B quasi-static, fed through the stated package (see Supply). The clock path and the coupling are schematics with junction areas and estimated wire loads. Every whole-filter run starts from the DC operating point with the divider's latches held in one legal state. The model rows come from the harmonic-transfer model with its elements from block simulations at each corner, C_B's channel resistance included. The datasheet (doc/datasheet.md) gives every row with its source and run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| il_600, loss at a 0.6 GHz LO (dB) | 6.5 at most | 4.86 | 5.08 | 4.90 | 5.15 | filter |
-| il_1000, loss at a 1.0 GHz LO (dB) | 6.5 at most | 5.58 | 5.27 | 5.32 | 5.91 | filter |
-| rejection at the model's deepest point (dB) | 22 at least | 21.39 | 18.72 | 20.30 | 20.67 | filter, unmet |
-| model_gap_600 (dB) | 0.7 at most | 0.09 | 0.14 | 0.16 | 0.07 | filter |
-| model_gap_1000 (dB) | 0.7 at most | 0.16 | 0.20 | 0.23 | 0.12 | filter |
-| bw_600, 3-dB bandwidth at 0.6 GHz (MHz) | 10 to 25 | 10.85 | 10.98 | 10.93 | 10.75 | model |
-| bw_1000, 3-dB bandwidth at 1.0 GHz (MHz) | 10 to 25 | 12.19 | 12.16 | 12.07 | 12.12 | model |
-| channel at 0.6 GHz, worst loss over LO +- 5 MHz (dB) | 6.5 at most | 9.21 | 9.16 | 9.00 | 9.78 | model, unmet |
-| channel at 1.0 GHz, worst loss over LO +- 5 MHz (dB) | 6.5 at most | 10.48 | 9.89 | 9.94 | 11.19 | model, unmet |
-| function, LO over LO + 60 MHz (dB) | 15 at least | 21.30 | 18.49 | 20.22 | 20.59 | tb |
-| gain_drop, -5 dBm blocker at LO + 60 MHz (dB) | 1 at most | -0.10 | -0.01 | 0.01 | -0.13 | tb |
-| nf at a 1.0 GHz LO (dB), an estimate | 8 at most | 3.77 | | | | noise (core) |
-| power at a 1.2 GHz LO (mW) | 16 at most | 13.17 | | | | power (commit 6343ca7) |
-| startup (ns) | 20 at most | 2 | 3 | 5 | 2 | phases |
+| il_600, loss at a 0.6 GHz LO (dB) | 6.5 at most | 4.97 | 5.20 | 5.02 | 5.22 | filter |
+| il_1000, loss at a 1.0 GHz LO (dB) | 6.5 at most | 5.77 | 5.48 | 5.52 | 6.07 | filter |
+| rejection at the model's deepest point (dB) | 22 at least | 20.29 | 17.55 | 18.94 | 19.84 | filter, unmet |
+| model_gap_600 (dB) | 0.7 at most | 0.03 | 0.12 | 0.13 | 0.05 | filter |
+| model_gap_1000 (dB) | 0.7 at most | 0.06 | 0.18 | 0.20 | 0.04 | filter |
+| bw_600, 3-dB bandwidth at 0.6 GHz (MHz) | 10 to 25 | 10.82 | 10.91 | 10.85 | 10.75 | model |
+| bw_1000, 3-dB bandwidth at 1.0 GHz (MHz) | 10 to 25 | 12.30 | 12.19 | 12.11 | 12.26 | model |
+| channel at 0.6 GHz, worst loss over LO +- 5 MHz (dB) | 6.5 at most | 9.44 | 9.37 | 9.21 | 10.03 | model, unmet |
+| channel at 1.0 GHz, worst loss over LO +- 5 MHz (dB) | 6.5 at most | 10.81 | 10.18 | 10.23 | 11.54 | model, unmet |
+| function, LO over LO + 60 MHz (dB) | 15 at least | 19.88 | 17.33 | 18.93 | 18.96 | tb |
+| gain_drop, -5 dBm blocker at LO + 60 MHz (dB) | 1 at most | -0.06 | -0.03 | -0.04 | -0.15 | tb |
+| nf at a 1.0 GHz LO (dB), an estimate | 8 at most | 3.97 | | | | noise (core) |
+| power at a 1.2 GHz LO (mW) | 16 at most | 13.17 | | | | power |
+| startup (ns) | 20 at most | 3 | 3 | 5 | 2 | phases |
 | phase_order, failing power-up states | 0 | 0 | 0 | 0 | 0 | phases |
-| gap at the switch threshold (ps) | 0 at least | 16.97 | 11.73 | 11.78 | 23.96 | phases |
-| gap at the switch threshold, least of 8 samples (ps) | 0 at least | 9.47 | | | | phases |
-| phase_gap_mismatch, half supply, least of 8 samples (ps) | 0 at least | 20.45 | | | | phases |
+| gap at the switch threshold (ps) | 0 at least | 13.66 | 8.90 | 10.09 | 20.30 | phases |
+| gap at the switch threshold, least of 8 samples (ps) | 0 at least | 5.33 | | | | phases |
+| phase_gap_mismatch, half supply, least of 8 samples (ps) | 0 at least | 18.84 | | | | phases |
 | upper zero over every sub-band, least and greatest (MHz from the LO) | 40 to 80 | 47.7 to 64.7 | 48.6 to 78.4 | 53.3 to 76.0 | 36.8 to 51.2 | zeros, unmet at ff_hot |
-| coupling load at N1 and N2 (pF, mS) | 0.35, 0.1 at most | 0.45, 0.066 | 0.46, 0.064 | 0.46, 0.050 | 0.45, 0.067 | coupling_load, capacitance unmet |
+| coupling load at N1 and N2 (pF, mS) | 0.35, 0.1 at most | 0.455, 0.066 | 0.468, 0.064 | 0.463, 0.050 | 0.451, 0.067 | coupling_load, capacitance unmet |
 | clkbuf_stability, phase margin of the bias loop (deg) | 45 at least | 79.2 | 86.1 | 87.9 | 79.4 | clkbuf_loop |
+| merge_gate_c and merge_node_c, merged core against the extracted fingers (%) | 1 at most | 0, 0 | 0, 0 | 0, 0 | 0, 0 | fingers (core) |
 | logic_bench failures, logic_reset unknown outputs | 0 | 0, 0 | | | | logic |
 | flow violations, slow and fast slack (ns) | 0, 0 at least | 0, 0.316, 0.133 | | | | flow |
-| iip3, stretch, -4 dBm tones (dBm) | 15 at least | 33.06 | | | | iip3 |
-| lower_zero, stretch (dB) | 15 at least | 21.74 | | | | model |
+| iip3, stretch, -4 dBm tones (dBm) | 15 at least | 30.63 | | | | iip3 |
+| lower_zero, stretch (dB) | 15 at least | 21.38 | | | | model |
 
 A negative gain drop is a gain rise of the wanted tone under the blocker.
 The channel rows are the design's own: LO - 5 to LO + 5 MHz inside the 3-dB band with 6.5 dB of loss or less. The passband peaks below the LO, so both rows are missed; runs/rejection-attempt-4.md and runs/rejection-attempt-5.md show that the upper zero's window binds them.
 The zero window is missed by the low range at ff_hot, at a 0.4 GHz LO.
 The rejection row is out of reach in this network (runs/rejection-attempt-5.md): ss_hot loses to its switch, a switch wide enough to win the depth back breaks il_1000 at ff_hot through its drain capacitance at N1 and N2, and its drive chain breaks the power row first.
-The core configuration ended SIGNOFF PASS (DRC, LVS, the noise figure and its via fault) and the filter configuration SIGNOFF OPEN. All four planted faults were caught. Every unmet row and budget stands in `signoff/pending` with its reason.
+The core configuration ended SIGNOFF PASS (DRC, LVS, the noise figure, the merge rows and its via fault) and the filter configuration SIGNOFF OPEN. All four planted faults were caught. Every unmet row and budget stands in `signoff/pending` with its reason.
 
 The supply power grows almost in proportion to the LO: 4.47, 6.66 and 8.85 mW at 0.4, 0.6 and 0.8 GHz in the low range, and 8.85, 11.02 and 13.16 mW at 0.8, 1.0 and 1.2 GHz in the high range (`make power-sweep` at tt, commit 1d9316d, runs/power-lo.md). The power bench gives 13.17 mW at 1.2 GHz, of which the clock path takes 2.30 mW and the drive chain 10.82 mW (`signoff sim signoff/dawnotch.toml power --corner tt`, commit 6343ca7).
 

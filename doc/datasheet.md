@@ -46,7 +46,7 @@ The banks and their final inverters form the drawn core; the clock path and the 
 Nothing is trimmed.
 The benches feed the IP through the stated package, four supply and four ground bond wires of 1 nH and 0.1 ohm each.
 The bond loop and the 200 pF of on-chip decoupling ring near 500 MHz, and an rsil in series with each 50 pF quarter of the decoupling damps that ring, together with the supply straps and the drawn wiring (runs/supply.md).
-The figures of CI e3ace08 below were taken with the supply fed through a pad's 0.1 ohm, before the snubbers were drawn.
+Every whole-filter run starts from the DC operating point with the divider's latches held in one legal state.
 The figures below are taken at four corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C), with the kit's worst-case passives at the slow corners and best-case passives at ff_hot.
 
 ## Choosing RANGE and BAND
@@ -87,7 +87,7 @@ Every figure names its source and the run that made it.
 
 | Run | Command | Corners | Commit |
 |---|---|---|---|
-| CI e3ace08 | `bash .ci/run` in a clean clone, which runs `signoff run` on every configuration | tt, ss_hot, ss_cold, ff_hot | e3ace08 |
+| CI aa4cc01 | `bash .ci/run` in a clean clone, which runs `signoff run` on every configuration | tt, ss_hot, ss_cold, ff_hot | aa4cc01 |
 | power bench | `signoff sim signoff/dawnotch.toml power --corner tt`, outside CI | tt | 6343ca7 |
 | power sweep | `make power-sweep`, outside CI | tt | 1d9316d |
 | iip3 run | `make iip3`, outside CI, on the former coupling, drive chain and core | every corner | b5d481e |
@@ -96,64 +96,65 @@ Every figure names its source and the run that made it.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| il_600, loss at a 0.6 GHz LO, RANGE low (dB) | 6.5 at most | 4.86 | 5.08 | 4.90 | 5.15 | extracted | met |
-| il_1000, loss at a 1.0 GHz LO, RANGE high (dB) | 6.5 at most | 5.58 | 5.27 | 5.32 | 5.91 | extracted | met |
-| rejection, at the model's deepest point 40 to 80 MHz above a 1.0 GHz LO (dB) | 22 at least | 21.39 | 18.72 | 20.30 | 20.67 | extracted, tone placed by the model (+52.6, +56.1, +61.9 and +40.4 MHz) | unmet at every corner |
-| model_gap_600, model loss against the transistors at 0.6 GHz (dB) | 0.7 at most | 0.09 | 0.14 | 0.16 | 0.07 | model against extracted | met |
-| model_gap_1000, model loss against the transistors at 1.0 GHz (dB) | 0.7 at most | 0.16 | 0.20 | 0.23 | 0.12 | model against extracted | met |
-| bw_600, 3-dB bandwidth at a 0.6 GHz LO (MHz) | 10 to 25 | 10.85 | 10.98 | 10.93 | 10.75 | model | met |
-| bw_1000, 3-dB bandwidth at a 1.0 GHz LO (MHz) | 10 to 25 | 12.19 | 12.16 | 12.07 | 12.12 | model | met |
-| channel_loss_600, worst loss from LO - 5 to LO + 5 MHz at 0.6 GHz (dB) | 6.5 at most | 9.21 | 9.16 | 9.00 | 9.78 | model | unmet |
-| channel_band_600, worst drop below the peak over the same span (dB) | 3 at most | 4.84 | 4.57 | 4.61 | 5.15 | model | unmet |
-| channel_loss_1000, worst loss from LO - 5 to LO + 5 MHz at 1.0 GHz (dB) | 6.5 at most | 10.48 | 9.89 | 9.94 | 11.19 | model | unmet |
-| channel_band_1000, worst drop below the peak over the same span (dB) | 3 at most | 5.90 | 5.57 | 5.61 | 6.32 | model | unmet |
-| nf at a 1.0 GHz LO (dB), an estimate | 8 at most, tt | 3.77 | | | | extracted core, .noise with each path held on, folded through the model | met |
-| gain_drop, -5 dBm blocker at LO + 60 MHz, 1.0 GHz LO (dB) | 1 at most | -0.10 | -0.01 | 0.01 | -0.13 | extracted | met |
-| power at a 1.2 GHz LO, clock buffer included (mW) | 16 at most, tt | 13.17 | | | | extracted, power bench (clock path 2.30, drive chain 10.82) | met |
-| function_tt, gain at the LO over LO + 60 MHz, 1.0 GHz LO (dB) | 15 at least, tt | 21.30 | | | | extracted | met |
-| function, the same at every corner (dB) | 15 at least | 21.30 | 18.49 | 20.22 | 20.59 | extracted | met |
-| startup, supply ramp to four correct phases (ns) | 20 at most | 2 | 3 | 5 | 2 | schematic clock path, extracted core | met |
+| il_600, loss at a 0.6 GHz LO, RANGE low (dB) | 6.5 at most | 4.97 | 5.20 | 5.02 | 5.22 | extracted | met |
+| il_1000, loss at a 1.0 GHz LO, RANGE high (dB) | 6.5 at most | 5.77 | 5.48 | 5.52 | 6.07 | extracted | met |
+| rejection, at the model's deepest point 40 to 80 MHz above a 1.0 GHz LO (dB) | 22 at least | 20.29 | 17.55 | 18.94 | 19.84 | extracted, tone placed by the model (+51.4, +53.6, +59.6 and +40.1 MHz) | unmet at every corner |
+| model_gap_600, model loss against the transistors at 0.6 GHz (dB) | 0.7 at most | 0.03 | 0.12 | 0.13 | 0.05 | model against extracted | met |
+| model_gap_1000, model loss against the transistors at 1.0 GHz (dB) | 0.7 at most | 0.06 | 0.18 | 0.20 | 0.04 | model against extracted | met |
+| bw_600, 3-dB bandwidth at a 0.6 GHz LO (MHz) | 10 to 25 | 10.82 | 10.91 | 10.85 | 10.75 | model | met |
+| bw_1000, 3-dB bandwidth at a 1.0 GHz LO (MHz) | 10 to 25 | 12.30 | 12.19 | 12.11 | 12.26 | model | met |
+| channel_loss_600, worst loss from LO - 5 to LO + 5 MHz at 0.6 GHz (dB) | 6.5 at most | 9.44 | 9.37 | 9.21 | 10.03 | model | unmet |
+| channel_band_600, worst drop below the peak over the same span (dB) | 3 at most | 4.94 | 4.67 | 4.71 | 5.24 | model | unmet |
+| channel_loss_1000, worst loss from LO - 5 to LO + 5 MHz at 1.0 GHz (dB) | 6.5 at most | 10.81 | 10.18 | 10.23 | 11.54 | model | unmet |
+| channel_band_1000, worst drop below the peak over the same span (dB) | 3 at most | 6.01 | 5.69 | 5.73 | 6.45 | model | unmet |
+| nf at a 1.0 GHz LO (dB), an estimate | 8 at most, tt | 3.97 | | | | extracted core, .noise with each path held on, folded through the model | met |
+| gain_drop, -5 dBm blocker at LO + 60 MHz, 1.0 GHz LO (dB) | 1 at most | -0.06 | -0.03 | -0.04 | -0.15 | extracted | met |
+| power at a 1.2 GHz LO, clock buffer included (mW) | 16 at most, tt | 13.17 | | | | extracted (clock path 2.30 and drive chain 10.82 by the power bench at commit 6343ca7) | met |
+| function_tt, gain at the LO over LO + 60 MHz, 1.0 GHz LO (dB) | 15 at least, tt | 19.88 | | | | extracted | met |
+| function, the same at every corner (dB) | 15 at least | 19.88 | 17.33 | 18.93 | 18.96 | extracted | met |
+| startup, supply ramp to four correct phases (ns) | 20 at most | 3 | 3 | 5 | 2 | schematic clock path, extracted core | met |
 | phase_order, failing power-up states of the divider | 0 | 0 | 0 | 0 | 0 | the same | met |
 | clkbuf_stability, phase margin of the bias loop (deg) | 45 at least | 79.2 | 86.1 | 87.9 | 79.4 | schematic | met |
-| phase_gap_mismatch, least gap at half supply, 8 samples (ps) | 0 at least | 20.45 | | | | schematic clock path, extracted core | met |
+| phase_gap_mismatch, least gap at half supply, 8 samples (ps) | 0 at least | 18.84 | | | | schematic clock path, extracted core | met |
 | logic_bench, failures of the control-logic testbench | 0 | 0 | | | | RTL in Icarus | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | met |
 | flow_violations, detailed-route DRC and antenna | 0 | 0 | | | | routed control logic | met |
 | slack_slow, slow corner with 5 % derate (ns) | 0 at least | 0.316 | | | | routed control logic with its SPEF | met |
 | slack_fast, fast corner with 5 % derate (ns) | 0 at least | 0.133 | | | | routed control logic with its SPEF | met |
-| iip3, stretch, tones of -4 dBm at LO + 40 and LO + 80 MHz, 1.0 GHz LO (dBm) | 15 at least, tt | 33.06 | | | | extracted | met |
-| lower_zero, stretch, rejection at the lower zero, 1.0 GHz LO (dB) | 15 at least, tt | 21.74 | | | | model | met |
+| iip3, stretch, tones of -4 dBm at LO + 40 and LO + 80 MHz, 1.0 GHz LO (dBm) | 15 at least, tt | 30.63 | | | | extracted | met |
+| lower_zero, stretch, rejection at the lower zero, 1.0 GHz LO (dB) | 15 at least, tt | 21.38 | | | | model | met |
 
-Every figure of this table comes from the CI run of commit e3ace08.
+Every figure of this table comes from the CI run of commit aa4cc01, except the drive-chain split of the power row.
 The corner columns hold the figure at each corner, and a row set at tt alone has only its tt figure.
 The channel rows are the design's own: LO - 5 to LO + 5 MHz must lie inside the 3-dB band with 6.5 dB of loss or less throughout.
 A negative gain drop is a rise of the wanted tone under the blocker.
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.
-The bench measures each path's noise with the path held on and the coupling's excess noise with .noise, and folds them through the harmonic-transfer model at LO - 1 and LO + 1 MHz, taking the worse. The model carries C_B's channel resistance, measured on a non-quasi-static copy of one C_B, with its noise. The drop from 6.79 dB in the build before this one follows the lower coupling loss and the lower loss at the LO, and it was not checked against an independent noise calculation of this build.
+The bench measures each path's noise with the path held on and the coupling's excess noise with .noise, and folds them through the harmonic-transfer model at LO - 1 and LO + 1 MHz, taking the worse. The model carries C_B's channel resistance, measured on a non-quasi-static copy of one C_B, with its noise. It was 3.77 dB on the former finger merge, which gave the switches and C_B too little capacitance, and the rise was not analysed further. It was not checked against an independent noise calculation of this build.
 The iip3 figure at tt is the short pair of the CI bench. `make iip3` was not run on this build, so runs/iip3.md holds the former build's figures at every corner.
 
 ### Rows of the zero window, the coupling load and the clock phases
 
-These rows hold the design's own budgets at every corner, in the CI run of commit e3ace08.
+These rows hold the design's own budgets at every corner, in the CI run of commit aa4cc01.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
 | zero_window_low, least offset of the upper zero over every sub-band (MHz) | 40 at least | 47.7 | 48.6 | 53.3 | 36.8 | sixth-order polynomial with C_B and the coupling from block simulations | unmet at ff_hot |
 | zero_window_high, greatest offset of the upper zero (MHz) | 80 at most | 64.7 | 78.4 | 76.0 | 51.2 | the same | met |
-| coupling_c_n1 and coupling_c_n2, capacitance that the coupling adds at N1 and N2 (pF) | 0.35 at most | 0.452, 0.450 | 0.465, 0.462 | 0.460, 0.457 | 0.449, 0.446 | schematic coupling, worst code of either range | unmet |
+| coupling_c_n1 and coupling_c_n2, capacitance that the coupling adds at N1 and N2 (pF) | 0.35 at most | 0.455, 0.452 | 0.468, 0.463 | 0.463, 0.459 | 0.451, 0.448 | schematic coupling, worst code of either range | unmet |
 | coupling_g_n1 and coupling_g_n2, conductance that it adds (mS) | 0.1 at most | 0.066, 0.066 | 0.064, 0.064 | 0.050, 0.050 | 0.067, 0.066 | the same | met |
 | coupling_off_node, least DC voltage of an off section node (V) | 0.6 at least | 1.199 | 1.079 | 1.080 | 1.277 | the same | met |
-| phase_gap_threshold, least gap where each switch gate crosses its corner's threshold (ps) | 0 at least | 16.97 | 11.73 | 11.78 | 23.96 | schematic clock path, extracted core | met |
-| phase_gap_threshold_mismatch, the same at tt, 8 samples (ps) | 0 at least | 9.47 | | | | the same | met |
+| phase_gap_threshold, least gap where each switch gate crosses its corner's threshold (ps) | 0 at least | 13.66 | 8.90 | 10.09 | 20.30 | schematic clock path, extracted core | met |
+| phase_gap_threshold_mismatch, the same at tt, 8 samples (ps) | 0 at least | 5.33 | | | | the same | met |
 
 ### Drawn core
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
-| DRC (the kit's rules) | no violation | no violation | drawn layout | CI e3ace08 |
-| LVS against spice/core.sp and spice/bank.sp | match | match | drawn layout | CI e3ace08 |
-| core.area_um2 | 0.3 mm2 (budget) | 279,232 um2 | drawn layout | CI e3ace08 |
-| nf (as above) | 8 dB at most, tt | 3.77 dB | extracted core, folded through the model | CI e3ace08 |
+| DRC (the kit's rules) | no violation | no violation | drawn layout | CI aa4cc01 |
+| LVS against spice/core.sp and spice/bank.sp | match | match | drawn layout | CI aa4cc01 |
+| core.area_um2 | 0.3 mm2 (budget) | 285,243 um2 | drawn layout | CI aa4cc01 |
+| nf (as above) | 8 dB at most, tt | 3.97 dB | extracted core, folded through the model | CI aa4cc01 |
+| merge_gate_c and merge_node_c, merged core against the extracted fingers (%) | 1 at most, every corner | 0 and 0 | extracted core, fingers bench | CI aa4cc01 |
 
 The core configuration ended SIGNOFF PASS in that run.
 As signoff notes, its DRC ran no antenna rules and no density rules, which run only on cells marked for them.
@@ -162,10 +163,10 @@ As signoff notes, its DRC ran no antenna rules and no density rules, which run o
 
 | Fault | Caught by | Run |
 |---|---|---|
-| phasegen with one AND input swapped (tests/faults/phasegen_swap.patch) | phase_order | CI e3ace08 |
-| RANGE synchroniser output inverted in ctrl (tests/faults/ctrl_range.patch) | logic_bench | CI e3ace08 |
-| a via left out between a final inverter and its switch gate (tests/faults/core_via.patch) | LVS of the core | CI e3ace08 |
-| the whole of C_B at a quarter of its value, a quarter of the pMOS capacitor units (tests/faults/cb_quarter.patch) | bw_1000 | CI e3ace08 |
+| phasegen with one AND input swapped (tests/faults/phasegen_swap.patch) | phase_order | CI aa4cc01 |
+| RANGE synchroniser output inverted in ctrl (tests/faults/ctrl_range.patch) | logic_bench | CI aa4cc01 |
+| a via left out between a final inverter and its switch gate (tests/faults/core_via.patch) | LVS of the core | CI aa4cc01 |
+| the whole of C_B at a quarter of its value, a quarter of the pMOS capacitor units (tests/faults/cb_quarter.patch) | bw_1000 | CI aa4cc01 |
 
 ## Open items
 
@@ -173,12 +174,12 @@ The following rows and budgets are not met, and each stands in signoff/pending w
 
 - rejection is missed at every corner after five recorded attempts (runs/rejection-attempt-5.md and the four before it), and the fifth shows it out of reach in this network. ss_hot loses 2.8 dB against tt to its switch. A switch wide enough to win that back puts enough drain capacitance at N1 and N2 to break il_1000 at ff_hot, and its drive chain breaks the power row first.
 - The channel rule is missed at both LOs and every corner. The searches of the fourth and fifth attempts meet it on the model only when the upper zero is let go (5.84 dB worst), and hold it at 9.72 dB at best with the zero in its window, so the zero window binds it.
-- zero_window_low is missed at ff_hot in the low range (36.2 MHz at a 0.4 GHz LO). The MIM corners alone spread the upper zero there by a factor of about 2.2, wider than the window, so no code can hold it without trimming. The high range holds the window at every corner.
-- The coupling adds 0.42 to 0.47 pF at N1 and N2 against 0.35 pF, the 0.15 pF wire estimate included. A smaller switch budget makes the sub-band coupling need more MIM than MIM.gR allows.
+- zero_window_low is missed at ff_hot in the low range (36.8 MHz at a 0.4 GHz LO). The MIM corners alone spread the upper zero there by a factor of about 2.2, wider than the window, so no code can hold it without trimming. The high range holds the window at every corner.
+- The coupling adds 0.45 to 0.47 pF at N1 and N2 against 0.35 pF, the 0.15 pF wire estimate included. A smaller switch budget makes the sub-band coupling need more MIM than MIM.gR allows.
 - The whole-filter benches simulate C_B quasi-static, because signoff's rewrite of the core netlist drops the non-quasi-static model without the card's gate resistance. The block simulations measure C_B's 0.19 to 0.24 ohm on a copy of one C_B, so the model, the filter bench's model figures and the noise figure see it.
 - The storage paths have 0.20 to 1.79 ohm of wiring against 0.1 ohm, and the switch paths 0.102 to 0.109 ohm.
 - The two tones of the iip3 bench are ramped up over 125 ns. At tt and ff_hot the product at -16 dBm lies on a numerical floor (runs/iip3.md).
-- The gap at half supply is 13.4 to 40.6 ps against 5 to 12 ps, and at a 0.6 GHz LO the gap at the threshold is -0.7 to 1.9 ps at the slow corners.
+- The gap at half supply is 12.4 to 40.6 ps against 5 to 12 ps, and at a 0.6 GHz LO the gap at the threshold is -0.7 to 1.9 ps at the slow corners.
 - The drive chain takes 10.82 mW at a 1.2 GHz LO, 2.17 times the gate-charging floor against 1.3. The power row itself is met.
 
 ## Power against the LO
@@ -252,11 +253,11 @@ These are model figures with the network of this design held and the switch cond
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| Core (two banks, eight final inverters, decoupling) | 279,232 | drawn layout, CI e3ace08 |
+| Core (two banks, eight final inverters, decoupling) | 285,243 | drawn layout, CI aa4cc01 |
 | Coupling MIM | 166,199 of plate | design/bands.toml |
 | Clock path (clkbuf, divider, phasegen, predrv) | not estimated | schematic |
 
-The drawn core measures 2129.3 by 134.0 um (285,243 um2 in the LVS run of commit d057b1a), and the table above gives the area of CI e3ace08, before the snubbers.
+The drawn core measures 2129.3 by 134.0 um.
 The coupling is a schematic, so its area is not drawn, and the wiring between its units is not counted.
 C_B holds no MIM, since it is built of pMOS capacitors alone.
 The MIM of the IP is therefore the coupling's 166,199 um2 and the 200 um2 of the two coupling capacitors of the clock buffer, 166,399 um2 against the kit's limit of 174,800 um2 (MIM.gR).

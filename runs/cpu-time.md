@@ -80,3 +80,5 @@ In the CI run of commit ec75abe in a clean clone (8 cores, with other simulation
 The clean-clone CI run of commit ecfd737 (control logic added) took 267 CPU minutes, 15954 s user and 83 s system by `/usr/bin/time -v` around `.ci/run`, in 41.6 minutes of wall time with nothing else running. It ended SIGNOFF PASS for the core and SIGNOFF OPEN for the filter, so CI passed, but the CPU total is over the 200 minutes of the budget.
 
 The clean-clone CI run of commit e3ace08 (`CI=true HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, 8 cores, with `make model-sweep` running beside it from its start on the signoff run of the filter configuration) took 149.7 CPU minutes, 8918 s user and 65 s system, in 60.0 minutes of wall time. It ended SIGNOFF PASS for the core and SIGNOFF OPEN for the filter, and exited 0. The longest whole-circuit transient of each bench at any corner took 124.4 CPU s (tb), 124.1 CPU s (filter), 146.4 CPU s (iip3, 200 ns) and 69.6 CPU s (power), each within 3 CPU minutes. Signoff's own extraction of the redrawn core (2,944 MOS fingers before merging) takes about 10 minutes on one core each time that a configuration or a fault needs it: the core configuration's pex and LVS took 586 and 600 s, and its via fault 504 s. Those serial steps set much of the wall time, so on a 2-core machine the run needs at least the 75 minutes that its CPU time gives, plus whatever of the extractions finds no other work beside it; that was not measured here.
+
+The clean-clone CI run of commit a1ca925 (`CI=true HOME=$(mktemp -d) bash -c 'time bash .ci/run'`, 8 cores, nothing else running) took 145.8 CPU minutes, 8656 s user and 91 s system, in 61.0 minutes of wall time, and exited 1 on model_gap_1000 at ss_cold (doc/failures/zero-volt-start.md). The clean-clone CI run of commit aa4cc01, run the same way, which adds the fingers bench of the core configuration and starts the whole-filter runs from the operating point, took 141.5 CPU minutes, 8405 s user and 83 s system, in 57.5 minutes of wall time. It ended SIGNOFF PASS for the core and SIGNOFF OPEN for the filter, and exited 0. Its longest transient of each bench and corner took 86 to 99 CPU s (tb), 90 to 104 CPU s (filter), 136 CPU s (iip3 at tt, 200 ns) and 67 CPU s (power), each within 3 CPU minutes, and the fingers bench 36 to 38 CPU s a corner. A 2-core machine was not tried. At 141.5 CPU minutes the run needs at least 71 minutes of wall time there, and the serial extractions (pex, LVS and the faults' own, about 9 minutes each) come on top of that where they find no other work beside them.

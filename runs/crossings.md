@@ -32,5 +32,5 @@ The phases bench is judged on the extracted core in the signoff configuration, a
 
 Two crossings miss a row.
 
-- At ss_bcs the gap at the switch threshold is -7.38 ps on the schematic core and 1.97 ps on the extracted one. The rppd resistor in predrv sets how long the rising phase is held, and the bcs resistor shortens it by about 9.5 ps at ss (runs/drive-chain.md). The extracted core meets the row with 2 ps to spare.
+- At ss_bcs the gap at the switch threshold is -7.38 ps on the schematic core and 1.97 ps on the extracted one. The rppd resistor in predrv sets how long the rising phase is held, and the bcs resistor shortens it by about 9.5 ps at ss (runs/drive-chain.md). With the extracted core merged as one instance with m a group of fingers (commit aa4cc01), which gives the switch gates and the final inverters their fingers' fringe capacitance, the same command gave -1.34 ps (edge 48.84 ps, startup 3 ns, no order error), so the row is missed at this crossing and stands in signoff/pending.
 - The low range's zero leaves the window at the bcs crossings as it does at ff_hot, for the reason in doc/failures/zero-window-low-range.md.

@@ -28,7 +28,7 @@ The chain before it (commit fc3a8ec, same command, run xbase) gave 13.11, 29.68 
 
 Under mismatch at tt (`signoff sim signoff/dawnotch.toml phases --corner tt --samples 8 --out build/sim-hC/mm-tt`, commit c9eea1a, extracted core), the gap at the threshold is 8.26 to 16.37 ps over the 8 samples and the gap at half supply is 19.27 to 27.49 ps (phase_gap_threshold_mismatch and phase_gap_mismatch, least value in sample 4). Every sample starts within 3 ns with no order error.
 
-At the crossings (runs/crossings.md) the gap at the threshold is 1.97 ps at ss_bcs, 36.07 ps at ff_wcs and 14.14 ps at ff_low_hot on the extracted core. The resistor sets the held time, so the bcs resistor corner shortens the gap by about 9.5 ps at ss, and ss_bcs keeps only 2 ps.
+At the crossings (runs/crossings.md) the gap at the threshold is 1.97 ps at ss_bcs, 36.07 ps at ff_wcs and 14.14 ps at ff_low_hot on the extracted core. The resistor sets the held time, so the bcs resistor corner shortens the gap by about 9.5 ps at ss, and ss_bcs keeps only 2 ps. With the core merged as one instance with m a group of fingers (commit aa4cc01) ss_bcs gives -1.34 ps, and the gap at the threshold over the four corners is 8.90 to 20.30 ps in the CI run of that commit.
 
 The schematic core gives gaps about 6 ps (ff_hot) to 9 ps (ss) smaller than the extracted one, because the gate wiring of the drawn core (about 45 fF on each G net) is not in the schematic. Judge the gap on the extracted core. A schematic run that misses at ss_bcs (-7.38 ps) is expected.
 
