@@ -4,12 +4,12 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from dawnotch import tb
 
 FINGERS = Path("build/extracted/core.spice")
+# one frequency for every net, since the rows judge the ratio of the two cores and not the value
 FREQUENCY = 100e6
 CORE = "core"
 COPY = "core_fingers"
@@ -29,11 +29,6 @@ CAPACITANCE = re.compile(r"^capacitance\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re
 
 class FingersError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Folder:
-    folder: Path
 
 
 def fingers_copy(text):
@@ -120,7 +115,7 @@ def bench(root):
     source = Path(root) / FINGERS
     if not source.is_file():
         raise FingersError(f"{source} is missing (make core-netlist writes it)")
-    run = Folder(Path(base) / "fingers")
+    run = tb.Folder(Path(base) / "fingers")
     run.folder.mkdir(parents=True, exist_ok=True)
     copy = run.folder / "core_fingers.spice"
     copy.write_text(fingers_copy(source.read_text(errors="replace")))
@@ -129,13 +124,7 @@ def bench(root):
     tb.progress(f"fingers started in {run.folder}")
     code, cpu = tb.simulate(run)
     tb.progress(f"fingers finished with code {code} after {cpu:.1f} CPU s")
-    text = (run.folder / "run.log").read_text(errors="replace")
-    found = tb.LOG_ERROR.search(text)
-    if found:
-        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
-        raise FingersError(f"ngspice reported '{line.strip()}' in {run.folder / 'run.log'}")
-    if code != 0:
-        raise FingersError(f"ngspice exited with code {code} in {run.folder}")
+    text = tb.check_log(run.folder, code)
     capacitances = read_capacitances(text, run.folder / "run.log")
 
     # report every net, then the worst of each group

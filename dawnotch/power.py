@@ -43,11 +43,6 @@ class Point:
         return f"{self.range_name}_{self.lo / 1e6:.0f}mhz"
 
 
-@dataclasses.dataclass(frozen=True)
-class Folder:
-    folder: Path
-
-
 def split_top(text):
     """The top level with each block's VDD on an ammeter of its group, as subcircuit lines."""
     body, inside, ports = [], False, None
@@ -221,17 +216,8 @@ def read_split(log_path, total):
 
 def check_log(folder, code):
     """Power of one finished run, after the log and the exit code show no failure."""
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise tb.BenchError(f"{log} is missing")
-    text = log.read_text(errors="replace")
-    found = tb.LOG_ERROR.search(text)
-    if found:
-        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
-        raise tb.BenchError(f"ngspice reported '{line.strip()}' in {log}")
-    if code != 0:
-        raise tb.BenchError(f"ngspice exited with code {code} in {folder}")
-    return read_power(log)
+    tb.check_log(folder, code)
+    return read_power(Path(folder) / "run.log")
 
 
 def run(root):
@@ -276,12 +262,12 @@ def sweep(root, base, workers=SWEEP_WORKERS):
         setup = tb.Setup(lo=point.lo, range_name=point.range_name, lp=tb.choose_lp(root, point.range_name, None),
                          header=header, includes=includes, band=point.band)
         folder = base / point.name
-        tb.write_run(Folder(folder), deck(setup))
+        tb.write_run(tb.Folder(folder), deck(setup))
         folders.append(folder)
 
     def one(folder):
         tb.progress(f"power {folder.name} started in {folder}")
-        code, cpu = tb.simulate(Folder(folder))
+        code, cpu = tb.simulate(tb.Folder(folder))
         tb.progress(f"power {folder.name} finished with code {code} after {cpu:.1f} CPU s")
         return code, cpu
 

@@ -322,8 +322,8 @@ def dut_lines(range_name, band, lo):
         f"* EN and READY tied high, RANGE to the supply for hi and to ground for lo, BAND code {band}",
         f"Xdut rfin rfout ckp ckn {RANGE_NODES[range_name]} {' '.join(band_nodes(band))} vdd vdd vdd vss dawnotch",
         "* Start from the DC operating point with the divider's latches held in one legal state. From",
-        "* every node at 0 V the section nodes of the coupling and the storage nodes stay away from their",
-        "* operating values for microseconds, and at ss_cold that start read the loss at the LO 1 dB low.",
+        "* every node at 0 V the section nodes of the coupling stay away from their operating values for",
+        "* microseconds, and at ss_cold that start read the loss at the LO 1 dB low.",
         divider_state(),
         *supply_lines(),
         f"Xclock ckp ckn 0 benchclock fclk={2 * lo:.12g} amp={CLOCK_AMPLITUDE:g}",
@@ -432,9 +432,14 @@ def simulate(run):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def check_run(folder, code, stop=STOP, step=STEP):
-    folder = Path(folder)
-    log = folder / "run.log"
+@dataclass(frozen=True)
+class Folder:
+    folder: Path
+
+
+def check_log(folder, code):
+    """The log of one finished run, after the log and the exit code show no failure."""
+    log = Path(folder) / "run.log"
     if not log.is_file():
         raise BenchError(f"{log} is missing")
     text = log.read_text(errors="replace")
@@ -444,6 +449,12 @@ def check_run(folder, code, stop=STOP, step=STEP):
         raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
     if code != 0:
         raise BenchError(f"ngspice exited with code {code} in {folder}")
+    return text
+
+
+def check_run(folder, code, stop=STOP, step=STEP):
+    folder = Path(folder)
+    check_log(folder, code)
     try:
         time, value = tonefit.read_wrdata(folder / OUTPUT)
     except tonefit.FitError as error:

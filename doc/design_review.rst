@@ -151,7 +151,7 @@ The table keeps each failing case, its severity, the fix, and the test or run of
      - Stated as taken before the operating state.
      - The README's results paragraph.
    * - R25
-     - The finger merge wrote ng-finger devices, which the kit's cards give one finger's fringe, so power figures read 14 to 16 % low.
+     - The finger merge wrote ng-finger devices, which the kit's cards give one finger's fringe, so power figures read about 14 % low.
      - Power records
      - One instance with m per group.
      - The fingers bench, rows merge_gate_c and merge_node_c.

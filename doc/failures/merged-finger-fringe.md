@@ -2,7 +2,7 @@
 
 ## Symptom
 
-Every power figure of the filter was 14 to 16 % low. At a 1.2 GHz LO and tt the power bench gave 11.35 mW on the merged core, while the same deck with every extracted finger kept drew 13.14 mW. The drive-chain split and the power-against-LO sweep were low by the same ratio.
+Every power figure of the filter was about 14 % low. At a 1.2 GHz LO and tt the power bench gave 11.35 mW on the old merge (commit e3ace08) and 13.17 mW on the merge that reproduces the fingers (commit 6343ca7), and `make power-sweep` gave 3.85 against 4.47 mW at 0.4 GHz and 7.62 against 8.85 mW at 0.8 GHz (commits 0e8f63f and 1d9316d). The drive-chain split was low with them.
 
 ## Cause
 

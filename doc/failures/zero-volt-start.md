@@ -6,7 +6,7 @@ In the clean-clone CI run of commit a1ca925 the loss at a 1.0 GHz LO at ss_cold 
 
 ## Cause
 
-The whole-filter runs skipped the operating point and started every node but VDD at 0 V. The section nodes of the coupling, biased through about 190 kOhm, and the storage nodes, held by their rhigh resistors, then stay away from their operating values for microseconds, far past the 150 ns of a run. How the divider leaves its all-zero start depends on the corner and on the stimulus. At ss_cold its phases came up a quarter period later than at tt, and the tone pair read 1 dB less loss. The same deck at ss_cold started from the DC operating point read 5.52 and 5.53 dB with the divider's phases half a period apart, and 5.62 dB from the 0 V start with its latches set to a legal state (runs/zero-volt-start.md), so the lift comes with the 0 V start and not with the phase of the divider.
+The whole-filter runs skipped the operating point and started every node but VDD at 0 V. The section nodes of the coupling, biased through about 190 kOhm, then stay away from their operating values for microseconds, far past the 150 ns of a run: at ss_cold the off sections' nodes sat at 0.05 to 0.32 V at the end of the run, where the coupling_load bench gives at least 1.08 V. How the divider leaves its all-zero start depends on the corner and on the stimulus. At ss_cold its phases came up a quarter period later than at tt, half a period away from those of the model's own gate run with quiet ports, and the tone pair read 1 dB less loss. The same deck at ss_cold started from the DC operating point read 5.52 and 5.53 dB with the divider's phases half a period apart, and 5.62 dB from the 0 V start with its latches set to a legal state (runs/zero-volt-start.md), so the lift comes with the 0 V start and not with the phase of the divider.
 
 ## Fix
 
